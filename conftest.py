@@ -1,0 +1,10 @@
+# ==============================================================================
+# conftest.py    Test paths
+# ==============================================================================
+
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "tests"))

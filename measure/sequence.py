@@ -1,0 +1,43 @@
+# ==============================================================================
+# sequence.py    Phase order after wrong-order starts
+# ==============================================================================
+
+import argparse
+import os
+import sys
+
+from .startup import OUTPUTS, output_lag
+from .waves import MeasureError, emit, read_table
+
+NS = 1e-9
+
+# 10 ns windows ending 105 ns after each enable edge (at 0 and 125 ns)
+FIRST = (95 * NS, 105 * NS)
+AGAIN = (220 * NS, 230 * NS)
+
+
+def sequence_figures(table):
+    if table["time"][-1] < AGAIN[1] * 0.999:
+        raise MeasureError(f"record ends at {table['time'][-1] / NS:.1f} ns, before {AGAIN[1] / NS:.0f} ns")
+    return {
+        "q_lag_100_deg": output_lag(table, *FIRST),
+        "q_lag_final_deg": output_lag(table, *AGAIN),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase order figures")
+    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/sequence.dat)")
+    arguments = parser.parse_args(argv)
+    try:
+        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sequence.dat")
+        figures = sequence_figures(read_table(record, ("time",) + OUTPUTS))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

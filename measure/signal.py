@@ -1,0 +1,98 @@
+# ==============================================================================
+# signal.py    Crossings, frequency, amplitude and phase of records
+# ==============================================================================
+
+import numpy as np
+
+from .waves import MeasureError
+
+_trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+def rising_crossings(time, value, level=0.0):
+    """Times at which value rises through level, by linear interpolation."""
+    shifted = value - level
+    index = np.nonzero((shifted[:-1] < 0) & (shifted[1:] >= 0))[0]
+    fraction = -shifted[index] / (shifted[index + 1] - shifted[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def frequency_track(crossings, cycles=8):
+    """Frequency over each run of `cycles` periods, with the run's start and end."""
+    if len(crossings) <= cycles:
+        raise MeasureError(f"fewer than {cycles + 1} rising crossings")
+    start = crossings[:-cycles]
+    end = crossings[cycles:]
+    return start, end, cycles / (end - start)
+
+
+def window_mean_frequency(crossings, begin, finish, cycles=8):
+    start, end, frequency = frequency_track(crossings, cycles)
+    inside = (start >= begin) & (end <= finish)
+    if not np.any(inside):
+        raise MeasureError(f"no {cycles}-cycle run inside {begin:.3g} to {finish:.3g} s")
+    return float(np.mean(frequency[inside]))
+
+
+def worst_frequency_error(crossings, final, begin, finish, cycles=8):
+    """Largest relative error, signed, of the frequency against final."""
+    start, end, frequency = frequency_track(crossings, cycles)
+    inside = (start >= begin) & (end <= finish)
+    if not np.any(inside):
+        raise MeasureError(f"no {cycles}-cycle run inside {begin:.3g} to {finish:.3g} s")
+    error = (frequency[inside] - final) / final
+    return float(error[np.argmax(np.abs(error))])
+
+
+def cycle_amplitudes(time, value, crossings):
+    """Half the peak-to-peak value of each cycle between rising crossings."""
+    centres, amplitudes = [], []
+    for first, second in zip(crossings[:-1], crossings[1:]):
+        amplitudes.append(_span(time, value, first, second) / 2)
+        centres.append((first + second) / 2)
+    return np.array(centres), np.array(amplitudes)
+
+
+def _span(time, value, begin, finish):
+    low, high = np.searchsorted(time, [begin, finish], side="left")
+    if high - low < 4:
+        raise MeasureError("fewer than 4 samples in a cycle")
+    return float(np.ptp(value[low:high]))
+
+
+def window_peak_to_peak(time, value, begin, finish, period):
+    """Least peak-to-peak value over whole periods from begin to finish."""
+    count = int((finish - begin) / period)
+    if count < 1:
+        raise MeasureError("window shorter than one period")
+    least = None
+    for index in range(count):
+        start = begin + index * period
+        swing = _span(time, value, start, start + period)
+        least = swing if least is None else min(least, swing)
+    return least
+
+
+def time_mean(time, value, begin, finish):
+    inside = (time >= begin) & (time <= finish)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples inside {begin:.3g} to {finish:.3g} s")
+    span = time[inside]
+    return float(_trapezoid(value[inside], span) / (span[-1] - span[0]))
+
+
+def phase_lag_deg(reference, lagging, begin, finish):
+    """Mean delay of each lagging crossing after a reference one, in degrees of its period."""
+    lags = []
+    for first, second in zip(reference[:-1], reference[1:]):
+        if first < begin or second > finish:
+            continue
+        later = lagging[(lagging >= first) & (lagging < second)]
+        if len(later) != 1:
+            raise MeasureError("lagging signal does not cross once per reference cycle")
+        lags.append(360.0 * (later[0] - first) / (second - first))
+    if not lags:
+        raise MeasureError(f"no whole reference cycle inside {begin:.3g} to {finish:.3g} s")
+    angle = np.deg2rad(lags)
+    mean = np.rad2deg(np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))))
+    return float(mean % 360.0)

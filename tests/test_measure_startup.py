@@ -1,0 +1,140 @@
+# ==============================================================================
+# test_measure_startup.py    Start-up figures on known-answer records
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from measure import signal, startup
+from measure.waves import MeasureError, read_table
+from synth import NS, STARTUP_COLUMNS, startup_record, write_table
+
+CASES = "tests/cases"
+
+
+def figures_of(tmp_path, **options):
+    path = write_table(tmp_path / "startup.dat", startup_record(**options), STARTUP_COLUMNS)
+    return startup.startup_figures(read_table(str(path)), 1.6)
+
+
+# ------------------------------------------------------------------------------
+# Frequency
+# ------------------------------------------------------------------------------
+def test_crossings_of_known_sine():
+    time = np.linspace(0, 10e-9, 20001)
+    found = signal.rising_crossings(time, np.sin(2 * np.pi * 1e9 * time - 0.3))
+    expected = (np.arange(10) + 0.3 / (2 * np.pi)) * 1e-9
+    assert found == pytest.approx(expected[: len(found)], abs=1e-14)
+
+
+@pytest.mark.parametrize("frequency", [2.5e9, 1.25e9])
+def test_final_frequency(tmp_path, frequency):
+    figures = figures_of(tmp_path, frequency=frequency)
+    assert figures["f_final_ghz"] == pytest.approx(frequency / 1e9, rel=1e-4)
+    assert figures["f_err_pct"] < 1e-3
+
+
+def test_stepped_frequency_inside_window(tmp_path):
+    # 2.45 GHz until 120 ns, then 2.5 GHz: the error window sees 2%
+    step = lambda t: np.where(t < 120 * NS, 2.45e9, 2.5e9)
+    figures = figures_of(tmp_path, frequency=step)
+    assert figures["f_err_pct"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_stepped_frequency_before_window(tmp_path):
+    step = lambda t: np.where(t < 90 * NS, 2.3e9, 2.5e9)
+    assert figures_of(tmp_path, frequency=step)["f_err_pct"] < 1e-3
+
+
+def test_downward_step_reads_positive(tmp_path):
+    step = lambda t: np.where(t < 120 * NS, 2.55e9, 2.5e9)
+    assert figures_of(tmp_path, frequency=step)["f_err_pct"] == pytest.approx(2.0, abs=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Quadrature
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("lag", [90.0, 60.0, 135.0, 270.0])
+def test_output_lag(tmp_path, lag):
+    assert figures_of(tmp_path, lag_deg=lag)["q_lag_deg"] == pytest.approx(lag, abs=0.3)
+
+
+def test_quadrature_error_prints_difference(tmp_path, capsys):
+    path = write_table(tmp_path / "startup.dat", startup_record(lag_deg=93.0), STARTUP_COLUMNS)
+    assert startup.main([str(path), "--vdd", "1.6", "--quadrature"]) == 0
+    out = capsys.readouterr().out
+    assert out.startswith("q_err_deg = ")
+    assert float(out.split("=")[1]) == pytest.approx(3.0, abs=0.3)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude, swing, power
+# ------------------------------------------------------------------------------
+def ramp(low, at):
+    return lambda t: np.where(t < at, low, 1.0)
+
+
+@pytest.mark.parametrize("lower", ["i", "q"])
+def test_least_amplitude_of_either_tank(tmp_path, lower):
+    grow = lambda t: np.clip(0.8 + 0.2 * (t - 100 * NS) / (50 * NS), 0.8, 1.0)
+    options = {"amp_i": grow, "amp_q": 1.0} if lower == "i" else {"amp_i": 1.0, "amp_q": grow}
+    assert figures_of(tmp_path, **options)["amp_pct"] == pytest.approx(80.0, abs=0.5)
+
+
+def test_amplitude_against_own_final(tmp_path):
+    figures = figures_of(tmp_path, amp_i=1.0, amp_q=0.5)
+    assert figures["amp_pct"] == pytest.approx(100.0, abs=0.2)
+
+
+@pytest.mark.parametrize("order", [(1.0, 0.9), (0.9, 1.0)])
+def test_imbalance_both_orders(tmp_path, order):
+    figures = figures_of(tmp_path, amp_i=order[0], amp_q=order[1])
+    assert figures["imbalance_pct"] == pytest.approx(100 * 0.1 / 0.95, abs=0.05)
+
+
+@pytest.mark.parametrize("weak", range(4))
+def test_least_swing_of_any_output(tmp_path, weak):
+    swings = [1.6, 1.4, 1.5, 1.55]
+    swings[weak] = 0.8
+    assert figures_of(tmp_path, swings=tuple(swings))["swing_pct"] == pytest.approx(50.0, abs=0.2)
+
+
+def test_power(tmp_path):
+    assert figures_of(tmp_path, power=6.2e-3)["power_mw"] == pytest.approx(6.2, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+def test_missing_file_fails(tmp_path):
+    assert startup.main([str(tmp_path / "none.dat"), "--vdd", "1.6"]) == 1
+
+
+@pytest.mark.parametrize("case", ["garbled.dat", "short_header.dat", "no_time.dat"])
+def test_garbled_input_fails(case):
+    assert startup.main([f"{CASES}/{case}", "--vdd", "1.6"]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    columns = tuple(name for name in STARTUP_COLUMNS if name != "v(out_qn)")
+    path = write_table(tmp_path / "startup.dat", startup_record(), columns)
+    assert startup.main([str(path), "--vdd", "1.6"]) == 1
+
+
+def test_short_record_fails(tmp_path):
+    path = write_table(tmp_path / "startup.dat", startup_record(stop=150 * NS), STARTUP_COLUMNS)
+    assert startup.main([str(path), "--vdd", "1.6"]) == 1
+
+
+def test_dead_oscillator_fails(tmp_path):
+    table = startup_record()
+    for name in STARTUP_COLUMNS[:4]:
+        table[name] = np.full_like(table["time"], 0.65)
+    path = write_table(tmp_path / "startup.dat", table, STARTUP_COLUMNS)
+    assert startup.main([str(path), "--vdd", "1.6"]) == 1
+
+
+def test_missing_vdd_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    path = write_table(tmp_path / "startup.dat", startup_record(), STARTUP_COLUMNS)
+    assert startup.main([str(path)]) == 1
