@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {crcore.sch    Current-reuse cross-coupled core} -200 -420 0 0 0.4 0.4 {}
-T {60/0.15 in 12 fingers: 1.8 mA at tt from the 1:20 mirror, gm for start-up at ss_cold} 260 -260 0 0 0.2 0.2 {}
-T {lvt 40/0.15 in 8 fingers: diode through the primary, Vgs leaves the PMOS 0.8 V} 260 60 0 0 0.2 0.2 {}
-T {0.8 pF: couples on to the PMOS gate, 6x its gate capacitance} -60 -140 0 0 0.2 0.2 {}
+T {150/0.2 in 30 fingers: 1.9 mA at tt from the 1:50 mirror, L = 0.2 halves gds} 260 -260 0 0 0.2 0.2 {}
+T {lvt 80/0.25 in 16 fingers: diode through the primary, most of the core's gm, L = 0.25 for low gds} 260 60 0 0 0.2 0.2 {}
+T {0.2 pF: about half the tank swing on the PMOS gate, which limits the current rise while oscillating} -60 -140 0 0 0.2 0.2 {}
 T {11 kohm: bias settles in 10 ns, loads the tank with over 20 kohm} -330 -140 0 0 0.2 0.2 {}
 T {1 pF at each source: coupling phase network, favours Q lagging} 440 -120 0 0 0.2 0.2 {}
+T {0.37 pF each way: fixed tank capacitance, antiparallel so op and on see the same bottom plate} 600 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=op}
 C {iopin.sym} -400 -320 0 0 {name=p2 lab=on}
 C {iopin.sym} -400 -290 0 0 {name=p3 lab=sp}
@@ -18,15 +19,15 @@ C {ipin.sym} -400 -230 0 0 {name=p5 lab=vbias}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -400 -170 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=Mp
-W=60
-L=0.15
-nf=12
+W=150
+L=0.2
+nf=30
 mult=1
-ad=8.7
-pd=63.48
-as=10.15
-ps=74.06
-nrd=0.058 nrs=0.058
+ad=21.75
+pd=158.7
+as=23.2
+ps=169.3
+nrd=0.00193 nrs=0.00193
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -36,15 +37,15 @@ C {lab_pin.sym} 220 -170 0 0 {name=l2 lab=op}
 C {lab_pin.sym} 180 -200 0 0 {name=l3 lab=pg}
 C {lab_pin.sym} 220 -200 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=Mn
-W=40
-L=0.15
-nf=8
+W=80
+L=0.25
+nf=16
 mult=1
-ad=5.8
-pd=42.32
-as=7.25
-ps=52.9
-nrd=0.058 nrs=0.058
+ad=11.6
+pd=84.64
+as=13.05
+ps=95.22
+nrd=0.00362 nrs=0.00362
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -53,7 +54,7 @@ C {lab_pin.sym} 220 70 0 0 {name=l5 lab=on}
 C {lab_pin.sym} 220 130 0 0 {name=l6 lab=sn}
 C {lab_pin.sym} 180 100 0 0 {name=l7 lab=op}
 C {lab_pin.sym} 220 100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=Cc model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=Cc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l9 lab=on}
 C {lab_pin.sym} 0 -170 0 0 {name=l10 lab=pg}
 C {sky130_fd_pr/res_high_po_0p35.sym} -150 -200 0 0 {name=Rb
@@ -70,3 +71,9 @@ C {lab_pin.sym} 400 -170 0 0 {name=l15 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=Csn model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 0 {name=l16 lab=sn}
 C {lab_pin.sym} 400 130 0 0 {name=l17 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Ctp model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -230 0 0 {name=l18 lab=op}
+C {lab_pin.sym} 600 -170 0 0 {name=l19 lab=on}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Ctn model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 -230 0 0 {name=l20 lab=on}
+C {lab_pin.sym} 700 -170 0 0 {name=l21 lab=op}

@@ -4,17 +4,19 @@ K {}
 V {}
 S {}
 E {}
-T {pbias.sch    PMOS bias replica for both cores} -400 -520 0 0 0.4 0.4 {}
-T {3/0.15: replica of one 5 um core finger at 1:20 per core} 80 -260 0 0 0.2 0.2 {}
-T {about 8 kohm: 90 uA reference, 1.8 mA per core at tt} 80 -60 0 0 0.2 0.2 {}
-T {2/0.15: cuts the reference while disabled, vbias rises to vdd} 80 140 0 0 0.2 0.2 {}
+T {pbias.sch    Constant-gm bias of the core PMOS} -400 -520 0 0 0.4 0.4 {}
+T {3/0.2: replica of the core PMOS at 1:50} 80 -360 0 0 0.2 0.2 {}
+T {4x the replica with its source resistor: gm of the replica is set by the resistor, so the core gm holds over corners} 280 -360 0 0 0.2 0.2 {}
+T {NMOS mirror at L = 1 closes the loop} 80 40 0 0 0.2 0.2 {}
+T {4/4 starter: a few uA into the replica so the zero-current state is left} -300 -60 0 0 0.2 0.2 {}
+T {2/0.15: cuts every path while disabled, vbias rises to vdd} 80 240 0 0 0.2 0.2 {}
 C {opin.sym} -500 -450 0 0 {name=p1 lab=vbias}
 C {ipin.sym} -500 -420 0 0 {name=p2 lab=en}
 C {iopin.sym} -500 -390 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -500 -360 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=Mr
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Ma
 W=3
-L=0.15
+L=0.2
 nf=1
 mult=1
 ad=0.87
@@ -26,33 +28,105 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=vbias}
-C {lab_pin.sym} -20 -200 0 0 {name=l3 lab=vbias}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 0 0 0 {name=Rref
-L=8
+C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=vbias}
+C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vbias}
+C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -400 0 0 {name=Rs
+L=2.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=vbias}
-C {lab_pin.sym} 0 30 0 0 {name=l6 lab=nref}
-C {lab_pin.sym} -20 0 0 0 {name=l7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Men
-W=2
-L=0.15
+C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=xs}
+C {lab_pin.sym} 180 -400 0 0 {name=l7 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=Mb
+W=12
+L=0.2
+nf=4
+mult=1
+ad=1.74
+pd=13.16
+as=2.61
+ps=19.74
+nrd=0.0242 nrs=0.0242
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -330 0 0 {name=l8 lab=xs}
+C {lab_pin.sym} 220 -270 0 0 {name=l9 lab=nb}
+C {lab_pin.sym} 180 -300 0 0 {name=l10 lab=vbias}
+C {lab_pin.sym} 220 -300 0 0 {name=l11 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mc
+W=4
+L=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 170 0 0 {name=l8 lab=nref}
-C {lab_pin.sym} 20 230 0 0 {name=l9 lab=vss}
-C {lab_pin.sym} -20 200 0 0 {name=l10 lab=en}
-C {lab_pin.sym} 20 200 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 20 -30 0 0 {name=l12 lab=vbias}
+C {lab_pin.sym} 20 30 0 0 {name=l13 lab=ns}
+C {lab_pin.sym} -20 0 0 0 {name=l14 lab=nb}
+C {lab_pin.sym} 20 0 0 0 {name=l15 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Md
+W=4
+L=1
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -30 0 0 {name=l16 lab=nb}
+C {lab_pin.sym} 220 30 0 0 {name=l17 lab=ns}
+C {lab_pin.sym} 180 0 0 0 {name=l18 lab=nb}
+C {lab_pin.sym} 220 0 0 0 {name=l19 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Men
+W=8
+L=0.15
+nf=2
+mult=1
+ad=1.16
+pd=8.58
+as=2.32
+ps=17.16
+nrd=0.0362 nrs=0.0362
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 0 {name=l20 lab=ns}
+C {lab_pin.sym} 20 230 0 0 {name=l21 lab=vss}
+C {lab_pin.sym} -20 200 0 0 {name=l22 lab=en}
+C {lab_pin.sym} 20 200 0 0 {name=l23 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -300 0 0 0 {name=Mst
+W=0.42
+L=4
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69 nrs=0.69
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -280 -30 0 0 {name=l24 lab=vbias}
+C {lab_pin.sym} -280 30 0 0 {name=l25 lab=ns}
+C {lab_pin.sym} -320 0 0 0 {name=l26 lab=en}
+C {lab_pin.sym} -280 0 0 0 {name=l27 lab=vss}

@@ -1,0 +1,123 @@
+Design review
+=============
+
+1. Findings and their cover
+---------------------------
+
+The plan was reviewed before design work by hand calculation, and a second set of
+cases was worked through the band-select plan later. The table below gives each
+finding with its failing case, severity, fix, the test or run that covers it and its
+result now. Results name the run that made them and come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 24 18 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - DR1
+     - Varactor gates tied to the tank sit at one lvt Vgs and stay in depletion over the control range, so the bands collapse at ss_cold.
+     - blocker
+     - Gates AC-coupled through cap_mim_m3_1 and biased through res_high_po so the C-V transition lies inside the control range.
+     - benches/varactor_cv.sp at three corners; tuning row at every corner with the vctrl of each point printed.
+     - RESULT_DR1
+   * - DR2
+     - The tail-less DC-coupled pair's current follows vdd minus two thresholds, so it either fails to start at ss_cold or exceeds the power budget at tt.
+     - blocker
+     - Measured first; the rule failed, so the PMOS gates are AC-coupled and biased from the pbias replica.
+     - benches/dc_pair.sp at tt and ss_cold (the bias decision note); startup and power rows.
+     - RESULT_DR2
+   * - DR3
+     - With in-phase coupling both phase orders grow alike, so a part can settle with Q leading.
+     - serious
+     - Capacitive degeneration of each core's sources (1 pF MIM at sp and sn) gives the coupling a phase that favours Q lagging.
+     - Project rows sequence_start and sequence_reenable at every corner, codes 0 and 3, both vctrl ends.
+     - RESULT_DR3
+   * - DR4
+     - A model centred on the LC frequency misses the oscillation by m/2Q (2.3 to 4.6%).
+     - serious
+     - Code frequencies and gain from block runs of qcore with both coils and the buffers' load.
+     - model_freq row (model not built yet).
+     - open, in the pending list (model)
+   * - DR5
+     - The capacitance table did not sum and the MIM corner was understated, which left about 1% of coverage at ff_hot.
+     - serious
+     - Coverage budgeted on the oscillation frequency with 3% at both ends.
+     - tuning at every corner; the crossings run outside CI (step 2).
+     - RESULT_DR5
+   * - DR6
+     - A tuning point stepped through the 200 ns vctrl filter reads only a quarter of its step, so gap_mhz fails a design that covers the band.
+     - serious
+     - Every tuning point starts from its own enabled operating point with code and vctrl held, and is measured over its last 10 ns.
+     - tests/test_measure_tuning.py and tests/test_measure_startup.py (stepped-frequency records); tuning bench prints every vctrl.
+     - extractor tests pass; RESULT_DR6
+   * - DR7
+     - The halved-MSB fault is caught by no row, and reversed secondaries lock at 0 or 180 degrees rather than with Q leading.
+     - serious
+     - Faults restated: coil B's primary swapped, caught by function_tt; MSB gate tied to vss in the third step.
+     - Fault coil_b_swapped in signoff/qvco.toml.
+     - RESULT_DR7
+   * - DR8
+     - The band search with en low, en toggled, a window opened before start-up, or refclk stopped, ends on a wrong code.
+     - serious
+     - Band-select rules of the plan (third step).
+     - bandsel bench (not built yet).
+     - open, in the pending list (bandsel)
+   * - DR9
+     - A shared switched ground couples the cores' currents in phase and costs 1 to 2 degrees of quadrature.
+     - serious
+     - One footer per core (enable block) and 101 pF of vdd decoupling in the macro, vdd fed through 1 ohm.
+     - function rows at every corner.
+     - RESULT_DR9
+   * - DR10
+     - The locked rows imply about 230 CPU minutes.
+     - minor
+     - Bench times measured and recorded.
+     - The bench time table in the README.
+     - RESULT_DR10
+   * - DR11
+     - power_mw and i_ua read only vdd.
+     - minor
+     - Both sum every supply the benches drive (vdd now, vddd once the prescaler exists).
+     - startup and disabled benches.
+     - done for vdd; vddd comes with the prescaler
+   * - DR12
+     - At ss_cold a buffer input sees about 0.13 V peak, so 60% swing is not assured.
+     - minor
+     - Buffer sized for 80% swing from 0.1 V peak at ss_cold.
+     - benches/buffer_block.sp at ss_cold; buffer_swing row at every corner.
+     - RESULT_DR12
+   * - DR13
+     - Breaking the buffer loop inside its feedback resistor with one injection misreads the loop gain.
+     - minor
+     - Tian's double injection with the DC path kept, on a probe copy of the buffer netlist.
+     - buffer_loop row at every corner.
+     - RESULT_DR13
+   * - BS1
+     - A successive search rounds one way, so at 2.40 GHz it can keep a code whose range does not reach the target.
+     - serious
+     - vctrl held at vdd/2 during the search and the comparison offset by half an array step, which picks the nearest code; the testbench checks that the chosen code's range holds the target.
+     - bandsel bench (not built yet).
+     - open, in the pending list (bandsel_nearest_code)
+   * - BS2
+     - If refclk stops during the search, the cores stay forced on with en low and draw about 5 mA.
+     - serious
+     - A timeout counted on the prescaler output returns the cores to en and applies the pin code.
+     - bandsel bench and a disabled-current case with a stopped refclk (not built yet).
+     - open, in the pending list (bandsel_refclk_timeout)
+   * - BS3
+     - No row checks that the transistor prescaler divides by 16 at slow corners from a 60% swing.
+     - serious
+     - A project row simulating the prescaler driven by the real buffer at every corner, code 0 and the highest vctrl, requiring 16 input cycles per output cycle.
+     - prescaler row (not built yet).
+     - open, in the pending list (prescaler_divide_row)
+   * - BS4
+     - Neither the target count nor the refclk frequency is defined, so a user's refclk can select a code that misses the wanted frequency.
+     - serious
+     - refclk defined as the wanted output frequency divided by 25 (96 to 104 MHz), with the wait, window and target derived from it and stated in the pin table.
+     - bandsel bench (not built yet).
+     - open, in the pending list (bandsel_refclk_ratio)

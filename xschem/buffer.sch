@@ -1,0 +1,200 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {buffer.sch   AC-coupled self-biased inverter output buffer} -400 -760 0 0 0.4 0.4 {}
+C {ipin.sym} -400 -600 0 0 {name=p1 lab=in}
+C {opin.sym} -400 -560 0 0 {name=p2 lab=out}
+C {ipin.sym} -400 -520 0 0 {name=p3 lab=en}
+C {iopin.sym} -400 -480 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -400 -440 0 0 {name=p5 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -400 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -430 0 0 {name=l1 sig_type=std_logic lab=gin}
+C {lab_pin.sym} 0 -370 0 0 {name=l2 sig_type=std_logic lab=in}
+T {C1 8x8 um, about 0.13 pF: keeps 90% of the tank swing on gin.
+Bottom plate (c1) faces the low-impedance tank.} 60 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 -200 0 0 {name=R1 L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 -230 0 0 {name=l3 sig_type=std_logic lab=x}
+C {lab_pin.sym} 0 -170 0 0 {name=l4 sig_type=std_logic lab=gin}
+C {lab_pin.sym} -20 -200 0 0 {name=l5 sig_type=std_logic lab=vss}
+T {R1 about 10k: bias time constant near 1.6 ns with C1.
+A longer resistor adds little swing and more input capacitance.} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=M1
+L=0.35
+W=8
+nf=8
+mult=1
+ad=1.16
+pd=10.32
+as=1.45
+ps=12.9
+nrd=0.03625 nrs=0.03625
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -420 0 0 {name=l6 sig_type=std_logic lab=gin}
+C {lab_pin.sym} 620 -420 0 0 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -450 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -390 0 0 {name=l9 sig_type=std_logic lab=x}
+T {M1 8/0.35, 1 um fingers: lvt at its minimum length, since pfet_01v8
+at ss_cold (1.5 V, 0 C) leaves the trip point in deep subthreshold.} 660 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -260 0 0 {name=M2
+L=0.15
+W=3.5
+nf=1
+mult=1
+ad=1.015
+pd=7.58
+as=1.015
+ps=7.58
+nrd=0.08286 nrs=0.08286
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -260 0 0 {name=l10 sig_type=std_logic lab=gin}
+C {lab_pin.sym} 620 -260 0 0 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -290 0 0 {name=l12 sig_type=std_logic lab=x}
+C {lab_pin.sym} 620 -230 0 0 {name=l13 sig_type=std_logic lab=foot}
+T {M2 3.5/0.15: trip point near 0.8 V with M1. Sized for the 0.5 mW
+budget at tt, since the tank gives far more than 0.1 V peak.} 660 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M3
+L=0.15
+W=12
+nf=2
+mult=1
+ad=1.74
+pd=12.58
+as=3.48
+ps=25.16
+nrd=0.02417 nrs=0.02417
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -100 0 0 {name=l14 sig_type=std_logic lab=en}
+C {lab_pin.sym} 620 -100 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 -130 0 0 {name=l16 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 620 -70 0 0 {name=l17 sig_type=std_logic lab=vss}
+T {M3 12/0.15 footer: 20 mV drop at tt. Standard Vt keeps
+the disabled leakage of the lvt stage at picoamperes.} 660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -420 0 0 {name=M6
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -420 0 0 {name=l18 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1320 -420 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -450 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -390 0 0 {name=l21 sig_type=std_logic lab=x}
+T {M6 0.5/0.15: pulls x high while disabled,
+so out parks low. Minimum size to keep x light.} 1360 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 80 0 0 {name=M4
+L=0.35
+W=7
+nf=7
+mult=1
+ad=1.16
+pd=10.32
+as=1.16
+ps=10.32
+nrd=0.04143 nrs=0.04143
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 80 0 0 {name=l22 sig_type=std_logic lab=x}
+C {lab_pin.sym} 620 80 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 50 0 0 {name=l24 sig_type=std_logic lab=vh}
+C {lab_pin.sym} 620 110 0 0 {name=l25 sig_type=std_logic lab=out}
+T {M4 7/0.35: drives 25 fF across the rail at 2.5 GHz.
+Ratio with M5 matches the first stage trip point.} 660 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 240 0 0 {name=M5
+L=0.15
+W=3
+nf=1
+mult=1
+ad=0.87
+pd=6.58
+as=0.87
+ps=6.58
+nrd=0.09667 nrs=0.09667
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 580 240 0 0 {name=l26 sig_type=std_logic lab=x}
+C {lab_pin.sym} 620 240 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 210 0 0 {name=l28 sig_type=std_logic lab=out}
+C {lab_pin.sym} 620 270 0 0 {name=l29 sig_type=std_logic lab=vss}
+T {M5 3/0.15: pull-down, holds out low while disabled.} 660 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 80 0 0 {name=M7
+L=0.15
+W=40
+nf=20
+mult=1
+ad=5.8
+pd=45.8
+as=6.38
+ps=50.38
+nrd=0.00725 nrs=0.00725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 80 0 0 {name=l30 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 80 0 0 {name=l31 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 50 0 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 110 0 0 {name=l33 sig_type=std_logic lab=vh}
+T {M7 40/0.15 header: M4 alone leaks 1.6 uA at ff_hot when off.
+Wide, because its drop costs swing at ss_cold.} 1360 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -260 0 0 {name=M8
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -260 0 0 {name=l34 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1320 -260 0 0 {name=l35 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -290 0 0 {name=l36 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 -230 0 0 {name=l37 sig_type=std_logic lab=enb}
+T {M8 1/0.15, M9 0.5/0.15: enable inverter for M7,
+static load only.} 1360 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=M9
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 -100 0 0 {name=l38 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1320 -100 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 -130 0 0 {name=l40 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 -70 0 0 {name=l41 sig_type=std_logic lab=vss}
