@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {crcore.sch    Current-reuse cross-coupled core} -200 -420 0 0 0.4 0.4 {}
-T {150/0.2 in 30 fingers: 1.9 mA at tt from the 1:50 mirror, L = 0.2 halves gds} 260 -260 0 0 0.2 0.2 {}
-T {lvt 80/0.25 in 16 fingers: diode through the primary, most of the core's gm, L = 0.25 for low gds} 260 60 0 0 0.2 0.2 {}
+T {150/0.2 in 30 fingers: 1.36 mA at tt from the 1:50 mirror, L = 0.2 halves gds} 260 -260 0 0 0.2 0.2 {}
+T {lvt 240/0.25 in 48 fingers: diode through the primary, 22 mS at tt and 19 mS at ss_cold, L = 0.25 for low gds} 260 60 0 0 0.2 0.2 {}
 T {0.2 pF: about half the tank swing on the PMOS gate, which limits the current rise while oscillating} -60 -140 0 0 0.2 0.2 {}
-T {11 kohm: bias settles in 10 ns, loads the tank with over 20 kohm} -330 -140 0 0 0.2 0.2 {}
+T {11 kohm: gate bias settles in about 5 ns, loads the tank with over 20 kohm} -330 -140 0 0 0.2 0.2 {}
 T {1 pF at each source: coupling phase network, favours Q lagging} 440 -120 0 0 0.2 0.2 {}
-T {0.37 pF each way: fixed tank capacitance, antiparallel so op and on see the same bottom plate} 600 -300 0 0 0.2 0.2 {}
+T {0.33 pF each way: fixed tank capacitance, antiparallel so op and on see the same bottom plate} 600 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=op}
 C {iopin.sym} -400 -320 0 0 {name=p2 lab=on}
 C {iopin.sym} -400 -290 0 0 {name=p3 lab=sp}
@@ -37,15 +37,15 @@ C {lab_pin.sym} 220 -170 0 0 {name=l2 lab=op}
 C {lab_pin.sym} 180 -200 0 0 {name=l3 lab=pg}
 C {lab_pin.sym} 220 -200 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=Mn
-W=80
+W=240
 L=0.25
-nf=16
+nf=48
 mult=1
-ad=11.6
-pd=84.64
-as=13.05
-ps=95.22
-nrd=0.00362 nrs=0.00362
+ad=34.8
+pd=253.9
+as=36.25
+ps=264.5
+nrd=0.001208 nrs=0.001208
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -71,9 +71,9 @@ C {lab_pin.sym} 400 -170 0 0 {name=l15 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=Csn model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 70 0 0 {name=l16 lab=sn}
 C {lab_pin.sym} 400 130 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Ctp model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Ctp model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l18 lab=op}
 C {lab_pin.sym} 600 -170 0 0 {name=l19 lab=on}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Ctn model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Ctn model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 0 {name=l20 lab=on}
 C {lab_pin.sym} 700 -170 0 0 {name=l21 lab=op}
