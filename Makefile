@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists deps tools sim test pytest signoff clean
+.PHONY: all netlists deps tools sim blocks plots test pytest signoff clean
 
 all: netlists
 
@@ -39,14 +39,28 @@ tools:
 	@test -f $(XSCHEMRC) || { echo "no sky130A xschemrc under $(PDK_ROOT)"; exit 1; }
 
 deps:
-	@$(PYTHON) -c 'import numpy, scipy, pytest' 2> /dev/null || \
-	    $(PYTHON) -m pip install --quiet numpy scipy pytest
+	@$(PYTHON) -c 'import numpy, pytest' 2> /dev/null || \
+	    $(PYTHON) -m pip install --quiet numpy pytest
 
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 sim: netlists deps
 	signoff sim signoff/qvco.toml startup --corner tt
+
+# block benches and the bias decision at the three corners, outside CI
+blocks: netlists deps
+	@for bench in varactor_cv capbank_block buffer_block dc_pair coupling; do \
+	    for corner in tt ss_cold ff_hot; do \
+	        signoff sim benches/blocks.toml $$bench --corner $$corner \
+	            --out build/signoff/blocks.$$bench.$$corner || exit 1; \
+	    done; \
+	done
+
+# datasheet plots from the last sign-off run, outside CI
+plots:
+	@$(PYTHON) -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) scripts/plots.py
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -55,7 +69,9 @@ signoff: netlists deps
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
-	done; exit $$status
+	done; \
+	$(PYTHON) scripts/bench_times.py || status=1; \
+	exit $$status
 
 test: pytest signoff
 

@@ -7,7 +7,7 @@ Core bias decision
 One tail-less core (pfet_01v8 100/0.15, nfet_01v8_lvt 40/0.15) was simulated with its
 coil, the other coil's secondaries in its source leads and an ideal 1.65 pF standing in
 for the tank of code 3 at vctrl 0.2 V. The run is ``signoff sim
-benches/bias_decision.toml dc_pair --corner tt`` and the same at ``ss_cold``
+benches/blocks.toml dc_pair --corner tt`` and the same at ``ss_cold``
 (schematic, deck benches/dc_pair.sp). The results are listed in the table below.
 
 =========  ===========  ==================  =====================  =====================

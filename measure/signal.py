@@ -82,14 +82,19 @@ def time_mean(time, value, begin, finish):
 
 
 def phase_lag_deg(reference, lagging, begin, finish):
-    """Mean delay of each lagging crossing after a reference one, in degrees of its period."""
+    """Mean delay of the next lagging crossing after each reference one, in degrees of its period."""
+    inside_reference = np.count_nonzero((reference >= begin) & (reference <= finish))
+    inside_lagging = np.count_nonzero((lagging >= begin) & (lagging <= finish))
+    if abs(inside_reference - inside_lagging) > 1:
+        raise MeasureError(f"{inside_lagging} lagging against {inside_reference} reference crossings: "
+                           "the signals do not run at one frequency")
     lags = []
     for first, second in zip(reference[:-1], reference[1:]):
         if first < begin or second > finish:
             continue
-        later = lagging[(lagging >= first) & (lagging < second)]
-        if len(later) != 1:
-            raise MeasureError("lagging signal does not cross once per reference cycle")
+        later = lagging[lagging >= first]
+        if len(later) == 0:
+            raise MeasureError("no lagging crossing after a reference crossing")
         lags.append(360.0 * (later[0] - first) / (second - first))
     if not lags:
         raise MeasureError(f"no whole reference cycle inside {begin:.3g} to {finish:.3g} s")

@@ -59,6 +59,20 @@ def test_output_lag(tmp_path, lag):
     assert figures_of(tmp_path, lag_deg=lag)["q_lag_deg"] == pytest.approx(lag, abs=0.3)
 
 
+@pytest.mark.parametrize("lag", [0.5, 359.5, 180.0])
+def test_output_lag_near_in_phase(tmp_path, lag):
+    found = figures_of(tmp_path, lag_deg=lag)["q_lag_deg"]
+    assert min(abs(found - lag), 360 - abs(found - lag)) < 0.3
+
+
+def test_lag_of_signals_at_two_frequencies_fails():
+    time = np.arange(0, 200 * NS, 2e-12)
+    reference = signal.rising_crossings(time, np.sin(2 * np.pi * 2.5e9 * time))
+    doubled = signal.rising_crossings(time, np.sin(2 * np.pi * 5.0e9 * time - 1.0))
+    with pytest.raises(MeasureError, match="one frequency"):
+        signal.phase_lag_deg(reference, doubled, 180 * NS, 200 * NS)
+
+
 def test_quadrature_error_prints_difference(tmp_path, capsys):
     path = write_table(tmp_path / "startup.dat", startup_record(lag_deg=93.0), STARTUP_COLUMNS)
     assert startup.main([str(path), "--vdd", "1.6", "--quadrature"]) == 0

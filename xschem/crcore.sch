@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {crcore.sch    Current-reuse cross-coupled core} -200 -420 0 0 0.4 0.4 {}
-T {150/0.2 in 30 fingers: 1.36 mA at tt from the 1:50 mirror, L = 0.2 halves gds} 260 -260 0 0 0.2 0.2 {}
+T {150/0.2 in 30 fingers: 1.38 mA at tt from the 1:50 mirror, L = 0.2 halves gds} 260 -260 0 0 0.2 0.2 {}
 T {lvt 240/0.25 in 48 fingers: diode through the primary, 22 mS at tt and 19 mS at ss_cold, L = 0.25 for low gds} 260 60 0 0 0.2 0.2 {}
 T {0.2 pF: about half the tank swing on the PMOS gate, which limits the current rise while oscillating} -60 -140 0 0 0.2 0.2 {}
 T {11 kohm: gate bias settles in about 5 ns, loads the tank with over 20 kohm} -330 -140 0 0 0.2 0.2 {}
-T {1 pF at each source: coupling phase network, favours Q lagging} 440 -120 0 0 0.2 0.2 {}
-T {0.33 pF each way: fixed tank capacitance, antiparallel so op and on see the same bottom plate} 600 -300 0 0 0.2 0.2 {}
+T {Coupling phase network: 10 ohm and 3 pF at each source delay the injected current by 25 to 40 degrees over the band, which favours Q lagging} 300 -330 0 0 0.2 0.2 {}
+T {0.28 pF each way: fixed tank capacitance, antiparallel so op and on see the same bottom plate} 600 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=op}
 C {iopin.sym} -400 -320 0 0 {name=p2 lab=on}
 C {iopin.sym} -400 -290 0 0 {name=p3 lab=sp}
@@ -32,7 +32,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=sp}
+C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=spm}
 C {lab_pin.sym} 220 -170 0 0 {name=l2 lab=op}
 C {lab_pin.sym} 180 -200 0 0 {name=l3 lab=pg}
 C {lab_pin.sym} 220 -200 0 0 {name=l4 lab=vdd}
@@ -51,7 +51,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 220 70 0 0 {name=l5 lab=on}
-C {lab_pin.sym} 220 130 0 0 {name=l6 lab=sn}
+C {lab_pin.sym} 220 130 0 0 {name=l6 lab=snm}
 C {lab_pin.sym} 180 100 0 0 {name=l7 lab=op}
 C {lab_pin.sym} 220 100 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=Cc model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -65,15 +65,37 @@ mult=1}
 C {lab_pin.sym} -150 -230 0 0 {name=l11 lab=vbias}
 C {lab_pin.sym} -150 -170 0 0 {name=l12 lab=pg}
 C {lab_pin.sym} -170 -200 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=Csp model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 -230 0 0 {name=l14 lab=sp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -200 0 0 {name=Csp1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 -230 0 0 {name=l14 lab=spm}
 C {lab_pin.sym} 400 -170 0 0 {name=l15 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=Csn model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 70 0 0 {name=l16 lab=sn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 100 0 0 {name=Csn1 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 70 0 0 {name=l16 lab=snm}
 C {lab_pin.sym} 400 130 0 0 {name=l17 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Ctp model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -200 0 0 {name=Ctp model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l18 lab=op}
 C {lab_pin.sym} 600 -170 0 0 {name=l19 lab=on}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Ctn model=cap_mim_m3_1 W=12.5 L=12.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -200 0 0 {name=Ctn model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 0 {name=l20 lab=on}
 C {lab_pin.sym} 700 -170 0 0 {name=l21 lab=op}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -200 0 0 {name=Csp2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 -230 0 0 {name=l22 lab=spm}
+C {lab_pin.sym} 480 -170 0 0 {name=l23 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 100 0 0 {name=Csn2 model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 70 0 0 {name=l24 lab=snm}
+C {lab_pin.sym} 480 130 0 0 {name=l25 lab=vss}
+C {sky130_fd_pr/res_generic_po.sym} 320 -280 0 0 {name=Rsp
+W=5
+L=1
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 -310 0 0 {name=l26 lab=sp}
+C {lab_pin.sym} 320 -250 0 0 {name=l27 lab=spm}
+C {sky130_fd_pr/res_generic_po.sym} 320 180 0 0 {name=Rsn
+W=5
+L=1
+model=res_generic_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 320 150 0 0 {name=l28 lab=snm}
+C {lab_pin.sym} 320 210 0 0 {name=l29 lab=sn}

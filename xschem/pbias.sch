@@ -6,7 +6,7 @@ S {}
 E {}
 T {pbias.sch    Constant-gm bias of the core PMOS} -400 -520 0 0 0.4 0.4 {}
 T {3/0.2: replica of the core PMOS at 1:50} 80 -360 0 0 0.2 0.2 {}
-T {4x the replica with 5 kohm in its source: gm of the replica is set by the resistor, so the core gm holds within 15% over corners} 280 -360 0 0 0.2 0.2 {}
+T {4x the replica with 4 kohm in its source: gm of the replica is set by the resistor, so the core gm holds within 15% over corners} 280 -360 0 0 0.2 0.2 {}
 T {NMOS mirror at L = 1 closes the loop} 80 40 0 0 0.2 0.2 {}
 T {0.42/4 starter: a few uA into the replica so the zero-current state is left} -300 -60 0 0 0.2 0.2 {}
 T {8/0.15: cuts every path while disabled, vbias rises to vdd} 80 240 0 0 0.2 0.2 {}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=vbias}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vbias}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -400 0 0 {name=Rs
-L=5
+L=4
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
