@@ -24,19 +24,19 @@ result now. Results name the run that made them and come from the schematic.
      - blocker
      - Gates AC-coupled through cap_mim_m3_1 and biased through res_high_po so the C-V transition lies inside the control range.
      - benches/varactor_cv.sp at three corners; tuning row at every corner with the vctrl of each point printed.
-     - RESULT_DR1
+     - C-V monotonic at all three corners, transition at vctrl 0.96 V (tt), 0.84 V (ss_cold) and 1.09 V (ff_hot), swing 0.21 to 0.25 pF; coverage met at every corner with each point's vctrl printed
    * - DR2
      - The tail-less DC-coupled pair's current follows vdd minus two thresholds, so it either fails to start at ss_cold or exceeds the power budget at tt.
      - blocker
      - Measured first; the rule failed, so the PMOS gates are AC-coupled and biased from the pbias replica.
      - benches/dc_pair.sp at tt and ss_cold (the bias decision note); startup and power rows.
-     - RESULT_DR2
+     - rule failed (DC pair: no start-up at ss_cold, 2.1 mA at tt); with pbias every code settles at ss_cold (least amplitude 99.1% of final) and power at tt is 8.29 mW at code 0
    * - DR3
      - With in-phase coupling both phase orders grow alike, so a part can settle with Q leading.
      - serious
-     - Capacitive degeneration of each core's sources (1 pF MIM at sp and sn) gives the coupling a phase that favours Q lagging.
+     - 10 ohm and 3 pF at each core source delay the injected current, which favours Q lagging.
      - Project rows sequence_start and sequence_reenable at every corner, codes 0 and 3, both vctrl ends.
-     - RESULT_DR3
+     - coupling lags by 19 to 44 degrees over corners and band (coupling bench); both sequence rows met at every corner, 89.6 to 89.9 degrees
    * - DR4
      - A model centred on the LC frequency misses the oscillation by m/2Q (2.3 to 4.6%).
      - serious
@@ -48,19 +48,19 @@ result now. Results name the run that made them and come from the schematic.
      - serious
      - Coverage budgeted on the oscillation frequency with 3% at both ends.
      - tuning at every corner; the crossings run outside CI (step 2).
-     - RESULT_DR5
+     - coverage met: lowest frequency 2.360 GHz at ff_hot, highest 2.765 GHz at ss_cold, no gap; crossings not run yet (pending)
    * - DR6
      - A tuning point stepped through the 200 ns vctrl filter reads only a quarter of its step, so gap_mhz fails a design that covers the band.
      - serious
      - Every tuning point starts from its own enabled operating point with code and vctrl held, and is measured over its last 10 ns.
      - tests/test_measure_tuning.py and tests/test_measure_startup.py (stepped-frequency records); tuning bench prints every vctrl.
-     - extractor tests pass; RESULT_DR6
+     - extractor tests pass; tuning at tt, code 2, vctrl 0.799 V reads 2.3902 GHz against 2.3823 GHz from the 200 ns startup run (0.33% apart)
    * - DR7
      - The halved-MSB fault is caught by no row, and reversed secondaries lock at 0 or 180 degrees rather than with Q leading.
      - serious
      - Faults restated: coil B's primary swapped, caught by function_tt; MSB gate tied to vss in the third step.
      - Fault coil_b_swapped in signoff/qvco.toml.
-     - RESULT_DR7
+     - the fault is planted; at code 3 the swapped coil leaves the cores too slow to toggle the outputs by 200 ns, so function_tt has no value there and the fault is a listed miss; codes 0 and 2 lock near 0 degrees
    * - DR8
      - The band search with en low, en toggled, a window opened before start-up, or refclk stopped, ends on a wrong code.
      - serious
@@ -72,13 +72,13 @@ result now. Results name the run that made them and come from the schematic.
      - serious
      - One footer per core (enable block) and 101 pF of vdd decoupling in the macro, vdd fed through 1 ohm.
      - function rows at every corner.
-     - RESULT_DR9
+     - function met at every corner, 89.5 to 89.8 degrees with no mismatch
    * - DR10
      - The locked rows imply about 230 CPU minutes.
      - minor
      - Bench times measured and recorded.
      - The bench time table in the README.
-     - RESULT_DR10
+     - a whole sign-off run takes about 4 minutes on 8 cores; per-bench times in the README
    * - DR11
      - power_mw and i_ua read only vdd.
      - minor
@@ -90,13 +90,13 @@ result now. Results name the run that made them and come from the schematic.
      - minor
      - Buffer sized for 80% swing from 0.1 V peak at ss_cold.
      - benches/buffer_block.sp at ss_cold; buffer_swing row at every corner.
-     - RESULT_DR12
+     - macro swing met at every corner (least 62.3% at ss_cold, code 3); the block budget of 80% from 0.1 V peak is not met (47% at ss_cold) after the stages were narrowed for power
    * - DR13
      - Breaking the buffer loop inside its feedback resistor with one injection misreads the loop gain.
      - minor
      - Tian's double injection with the DC path kept, on a probe copy of the buffer netlist.
      - buffer_loop row at every corner.
-     - RESULT_DR13
+     - phase margin 74.5 to 80.5 degrees; the step-response check (2.8% overshoot at tt) was run on the first buffer sizing and not repeated after the stages were narrowed
    * - BS1
      - A successive search rounds one way, so at 2.40 GHz it can keep a code whose range does not reach the target.
      - serious

@@ -9,7 +9,7 @@ T {150/0.2 in 30 fingers: 1.38 mA at tt from the 1:50 mirror, L = 0.2 halves gds
 T {lvt 240/0.25 in 48 fingers: diode through the primary, 22 mS at tt and 19 mS at ss_cold, L = 0.25 for low gds} 260 60 0 0 0.2 0.2 {}
 T {0.2 pF: about half the tank swing on the PMOS gate, which limits the current rise while oscillating} -60 -140 0 0 0.2 0.2 {}
 T {11 kohm: gate bias settles in about 5 ns, loads the tank with over 20 kohm} -330 -140 0 0 0.2 0.2 {}
-T {Coupling phase network: 10 ohm and 3 pF at each source delay the injected current by 25 to 40 degrees over the band, which favours Q lagging} 300 -330 0 0 0.2 0.2 {}
+T {Coupling phase network: 10 ohm and 3 pF at each source delay the injected current by 24 to 36 degrees over the band at tt, which favours Q lagging} 300 -330 0 0 0.2 0.2 {}
 T {0.28 pF each way: fixed tank capacitance, antiparallel so op and on see the same bottom plate} 600 -300 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -350 0 0 {name=p1 lab=op}
 C {iopin.sym} -400 -320 0 0 {name=p2 lab=on}

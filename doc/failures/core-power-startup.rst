@@ -28,6 +28,10 @@ Every attempt below is a startup bench run at tt and ss_cold (schematic), with p
      - lvt widened to 240/0.25 and the fixed tank capacitance trimmed
      - 8.7, 7.6, 7.1
      - every code settles; least buffer swing 61.6% at code 3
+   * - 5
+     - 10 ohm and 3 pF source network added (see the coupling phase note), bias resistor 4 kohm, fixed tank capacitance 0.28 pF each way
+     - 8.3, 7.5, 7.2
+     - every code settles (least amplitude 99.1% of final); least buffer swing 62.3% at code 3
 
 The fix that held was a wider lvt NMOS at L = 0.25 um, which gives most of the core's transconductance at a better gm/Id and lower gds, with the PMOS coupled at about half the tank swing to limit its class-C current.
 The constant-gm bias keeps the NMOS gm within 15% from tt to ss_cold, where the resistor reference lost more than half its current.

@@ -19,9 +19,34 @@ rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky
 
 The table below gives the figures at tt (1.6 V, 25 C) from `signoff run signoff/qvco.toml`. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Limits are the specification's.
 
-RESULTS_TABLE
+| Figure | Value at tt | Limit | Run | Netlist |
+|---|---|---|---|---|
+| Q lag at the outputs, codes 0, 2, 3 | 89.73, 89.68, 89.69 deg | 85 to 95 deg | startup | schematic |
+| Final frequency, codes 0, 2, 3 (vctrl = vdd/2) | 2.661, 2.382, 2.274 GHz | | startup | schematic |
+| Frequency error from 100 ns, worst code | 0.055 % | 1 % or less | startup | schematic |
+| Tank amplitude from 100 ns, least code | 99.98 % of final | 90 % or more | startup | schematic |
+| Supply power, codes 0, 2, 3 | 8.29, 7.52, 7.17 mW | 9 mW or less | startup | schematic |
+| Output swing from 100 ns, least | 100.2 % of vdd | 60 % or more | startup | schematic |
+| Tuning range over codes and vctrl | 2.241 to 2.876 GHz, no gap in 2.4 to 2.6 | 2.4 to 2.6 GHz covered | tuning | schematic |
+| Quadrature error, mean and 3 sigma, 30 samples | -0.61 +/- 3.04 deg (-3.65 to 2.43) | within +/- 5 deg | quadrature | schematic |
+| Q lag after a Q-leading start and re-enable | 89.71 to 89.89 deg | 85 to 95 deg (own row) | sequence | schematic |
+| Buffer self-bias loop phase margin | 75.0 deg | 45 deg or more | buffer_loop | schematic |
+| I/Q amplitude imbalance (stretch) | 1.09 % worst | 5 % or less | startup | schematic |
+| Phase noise at 1 MHz, code 2 (stretch, Leeson estimate) | -109.1 dBc/Hz | -105 dBc/Hz or better | noise | schematic |
+| Disabled supply current (ff_hot only) | 0.44 uA | 2 uA or less | disabled | schematic |
 
-The rows at ss_cold (1.5 V, 0 C) and ff_hot (1.7 V, 85 C) are listed in doc/results.md with the same run.
+Every row also holds at ss_cold (1.5 V, 0 C) and ff_hot (1.7 V, 85 C). The full table of that run, with the worst corner of each row, is in doc/results.md, and `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves at the three corners (doc/plots/tuning.png) from it.
+
+![Tuning at three corners](doc/plots/tuning.png)
+
+Changes from the published transformer-feedback, current-reuse design are listed below with their reasons. The datasheet, which is not written yet, will carry them too.
+
+| Change | Reason | Record |
+|---|---|---|
+| PMOS gates AC-coupled and biased from a constant-gm replica (pbias), NMOS still diode-connected through the primary | the DC-coupled pair did not start at ss_cold and drew 2.1 mA per core at tt | doc/bias_decision.rst |
+| 10 ohm and 3 pF at each core source | gives the coupling a 19 to 44 degree lag, so the Q-lagging order is favoured | doc/failures/core-coupling-phase.rst |
+| 1.5 to 1.7 V supply with nfet_01v8_lvt and pfet_01v8 cores | both thresholds and overdrive must fit below the supply when slow and cold | the specification |
+| lvt inverters in the buffers | standard-Vt inverters gave about 20% swing at ss_cold | doc/failures/buffer-standard-vt-swing.rst |
 
 ## 2 Pins
 
