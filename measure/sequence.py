@@ -7,7 +7,7 @@ import os
 import sys
 
 from .startup import OUTPUTS, output_lag
-from .waves import MeasureError, emit, read_table
+from .waves import MeasureError, read_table, report
 
 NS = 1e-9
 
@@ -29,14 +29,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="phase order figures")
     parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/sequence.dat)")
     arguments = parser.parse_args(argv)
-    try:
-        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sequence.dat")
-        figures = sequence_figures(read_table(record, ("time",) + OUTPUTS))
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    emit(figures)
-    return 0
+    record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sequence.dat")
+    return report(lambda: sequence_figures(read_table(record, ("time",) + OUTPUTS)))
 
 
 if __name__ == "__main__":

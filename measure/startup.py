@@ -7,7 +7,7 @@ import os
 import sys
 
 from . import signal
-from .waves import MeasureError, emit, env_float, read_table
+from .waves import MeasureError, env_float, read_table, report
 
 NS = 1e-9
 TANKS = ("v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)")
@@ -77,19 +77,16 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--quadrature", action="store_true", help="print q_err_deg only")
     arguments = parser.parse_args(argv)
-    try:
+
+    def compute():
         record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
         vdd = arguments.vdd if arguments.vdd is not None else env_float("SIGNOFF_VDD")
-        table = read_table(record, ("time",) + TANKS + OUTPUTS + (SUPPLY,))
-        figures = startup_figures(table, vdd)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    if arguments.quadrature:
-        figures = {"q_err_deg": figures["q_lag_deg"] - 90.0}
-    emit(figures)
-    return 0
+        figures = startup_figures(read_table(record, ("time",) + TANKS + OUTPUTS + (SUPPLY,)), vdd)
+        if arguments.quadrature:
+            return {"q_err_deg": figures["q_lag_deg"] - 90.0}
+        return figures
 
+    return report(compute)
 
 if __name__ == "__main__":
     sys.exit(main())

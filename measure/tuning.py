@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from . import signal
-from .waves import MeasureError, emit, read_table
+from .waves import MeasureError, read_table, report
 
 NS = 1e-9
 CODES = (0, 1, 2, 3)
@@ -78,19 +78,17 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", help="folder of tuning_cC_vP.dat (default: $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or os.environ.get("SIGNOFF_DIR", ".")
-    try:
+
+    def compute():
         points = {}
         for code in CODES:
             for index in POINTS:
                 path = os.path.join(folder, f"tuning_c{code}_v{index}.dat")
                 table = read_table(path, ("time", "v(xdut.ip)", "v(xdut.in)", "v(vctrl)"))
                 points[(code, index)] = point_figures(table)
-        figures = coverage_figures(points)
-    except MeasureError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-    emit(figures)
-    return 0
+        return coverage_figures(points)
+
+    return report(compute)
 
 
 if __name__ == "__main__":

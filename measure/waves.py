@@ -4,6 +4,7 @@
 
 import math
 import os
+import sys
 
 import numpy as np
 
@@ -59,3 +60,14 @@ def env_float(name):
 def emit(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def report(compute):
+    """Print the figures that compute() returns, or the error; the exit status."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0

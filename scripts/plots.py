@@ -12,10 +12,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure import signal, tuning  # noqa: E402
+from measure import tuning  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
 RUNS = "build/signoff/qvco/spec"

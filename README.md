@@ -80,7 +80,19 @@ The tools are xschem, ngspice and signoff with the sky130A PDK under PDK_ROOT. T
 
 ## 5 Bench run times
 
-BENCH_TIMES
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole sign-off run took 4 minutes 10 seconds of wall time and 26 CPU minutes, against the 230 CPU minutes that the plan estimated, because one 200 ns run of the whole macro takes under half a CPU minute.
+
+| Bench | Runs | Mean wall time (s) | Longest (s) |
+|---|---|---|---|
+| startup | 9 | 26.9 | 29.6 |
+| tuning | 3 | 71.4 | 77.5 |
+| quadrature | 30 | 24.8 | 31.5 |
+| sequence | 12 | 23.6 | 25.2 |
+| disabled | 1 | 1.0 | 1.0 |
+| noise | 3 | 6.8 | 7.3 |
+| buffer_loop | 3 | 0.5 | 0.6 |
+
+The planted fault reran function_tt in 19 s.
 
 ## 6 Layout of the repository
 
