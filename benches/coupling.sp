@@ -5,15 +5,12 @@ rumba-quad coupling transfer from tank I into tank Q
 * Tank I is driven by 1 V differential and tank Q is held shorted, so the
 * current in the short is what core Q injects through coil A's secondaries.
 
-.include spice/qvco.spice
+.param code      = 2
+.param vctrl_set = {vdd/2}
 
-vsup      vdd     0      {vdd}
-ven       en      0      {vdd}
-vb1       b1      0      {vdd}
-vb0       b0      0      0
-vvc       vctrl   0      {vdd/2}
-xdut      out_ip out_qp out_in out_qn vctrl b1 b0 en vdd 0  qvco
+.include benches/qvco_fixture.inc
 
+ven       en_src  0      {vdd}
 vdrive    xdut.ip xdut.in dc 0 ac 1
 vshort    xdut.qp xdut.qn dc 0
 

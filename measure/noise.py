@@ -52,19 +52,10 @@ def figures(noise_current, amplitude, frequency, kelvin):
 CIRCUIT = """\
 .include {header}
 .include {netlist}
-.include {root}/spice/qvco.spice
 .param code = 2
 .param vctrl_set = {{vdd/2}}
-vsup      vdd     0      {{vdd}}
-ven       en      0      {{vdd}}
-vb1       b1      0      {{vdd}}
-vb0       b0      0      0
-vvc       vctrl   0      {{vctrl_set}}
-xdut      out_ip out_qp out_in out_qn vctrl b1 b0 en vdd 0  qvco
-cip       out_ip  0      20f
-cqp       out_qp  0      20f
-cin       out_in  0      20f
-cqn       out_qn  0      20f
+.include {root}/benches/qvco_fixture.inc
+ven       en_src  0      {{vdd}}
 """
 
 TRANSIENT = """\
@@ -126,7 +117,8 @@ def main():
             raise MeasureError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         kelvin = env_float("SIGNOFF_TEMP") + 273.15
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+            handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+                         f"setcs sourcepath = ( $sourcepath '{os.getcwd()}' )\n")
         circuit = CIRCUIT.format(header=header, netlist=netlist, root=os.getcwd())
 
         run_deck(folder, "steady.sp", TRANSIENT.format(circuit=circuit))
