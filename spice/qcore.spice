@@ -26,12 +26,4 @@ xbankq    qp qn b1 b0 vdd vss             capbank
 xbias     vbias ena vdd vss               pbias
 xenable   en ena footi footq vdd vss      enable
 
-* ------------------------------------------------------------------------------
-* Estimated wiring
-* ------------------------------------------------------------------------------
-xwci      ip in spi sni vss               wire_crcore
-xwcq      qp qn spq snq vss               wire_crcore
-xwti      ip in vss                       wire_tune
-xwtq      qp qn vss                       wire_tune
-
 .ends qcore
