@@ -2,25 +2,7 @@
 * startup_run.inc    Enable edge, seeded start-up, 200 ns
 * ==============================================================================
 
-* ------------------------------------------------------------------------------
-* Parameters
-* ------------------------------------------------------------------------------
-* The including deck or the row sets code. The seed is 100 uV across tank I,
-* given as charge on about 1.4 pF.
-.param vctrl_set = {vdd/2}
-.param seed_q    = 0.14f
-.param seed_w    = 100p
-
-.include benches/qvco_fixture.inc
-
-* ------------------------------------------------------------------------------
-* Stimulus
-* ------------------------------------------------------------------------------
-* en rises at 0 s, so the operating point is the disabled state
-ven       en_src  0      pwl(0 0 100p {vdd})
-
-* seed charge as en crosses vdd/2
-iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 1)
+.include benches/startup_stimulus.inc
 
 * ------------------------------------------------------------------------------
 * Save

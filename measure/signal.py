@@ -101,3 +101,31 @@ def phase_lag_deg(reference, lagging, begin, finish):
     angle = np.deg2rad(lags)
     mean = np.rad2deg(np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))))
     return float(mean % 360.0)
+
+
+def running_mean(time, value, window, centres):
+    """Mean of value over window, centred on each of centres, from the running integral."""
+    if np.any(centres - window / 2 < time[0]) or np.any(centres + window / 2 > time[-1]):
+        raise MeasureError("running-mean window reaches outside the record")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))))
+    upper = np.interp(centres + window / 2, time, integral)
+    lower = np.interp(centres - window / 2, time, integral)
+    return (upper - lower) / window
+
+
+def share_above(time, value, level, begin, finish):
+    """Share of begin to finish during which value lies above level, by linear interpolation."""
+    if begin < time[0] or finish > time[-1] or finish <= begin:
+        raise MeasureError(f"window {begin:.3g} to {finish:.3g} s is not inside the record")
+    inner = (time > begin) & (time < finish)
+    span = np.concatenate(([begin], time[inner], [finish]))
+    shifted = np.interp(span, time, value) - level
+    first, second = shifted[:-1], shifted[1:]
+    width = np.diff(span)
+    above = np.where((first >= 0) & (second >= 0), width, 0.0)
+    rising = (first < 0) & (second >= 0)
+    falling = (first >= 0) & (second < 0)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        part = np.where(rising, second / (second - first), np.where(falling, first / (first - second), 0.0))
+    above = above + np.where(rising | falling, part * width, 0.0)
+    return float(above.sum() / (finish - begin))

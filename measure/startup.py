@@ -6,6 +6,8 @@ import argparse
 import os
 import sys
 
+import numpy as np
+
 from . import signal
 from .waves import MeasureError, env_float, read_table, report
 
@@ -20,12 +22,54 @@ SUPPLY = "psup"
 SETTLED = 100 * NS
 FINAL = (180 * NS, 200 * NS)
 
+# ------------------------------------------------------------------------------
+# Settling bounds, as the rows read them
+# ------------------------------------------------------------------------------
+FREQUENCY_ERROR = 0.01
+AMPLITUDE_SHARE = 0.9
+
 
 def output_lag(table, begin, finish):
     time = table["time"]
     in_phase = signal.rising_crossings(time, table["v(out_ip)"] - table["v(out_in)"])
     quadrature = signal.rising_crossings(time, table["v(out_qp)"] - table["v(out_qn)"])
     return signal.phase_lag_deg(in_phase, quadrature, begin, finish)
+
+
+def settled_from(times, good, what):
+    """Earliest of times from which every later entry is good."""
+    bad = np.nonzero(~good)[0]
+    if len(bad) == 0:
+        return float(times[0])
+    if bad[-1] == len(good) - 1:
+        raise MeasureError(f"{what} is still outside its bound at the end of the record")
+    return float(times[bad[-1] + 1])
+
+
+def settle_time(time, tanks, crossings, final):
+    """Time from which tank I's frequency and both tanks' cycle amplitudes stay within bounds."""
+    start, _, frequency = signal.frequency_track(crossings[0])
+    latest = settled_from(start, np.abs(frequency - final) <= FREQUENCY_ERROR * final,
+                          "tank I frequency")
+    for name, record, edges in zip(("I", "Q"), tanks, crossings):
+        centres, amplitudes = signal.cycle_amplitudes(time, record, edges)
+        last = (centres >= FINAL[0]) & (centres <= FINAL[1])
+        if not last.any():
+            raise MeasureError(f"no whole tank {name} cycle in the final window")
+        final_amplitude = float(amplitudes[last].mean())
+        good = amplitudes >= AMPLITUDE_SHARE * final_amplitude
+        latest = max(latest, settled_from(centres, good, f"tank {name} amplitude"))
+    return latest
+
+
+def duty_cycles(table, vdd, period):
+    """Share of time above vdd/2 of each output over whole periods from the final window's start."""
+    count = int((FINAL[1] - FINAL[0]) / period)
+    if count < 1:
+        raise MeasureError("final window shorter than one period")
+    finish = FINAL[0] + count * period
+    return [signal.share_above(table["time"], table[name], vdd / 2, FINAL[0], finish)
+            for name in OUTPUTS]
 
 
 def startup_figures(table, vdd):
@@ -55,10 +99,14 @@ def startup_figures(table, vdd):
         least_share = share if least_share is None else min(least_share, share)
     imbalance = abs(finals[0] - finals[1]) / (0.5 * (finals[0] + finals[1]))
 
+    # settling
+    settle = settle_time(time, (tank_i, tank_q), (crossings_i, crossings_q), final)
+
     # outputs
     period = 1.0 / final
     swing = min(signal.window_peak_to_peak(time, table[name], SETTLED, FINAL[1], period)
                 for name in OUTPUTS)
+    duties = duty_cycles(table, vdd, period)
 
     return {
         "q_lag_deg": output_lag(table, *FINAL),
@@ -68,6 +116,9 @@ def startup_figures(table, vdd):
         "power_mw": 1e3 * signal.time_mean(time, table[SUPPLY], *FINAL),
         "imbalance_pct": 100.0 * imbalance,
         "f_final_ghz": final / 1e9,
+        "settle_ns": settle / NS,
+        "duty_low_pct": 100.0 * min(duties),
+        "duty_high_pct": 100.0 * max(duties),
     }
 
 
@@ -87,6 +138,7 @@ def main(argv=None):
         return figures
 
     return report(compute)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -17,9 +17,9 @@ def phase_of(time, frequency):
 
 
 def startup_record(frequency=2.5e9, lag_deg=90.0, amp_i=0.8, amp_q=0.8,
-                   swings=(1.6, 1.6, 1.6, 1.6), vdd=1.6, power=5e-3,
-                   stop=200 * NS, step=2e-12):
-    """Tanks and outputs of a quadrature oscillator; frequency and amplitudes may be arrays."""
+                   swings=(1.6, 1.6, 1.6, 1.6), duties=(0.5, 0.5, 0.5, 0.5),
+                   vdd=1.6, power=5e-3, stop=200 * NS, step=2e-12):
+    """Tanks and outputs of a quadrature oscillator; frequency and amplitudes may be functions of time."""
     time = np.arange(0.0, stop + step / 2, step)
     frequency = np.broadcast_to(frequency(time) if callable(frequency) else frequency, time.shape)
     cycles = phase_of(time, frequency) + 0.1
@@ -34,12 +34,11 @@ def startup_record(frequency=2.5e9, lag_deg=90.0, amp_i=0.8, amp_q=0.8,
     table["v(xdut.qp)"] = common + amp_q * np.sin(angle_q) / 2
     table["v(xdut.qn)"] = common - amp_q * np.sin(angle_q) / 2
 
-    # square-ish outputs, each with its own peak-to-peak swing
-    shapes = {"v(out_ip)": np.tanh(4 * np.sin(angle_i)),
-              "v(out_in)": -np.tanh(4 * np.sin(angle_i)),
-              "v(out_qp)": np.tanh(4 * np.sin(angle_q)),
-              "v(out_qn)": -np.tanh(4 * np.sin(angle_q))}
-    for (name, shape), swing in zip(shapes.items(), swings):
+    # square-ish outputs, each with its own swing and duty cycle
+    angles = {"v(out_ip)": angle_i, "v(out_in)": angle_i + np.pi,
+              "v(out_qp)": angle_q, "v(out_qn)": angle_q + np.pi}
+    for (name, angle), swing, duty in zip(angles.items(), swings, duties):
+        shape = np.tanh(4 * (np.sin(angle) - np.cos(np.pi * duty)))
         table[name] = vdd / 2 + swing / 2 * shape / np.tanh(4)
     table["psup"] = np.full_like(time, power)
     return table
@@ -52,3 +51,14 @@ def write_table(path, table, columns):
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, data, fmt="%.10e")
     return path
+
+
+def bias_record(nodes, levels=None, carrier=2.5e9, swing=0.3, stop=200 * NS, step=10e-12):
+    """Bias nodes, each a level plus the tank swing; levels maps a node to a function of time."""
+    time = np.arange(0.0, stop + step / 2, step)
+    levels = levels or {}
+    table = {"time": time}
+    for node in nodes:
+        level = levels.get(node, lambda t: np.full_like(t, 0.5))
+        table[f"v({node})"] = level(time) + swing * np.sin(2 * np.pi * carrier * time)
+    return table

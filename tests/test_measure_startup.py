@@ -118,6 +118,81 @@ def test_power(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Settling time
+# ------------------------------------------------------------------------------
+def frequency_step(at):
+    return lambda t: np.where(t < at, 2.0e9, 2.5e9)
+
+
+def amplitude_ramp(at):
+    """0.8 V tank amplitude that reaches 90% of final at `at`."""
+    return lambda t: 0.8 * np.clip(0.9 * t / at, 0.05, 1.0)
+
+
+def test_settle_of_frequency_step(tmp_path):
+    assert figures_of(tmp_path, frequency=frequency_step(60 * NS))["settle_ns"] == pytest.approx(60, abs=0.8)
+
+
+def test_settle_of_amplitude_ramp(tmp_path):
+    ramp_i = amplitude_ramp(45 * NS)
+    figures = figures_of(tmp_path, amp_i=ramp_i, amp_q=ramp_i)
+    assert figures["settle_ns"] == pytest.approx(45, abs=0.8)
+
+
+@pytest.mark.parametrize("frequency_at, amplitude_at", [(80, 40), (30, 70)])
+def test_settle_takes_later_of_frequency_and_amplitude(tmp_path, frequency_at, amplitude_at):
+    ramp_i = amplitude_ramp(amplitude_at * NS)
+    figures = figures_of(tmp_path, frequency=frequency_step(frequency_at * NS), amp_i=ramp_i, amp_q=ramp_i)
+    assert figures["settle_ns"] == pytest.approx(max(frequency_at, amplitude_at), abs=0.8)
+
+
+@pytest.mark.parametrize("at_i, at_q", [(40, 70), (70, 40)])
+def test_settle_takes_later_tank(tmp_path, at_i, at_q):
+    figures = figures_of(tmp_path, amp_i=amplitude_ramp(at_i * NS), amp_q=amplitude_ramp(at_q * NS))
+    assert figures["settle_ns"] == pytest.approx(max(at_i, at_q), abs=0.8)
+
+
+def test_drifting_frequency_has_no_settled_stretch(tmp_path):
+    chirp = lambda t: 2.0e9 + 1.0e9 * t / (200 * NS)
+    path = write_table(tmp_path / "startup.dat", startup_record(frequency=chirp), STARTUP_COLUMNS)
+    assert startup.main([str(path), "--vdd", "1.6"]) == 1
+    with pytest.raises(MeasureError, match="frequency"):
+        startup.startup_figures(read_table(str(path)), 1.6)
+
+
+def test_collapsing_amplitude_has_no_settled_stretch(tmp_path):
+    collapse = lambda t: np.where(t < 198 * NS, 0.8, 0.3)
+    path = write_table(tmp_path / "startup.dat", startup_record(amp_q=collapse), STARTUP_COLUMNS)
+    assert startup.main([str(path), "--vdd", "1.6"]) == 1
+    with pytest.raises(MeasureError, match="tank Q amplitude"):
+        startup.startup_figures(read_table(str(path)), 1.6)
+
+
+# ------------------------------------------------------------------------------
+# Duty cycle
+# ------------------------------------------------------------------------------
+def test_even_duty(tmp_path):
+    figures = figures_of(tmp_path)
+    assert figures["duty_low_pct"] == pytest.approx(50.0, abs=0.1)
+    assert figures["duty_high_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+@pytest.mark.parametrize("odd", range(4))
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_odd_duty_of_any_output(tmp_path, odd, duty):
+    duties = [0.5, 0.5, 0.5, 0.5]
+    duties[odd] = duty
+    figures = figures_of(tmp_path, duties=tuple(duties))
+    assert figures["duty_low_pct"] == pytest.approx(100 * min(duty, 0.5), abs=0.2)
+    assert figures["duty_high_pct"] == pytest.approx(100 * max(duty, 0.5), abs=0.2)
+
+
+def test_duty_reads_share_above_half_supply(tmp_path):
+    figures = figures_of(tmp_path, duties=(0.3, 0.5, 0.5, 0.5))
+    assert figures["duty_low_pct"] == pytest.approx(30.0, abs=0.2)
+
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 def test_missing_file_fails(tmp_path):
@@ -131,6 +206,12 @@ def test_garbled_input_fails(case):
 
 def test_missing_column_fails(tmp_path):
     columns = tuple(name for name in STARTUP_COLUMNS if name != "v(out_qn)")
+    path = write_table(tmp_path / "startup.dat", startup_record(), columns)
+    assert startup.main([str(path), "--vdd", "1.6"]) == 1
+
+
+def test_missing_tank_column_fails(tmp_path):
+    columns = tuple(name for name in STARTUP_COLUMNS if name != "v(xdut.qn)")
     path = write_table(tmp_path / "startup.dat", startup_record(), columns)
     assert startup.main([str(path), "--vdd", "1.6"]) == 1
 

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {pbias.sch    Constant-gm bias of the core PMOS} -400 -520 0 0 0.4 0.4 {}
-T {3/0.2: replica of the core PMOS at 1:50} 80 -360 0 0 0.2 0.2 {}
-T {4x the replica with 4 kohm in its source: gm of the replica is set by the resistor, so the core gm holds within 15% over corners} 280 -360 0 0 0.2 0.2 {}
+T {5/0.2 in 2 fingers: replica of the core PMOS at 1:30, about 45 uA so vbias recovers within 10 ns} 80 -360 0 0 0.2 0.2 {}
+T {24/0.2, about 5x the replica, with 2.2 kohm in its source: gm of the replica is set by the resistor, so the core gm holds within 15% over corners} 280 -360 0 0 0.2 0.2 {}
 T {NMOS mirror at L = 1 closes the loop} 80 40 0 0 0.2 0.2 {}
 T {0.42/4 starter: a few uA into the replica so the zero-current state is left} -300 -60 0 0 0.2 0.2 {}
 T {8/0.15: cuts every path while disabled, vbias rises to vdd} 80 240 0 0 0.2 0.2 {}
@@ -15,14 +15,14 @@ C {ipin.sym} -500 -420 0 0 {name=p2 lab=en}
 C {iopin.sym} -500 -390 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -500 -360 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=Ma
-W=3
+W=5
 L=0.2
-nf=1
+nf=2
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
+ad=0.725
+pd=5.58
+as=1.45
+ps=11.16
 nrd=0.0967 nrs=0.0967
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=vbias}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vbias}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -400 0 0 {name=Rs
-L=4
+L=2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -41,14 +41,14 @@ C {lab_pin.sym} 200 -430 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 200 -370 0 0 {name=l6 lab=xs}
 C {lab_pin.sym} 180 -400 0 0 {name=l7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=Mb
-W=12
+W=24
 L=0.2
-nf=4
+nf=8
 mult=1
-ad=1.74
-pd=13.16
-as=2.61
-ps=19.74
+ad=3.48
+pd=26.32
+as=4.35
+ps=32.9
 nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -59,14 +59,14 @@ C {lab_pin.sym} 220 -270 0 0 {name=l9 lab=nb}
 C {lab_pin.sym} 180 -300 0 0 {name=l10 lab=vbias}
 C {lab_pin.sym} 220 -300 0 0 {name=l11 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mc
-W=4
+W=8
 L=1
-nf=1
+nf=2
 mult=1
 ad=1.16
 pd=8.58
-as=1.16
-ps=8.58
+as=2.32
+ps=17.16
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -77,14 +77,14 @@ C {lab_pin.sym} 20 30 0 0 {name=l13 lab=ns}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 20 0 0 0 {name=l15 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=Md
-W=4
+W=8
 L=1
-nf=1
+nf=2
 mult=1
 ad=1.16
 pd=8.58
-as=1.16
-ps=8.58
+as=2.32
+ps=17.16
 nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -130,3 +130,91 @@ C {lab_pin.sym} -280 -30 0 0 {name=l24 lab=vbias}
 C {lab_pin.sym} -280 30 0 0 {name=l25 lab=ns}
 C {lab_pin.sym} -320 0 0 0 {name=l26 lab=en}
 C {lab_pin.sym} -280 0 0 0 {name=l27 lab=vss}
+T {Enable kick: for about 3 ns after en rises, Mk1 and Mk2 pull vbias down, so the core PMOS gates reach their bias within 10 ns instead of the 40 to 80 ns the starter alone needs} 400 -160 0 0 0.2 0.2 {}
+T {1 pF from vdd keeps the tank swing on the gate lines out of vbias, which otherwise rectifies it and squegs} 400 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=Cd model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -330 0 0 {name=lcd0 lab=vdd}
+C {lab_pin.sym} 600 -270 0 0 {name=lcd1 lab=vbias}
+C {sky130_fd_pr/res_high_po_0p35.sym} 450 0 0 0 {name=Rk
+L=10
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 450 -30 0 0 {name=lrk0 lab=kd}
+C {lab_pin.sym} 450 30 0 0 {name=lrk1 lab=en}
+C {lab_pin.sym} 430 0 0 0 {name=lrk2 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 120 0 0 {name=Ck model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 450 90 0 0 {name=lck0 lab=kd}
+C {lab_pin.sym} 450 150 0 0 {name=lck1 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -20 0 0 {name=Mki1
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 -20 0 0 {name=lmki10 lab=kd}
+C {lab_pin.sym} 620 -50 0 1 {name=lmki11 lab=vdd}
+C {lab_pin.sym} 620 10 0 1 {name=lmki12 lab=kb}
+C {lab_pin.sym} 620 -20 0 1 {name=lmki13 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 80 0 0 {name=Mki2
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 580 80 0 0 {name=lmki20 lab=kd}
+C {lab_pin.sym} 620 50 0 1 {name=lmki21 lab=kb}
+C {lab_pin.sym} 620 110 0 1 {name=lmki22 lab=vss}
+C {lab_pin.sym} 620 80 0 1 {name=lmki23 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -20 0 0 {name=Mk1
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 730 -20 0 0 {name=lmk10 lab=en}
+C {lab_pin.sym} 770 -50 0 1 {name=lmk11 lab=vbias}
+C {lab_pin.sym} 770 10 0 1 {name=lmk12 lab=kx}
+C {lab_pin.sym} 770 -20 0 1 {name=lmk13 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 750 80 0 0 {name=Mk2
+W=4
+L=0.15
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 730 80 0 0 {name=lmk20 lab=kb}
+C {lab_pin.sym} 770 50 0 1 {name=lmk21 lab=kx}
+C {lab_pin.sym} 770 110 0 1 {name=lmk22 lab=vss}
+C {lab_pin.sym} 770 80 0 1 {name=lmk23 lab=vss}

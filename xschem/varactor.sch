@@ -7,7 +7,7 @@ E {}
 T {varactor.sch    AC-coupled MOS varactor pair} -420 -420 0 0 0.4 0.4 {}
 T {360/0.5 in 72 fingers: 1.5 to 0.37 pF, sized for the 0.23 pF swing, and L 0.5 keeps channel loss low} 160 -270 0 0 0.2 0.2 {}
 T {28 x 28 (1.6 pF): sets the 0.15 pF minimum. Bottom plate on the tank keeps its parasitic off the gate} -60 -300 0 0 0.2 0.2 {}
-T {6 um (6.9 kohm): gate bias from vdd with no static current, 14 to 21 ns with the gate, 21 kohm across the tank} -260 -330 0 0 0.2 0.2 {}
+T {2 um (2.4 kohm): the gates recover from the enable step within about 15 ns, 8 kohm across the tank} -260 -330 0 0 0.2 0.2 {}
 T {The gates sit at vdd, so the C-V midpoint falls at vctrl = 0.96 V at tt, 0.84 V at ss_cold and 1.09 V at ff_hot.} -420 250 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -370 0 0 {name=p1 lab=op}
 C {iopin.sym} -400 -340 0 0 {name=p2 lab=on}
@@ -18,7 +18,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=Cp model=cap_mim_m3_1 W=28 L=
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=gp}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=op}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 -200 0 0 {name=Rp
-L=6
+L=2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -47,7 +47,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=Cn model=cap_mim_m3_1 W=28 L=2
 C {lab_pin.sym} 0 70 0 0 {name=l10 lab=gn}
 C {lab_pin.sym} 0 130 0 0 {name=l11 lab=on}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 100 0 0 {name=Rn
-L=6
+L=2
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

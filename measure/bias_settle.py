@@ -1,0 +1,130 @@
+# ==============================================================================
+# bias_settle.py    Settling and junction figures of the bias nodes
+# ==============================================================================
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import signal
+from .waves import MeasureError, env_float, read_table, report
+
+NS = 1e-9
+
+# ------------------------------------------------------------------------------
+# Nodes
+# ------------------------------------------------------------------------------
+# Junction kinds, and the figure that each one's forward bias feeds
+JUNCTIONS = {
+    "p+ in n-well": "high",
+    "n+ in p-substrate": "low",
+    "none": None,
+}
+
+# node                          figure name         junction
+NODES = (
+    ("xdut.xcore.vbias",         "bias_line",        "p+ in n-well"),
+    ("xdut.xcore.xcorei.pg",     "core_i_gate",      "none"),
+    ("xdut.xcore.xcoreq.pg",     "core_q_gate",      "none"),
+    ("xdut.xcore.xvari.gp",      "varactor_i_p",     "none"),
+    ("xdut.xcore.xvari.gn",      "varactor_i_n",     "none"),
+    ("xdut.xcore.xvarq.gp",      "varactor_q_p",     "none"),
+    ("xdut.xcore.xvarq.gn",      "varactor_q_n",     "none"),
+    ("xdut.xcore.xbanki.sw0p",   "bank_i_bit0_p",    "n+ in p-substrate"),
+    ("xdut.xcore.xbanki.sw0n",   "bank_i_bit0_n",    "n+ in p-substrate"),
+    ("xdut.xcore.xbanki.sw1p",   "bank_i_bit1_p",    "n+ in p-substrate"),
+    ("xdut.xcore.xbanki.sw1n",   "bank_i_bit1_n",    "n+ in p-substrate"),
+    ("xdut.xcore.xbankq.sw0p",   "bank_q_bit0_p",    "n+ in p-substrate"),
+    ("xdut.xcore.xbankq.sw0n",   "bank_q_bit0_n",    "n+ in p-substrate"),
+    ("xdut.xcore.xbankq.sw1p",   "bank_q_bit1_p",    "n+ in p-substrate"),
+    ("xdut.xcore.xbankq.sw1n",   "bank_q_bit1_n",    "n+ in p-substrate"),
+)
+
+# ------------------------------------------------------------------------------
+# Windows and bands
+# ------------------------------------------------------------------------------
+FINAL = (180 * NS, 200 * NS)
+WINDOW = 2 * NS
+GRID = 10e-12
+BAND = 0.1
+FLOOR = 0.1
+
+
+def column(node):
+    return f"v({node})"
+
+
+def settle_time(time, value, vdd):
+    """Time after which the running mean stays within the band around the final value."""
+    final = signal.time_mean(time, value, *FINAL)
+    band = max(BAND * abs(final), FLOOR * vdd / 2)
+    grid = np.arange(time[0] + WINDOW / 2, time[-1] - WINDOW / 2, GRID)
+    mean = signal.running_mean(time, value, WINDOW, grid)
+    outside = np.nonzero(np.abs(mean - final) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(grid) - 1:
+        raise MeasureError("running mean is outside the band at the end of the record")
+    return float(grid[outside[-1] + 1])
+
+
+def bias_figures(table, vdd, nodes=NODES):
+    time = table["time"]
+    if time[-1] < FINAL[1] * 0.999:
+        raise MeasureError(f"record ends at {time[-1] / NS:.1f} ns, before {FINAL[1] / NS:.0f} ns")
+    head, figures = {}, {}
+    settle, low, high = [], [], []
+    for node, name, junction in nodes:
+        if junction not in JUNCTIONS:
+            raise MeasureError(f"{node}: unknown junction kind {junction!r}")
+        value = table[column(node)]
+        try:
+            seconds = settle_time(time, value, vdd)
+        except MeasureError as error:
+            raise MeasureError(f"{node}: {error}") from None
+        lowest = float(value[time <= FINAL[1]].min())
+        highest = float(value[time <= FINAL[1]].max())
+        figures[f"{name}_settle_ns"] = seconds / NS
+        figures[f"{name}_low_v"] = lowest
+        figures[f"{name}_high_v"] = highest
+        settle.append(seconds)
+
+        # An array node of a bit that is off swings above vdd with the tank, and
+        # its n+ junction is reverse biased there, so only p+ nodes feed the high figure.
+        side = JUNCTIONS[junction]
+        if side == "low":
+            low.append(lowest)
+        elif side == "high":
+            high.append(highest - vdd)
+
+    clash = set(figures) & {"bias_settle_ns", "bias_low_v", "bias_high_v"}
+    if clash:
+        raise MeasureError(f"node figures {', '.join(sorted(clash))} clash with the head figures")
+    head["bias_settle_ns"] = max(settle) / NS
+    if low:
+        head["bias_low_v"] = min(low)
+    if high:
+        head["bias_high_v"] = max(high)
+    head.update(figures)
+    return head
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="bias node figures")
+    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/bias_settle.dat)")
+    parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    arguments = parser.parse_args(argv)
+
+    def compute():
+        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "bias_settle.dat")
+        vdd = arguments.vdd if arguments.vdd is not None else env_float("SIGNOFF_VDD")
+        columns = ("time",) + tuple(column(node) for node, _, _ in NODES)
+        return bias_figures(read_table(record, columns), vdd)
+
+    return report(compute)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
