@@ -23,14 +23,14 @@ T {R1 about 10k: bias time constant near 1.6 ns with C1.
 A longer resistor adds little swing and more input capacitance.} 60 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -420 0 0 {name=M1
 L=0.35
-W=8
-nf=8
+W=9
+nf=9
 mult=1
-ad=1.16
-pd=10.32
+ad=1.45
+pd=12.9
 as=1.45
 ps=12.9
-nrd=0.03625 nrs=0.03625
+nrd=0.03222 nrs=0.03222
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -39,7 +39,7 @@ C {lab_pin.sym} 580 -420 0 0 {name=l6 sig_type=std_logic lab=gin}
 C {lab_pin.sym} 620 -420 0 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -450 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -390 0 0 {name=l9 sig_type=std_logic lab=x}
-T {M1 8/0.35, 1 um fingers: lvt at its minimum length, since pfet_01v8
+T {M1 9/0.35, 1 um fingers: lvt at its minimum length, since pfet_01v8
 at ss_cold (1.5 V, 0 C) leaves the trip point in deep subthreshold.} 660 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -260 0 0 {name=M2
 L=0.15
@@ -103,14 +103,14 @@ T {M6 0.5/0.15: pulls x high while disabled,
 so out parks low. Minimum size to keep x light.} 1360 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 80 0 0 {name=M4
 L=0.35
-W=7
-nf=7
+W=10
+nf=10
 mult=1
-ad=1.16
-pd=10.32
-as=1.16
-ps=10.32
-nrd=0.04143 nrs=0.04143
+ad=1.45
+pd=12.9
+as=1.74
+ps=15.48
+nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -119,8 +119,9 @@ C {lab_pin.sym} 580 80 0 0 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 620 80 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 50 0 0 {name=l24 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 620 110 0 0 {name=l25 sig_type=std_logic lab=out}
-T {M4 7/0.35: drives 25 fF across the rail at 2.5 GHz.
-Ratio with M5 matches the first stage trip point.} 660 60 0 0 0.2 0.2 {}
+T {M4 10/0.35: drives 25 fF across the rail at 2.5 GHz.
+Wider than the M5 ratio alone asks, because M7 sits in series;
+the output duty cycle stays within 41 to 53% from ss_cold to tt.} 660 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 240 0 0 {name=M5
 L=0.15
 W=3
