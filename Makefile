@@ -30,6 +30,43 @@ build/%.spice: xschem/%.sch | tools
 netlists: $(NETLISTS)
 
 # ------------------------------------------------------------------------------
+# Layout of qcore
+# ------------------------------------------------------------------------------
+# The Magic script always reruns, so a patched script is never hidden by an
+# older GDS. Magic's log goes to build/layout/magic.log.
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+QCORE_LEAFS := crcore varactor capbank pbias enable
+PYTHON_EXE  ?= $(PYTHON)
+
+.PHONY: layout layout-plot
+
+layout: build/qcore.spice
+	@command -v magic > /dev/null || { echo "magic is not installed"; exit 1; }
+	@mkdir -p build/layout
+	@rm -f build/layout/qcore.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/qcore.tcl \
+	    > build/layout/magic.log 2>&1 < /dev/null
+	@test -s build/layout/qcore.gds || { echo "no GDS of qcore, see build/layout/magic.log"; exit 1; }
+
+# LVS schematic: the leaf netlists, then the hand-written level above
+build/qcore.spice: $(QCORE_LEAFS:%=build/%.spice) spice/qcore.spice
+	@{ echo "* qcore with its leaf cells, for LVS"; cat $^; } > $@
+
+netlists: build/qcore.spice
+
+# Magic extracts every finger as a device of its own; merged back into the
+# schematic's multi-finger devices, the extracted core simulates about six
+# times faster with the same wiring capacitance.
+build/extracted/qcore_merged.spice: layout scripts/merge_fingers.py
+	signoff extract signoff/qcore.toml qcore
+	$(PYTHON) scripts/merge_fingers.py build/extracted/qcore.spice $@
+
+signoff: build/extracted/qcore_merged.spice
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/layout_plot.py build/layout/qcore.gds doc/plots/qcore_layout.png
+
+# ------------------------------------------------------------------------------
 # Tools and packages
 # ------------------------------------------------------------------------------
 tools:
@@ -56,6 +93,30 @@ blocks: netlists deps
 	            --out build/signoff/blocks.$$bench.$$corner || exit 1; \
 	    done; \
 	done
+
+# start-up loop gain of one core at code 3 and vctrl = 0.2 V, outside CI
+.PHONY: loop-gain
+loop-gain: netlists deps
+	signoff sim benches/blocks.toml loop_gain --corner tt,ss_cold,ss_hot,ff_hot -j 2 \
+	    --out build/signoff/loop_gain
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# ------------------------------------------------------------------------------
+CROSSINGS := ss_cold_caplow,ff_hot_low,ff_cold_caphigh,sf_cold,sf_hot,fs_cold,fs_hot
+
+.PHONY: crossings mismatch
+
+crossings: netlists deps
+	signoff sim benches/crossings.toml varactor_cv capbank_block buffer_block coupling loop_gain \
+	    --corner $(CROSSINGS) -j 3 --out build/signoff/crossings/blocks
+	signoff sim benches/crossings.toml startup bias_settle --corner $(CROSSINGS) \
+	    --at code=0,3 --at vend=0 -j 3 --out build/signoff/crossings/macro
+
+# start-up at ss_hot, code 3, with 30 fixed-seed mismatch samples
+mismatch: netlists deps
+	signoff sim benches/mismatch.toml startup_mismatch --corner ss_hot --at code=3 \
+	    --samples 30 -j 3 --out build/signoff/mismatch
 
 # datasheet plots from the last sign-off run, outside CI
 plots:

@@ -33,11 +33,6 @@ xbqn      qn out_qn ena vdd vss           buffer
 * ------------------------------------------------------------------------------
 * Estimated wiring
 * ------------------------------------------------------------------------------
-* qcore's own wiring sits on its ports, so it stays out of the drawn cell
-xwci      ip in spi sni vss               wire_crcore
-xwcq      qp qn spq snq vss               wire_crcore
-xwti      ip in vss                       wire_tune
-xwtq      qp qn vss                       wire_tune
 xwla      ip in vss                       wire_coil
 xwlb      qp qn vss                       wire_coil
 xwbip     ip out_ip vss                   wire_buffer

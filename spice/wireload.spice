@@ -3,24 +3,7 @@
 * ==============================================================================
 * Ideal capacitors to vss, estimated from the planned floorplan. They stand in
 * for routing until a block is drawn and extracted, and never enter a leaf cell.
-
-* ------------------------------------------------------------------------------
-* Inside qcore
-* ------------------------------------------------------------------------------
-
-* core: tank straps and source leads to the coil pads
-.subckt wire_crcore op on sp sn vss
-Cop   op  vss  8f
-Con   on  vss  8f
-Csp   sp  vss  5f
-Csn   sn  vss  5f
-.ends wire_crcore
-
-* varactor and array: short straps onto the tank bus
-.subckt wire_tune op on vss
-Cop   op  vss  4f
-Con   on  vss  4f
-.ends wire_tune
+* qcore is drawn, so only the wiring outside it is estimated here.
 
 * ------------------------------------------------------------------------------
 * Inside qvco

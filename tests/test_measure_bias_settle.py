@@ -16,8 +16,8 @@ CASES = "tests/cases"
 VDD = 1.6
 NODES = [node for node, _, _ in bias_settle.NODES]
 NAMES = {node: name for node, name, _ in bias_settle.NODES}
-SWITCH = "xdut.xcore.xbanki.sw1n"
-GATE = "xdut.xcore.xcoreq.pg"
+SWITCH = "xdut.xcore.xbanki_sw1n"
+GATE = "xdut.xcore.xcoreq_pg"
 LINE = "xdut.xcore.vbias"
 
 
@@ -86,7 +86,7 @@ def test_low_reads_lowest_n_plus_node():
 
 @pytest.mark.parametrize("dips", [(-0.5, -0.2), (-0.2, -0.5)])
 def test_low_takes_worst_of_two_switch_nodes(dips):
-    other = "xdut.xcore.xbankq.sw0p"
+    other = "xdut.xcore.xbankq_sw0p"
     levels = {SWITCH: decay(dips[0], 0.0, 5 * NS), other: decay(dips[1], 0.0, 5 * NS)}
     assert figures_of(levels, swing=0.01)["bias_low_v"] == pytest.approx(-0.5, abs=0.02)
 
@@ -105,9 +105,9 @@ def test_high_below_vdd_reads_negative():
 
 @pytest.mark.parametrize("peaks", [(0.25, 0.05), (0.05, 0.25)])
 def test_high_takes_worst_of_two_p_plus_nodes(peaks):
-    nodes = bias_settle.NODES + (("xdut.xcore.xbias.extra", "bias_extra", "p+ in n-well"),)
+    nodes = bias_settle.NODES + (("xdut.xcore.xbias_extra", "bias_extra", "p+ in n-well"),)
     levels = {LINE: decay(VDD + peaks[0], 0.5, 5 * NS),
-              "xdut.xcore.xbias.extra": decay(VDD + peaks[1], 0.5, 5 * NS)}
+              "xdut.xcore.xbias_extra": decay(VDD + peaks[1], 0.5, 5 * NS)}
     assert figures_of(levels, nodes=nodes, swing=0.01)["bias_high_v"] == pytest.approx(0.25, abs=0.02)
 
 
