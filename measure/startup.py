@@ -72,10 +72,18 @@ def duty_cycles(table, vdd, period):
             for name in OUTPUTS]
 
 
-def startup_figures(table, vdd):
+def startup_figures(table, vdd, enable=0.0):
+    """Figures with times counted from the enable edge at enable seconds into the record.
+
+    Samples before the edge stay in, so a settling time below zero says that the
+    bounds held from before the edge on."""
+    if not 0.0 <= enable < table["time"][-1]:
+        raise MeasureError(f"enable edge at {enable / NS:.1f} ns is outside the record")
+    table = dict(table, time=table["time"] - enable)
     time = table["time"]
     if time[-1] < FINAL[1] * 0.999:
-        raise MeasureError(f"record ends at {time[-1] / NS:.1f} ns, before {FINAL[1] / NS:.0f} ns")
+        raise MeasureError(f"record ends at {time[-1] / NS:.1f} ns after enable, "
+                           f"before {FINAL[1] / NS:.0f} ns")
     tank_i = table["v(xdut.ip)"] - table["v(xdut.in)"]
     tank_q = table["v(xdut.qp)"] - table["v(xdut.qn)"]
     crossings_i = signal.rising_crossings(time, tank_i)
@@ -127,12 +135,15 @@ def main(argv=None):
     parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/startup.dat)")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--quadrature", action="store_true", help="print q_err_deg only")
+    parser.add_argument("--enable-ns", type=float, default=0.0,
+                        help="time of the enable edge in the record, ns (default 0)")
     arguments = parser.parse_args(argv)
 
     def compute():
         record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
         vdd = arguments.vdd if arguments.vdd is not None else env_float("SIGNOFF_VDD")
-        figures = startup_figures(read_table(record, ("time",) + TANKS + OUTPUTS + (SUPPLY,)), vdd)
+        table = read_table(record, ("time",) + TANKS + OUTPUTS + (SUPPLY,))
+        figures = startup_figures(table, vdd, arguments.enable_ns * NS)
         if arguments.quadrature:
             return {"q_err_deg": figures["q_lag_deg"] - 90.0}
         return figures

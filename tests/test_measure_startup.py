@@ -152,6 +152,39 @@ def test_settle_takes_later_tank(tmp_path, at_i, at_q):
     assert figures["settle_ns"] == pytest.approx(max(at_i, at_q), abs=0.8)
 
 
+# A later enable edge: the same ramp 100 ns into a 300 ns record settles 45 ns after it
+@pytest.mark.parametrize("edge", [100, 60])
+def test_settle_after_later_enable_edge(tmp_path, edge):
+    ramp = lambda t: amplitude_ramp(45 * NS)(t - edge * NS) * (t >= edge * NS) + 0.02 * (t < edge * NS)
+    path = write_table(tmp_path / "startup.dat", startup_record(amp_i=ramp, amp_q=ramp, stop=300 * NS),
+                       STARTUP_COLUMNS)
+    figures = startup.startup_figures(read_table(str(path)), 1.6, edge * NS)
+    assert figures["settle_ns"] == pytest.approx(45, abs=0.8)
+
+
+def test_settle_before_enable_edge_reads_negative(tmp_path):
+    ramp = amplitude_ramp(45 * NS)
+    path = write_table(tmp_path / "startup.dat", startup_record(amp_i=ramp, amp_q=ramp, stop=300 * NS),
+                       STARTUP_COLUMNS)
+    assert startup.startup_figures(read_table(str(path)), 1.6, 100 * NS)["settle_ns"] == \
+        pytest.approx(45 - 100, abs=0.8)
+
+
+@pytest.mark.parametrize("edge", ["-5", "120", "400"])
+def test_enable_edge_without_200_ns_after_fails(tmp_path, edge):
+    path = write_table(tmp_path / "startup.dat", startup_record(stop=300 * NS), STARTUP_COLUMNS)
+    assert startup.main([str(path), "--vdd", "1.6", "--enable-ns", edge]) == 1
+
+
+def test_enable_edge_given_on_command_line(tmp_path, capsys):
+    ramp = lambda t: amplitude_ramp(45 * NS)(t - 100 * NS) * (t >= 100 * NS) + 0.02 * (t < 100 * NS)
+    path = write_table(tmp_path / "startup.dat", startup_record(amp_i=ramp, amp_q=ramp, stop=300 * NS),
+                       STARTUP_COLUMNS)
+    assert startup.main([str(path), "--vdd", "1.6", "--enable-ns", "100"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["settle_ns"]) == pytest.approx(45, abs=0.8)
+
+
 def test_drifting_frequency_has_no_settled_stretch(tmp_path):
     chirp = lambda t: 2.0e9 + 1.0e9 * t / (200 * NS)
     path = write_table(tmp_path / "startup.dat", startup_record(frequency=chirp), STARTUP_COLUMNS)
