@@ -105,7 +105,7 @@ loop-gain: netlists deps
 # ------------------------------------------------------------------------------
 CROSSINGS := ss_cold_caplow,ff_hot_low,ff_cold_caphigh,sf_cold,sf_hot,fs_cold,fs_hot
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch review
 
 crossings: netlists deps
 	signoff sim benches/crossings.toml varactor_cv capbank_block buffer_block coupling loop_gain \
@@ -117,6 +117,14 @@ crossings: netlists deps
 mismatch: netlists deps
 	signoff sim benches/mismatch.toml startup_mismatch --corner ss_hot --at code=3 \
 	    --samples 30 -j 3 --out build/signoff/mismatch
+
+# start-up on a supply ramp, after short en-low pulses and over 1 us, at the
+# slowest corner and at tt
+review: netlists deps
+	signoff sim benches/review.toml supply_ramp long_run --corner tt,ss_hot \
+	    --at code=0,3 --at vend=0 -j 3 --out build/signoff/review/long
+	signoff sim benches/review.toml en_pulse --corner tt,ss_hot \
+	    --at code=3 --at vend=0 --at off_ns=1,5,20 -j 3 --out build/signoff/review/pulse
 
 # datasheet plots from the last sign-off run, outside CI
 plots:

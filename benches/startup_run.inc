@@ -7,9 +7,7 @@
 * ------------------------------------------------------------------------------
 * Save
 * ------------------------------------------------------------------------------
-.save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
-.save v(out_ip) v(out_qp) v(out_in) v(out_qn)
-.save v(vsupply) i(vsup)
+.include benches/startup_save.inc
 
 * ------------------------------------------------------------------------------
 * Control
