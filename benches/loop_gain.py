@@ -342,14 +342,13 @@ xcoila    ip in open_a1 vdd open_a2 0      coil
 xcoilb    open_b vdd vdd spi sni footi     coil
 
 * ------------------------------------------------------------------------------
-* Buffers and estimated wiring of the I side
+* Buffers and wiring of the I side
 * ------------------------------------------------------------------------------
 xbip      ip out_ip ena vdd 0              buffer
 xbin      in out_in ena vdd 0              buffer
 cip       out_ip  0       20f
 cin       out_in  0       20f
-xwci      ip in spi sni 0                  wire_crcore
-xwti      ip in 0                          wire_tune
+xwti      ip in 0                          wire_core_tank
 xwla      ip in 0                          wire_coil
 xwbip     ip out_ip 0                      wire_buffer
 xwbin     in out_in 0                      wire_buffer

@@ -9,8 +9,8 @@
 set crcore_size {
     mp   {w 5 l 0.2  nf 30 dummies 2}
     mn   {w 5 l 0.25 nf 48 dummies 2}
-    cc   {w 10 l 10}
-    ct   {w 11.5 l 11.5}
+    cc   {w 11 l 11}
+    ct   {w 10.1 l 10.1}
     cs   {w 27 l 27}
     rb   {l 4}
     rs   {w 5 l 1}
@@ -117,9 +117,10 @@ proc build_crcore {} {
     # --------------------------------------------------------------------------
     # Tank and gate capacitors
     # --------------------------------------------------------------------------
-    # Ctn: top (on) down and along to the left edge and the on bus, bottom (op)
+    # Ctn: top (on) down to the metal4 at y = 42.5 and along to the left edge and
+    # the on bus, bottom (op)
     # from its strip to the op bus
-    lassign [mim_tab $ctn s 2.0 1.0] tx ty
+    lassign [mim_tab $ctn s [expr {50.0 - [dict get $ctn hl] - 42.5}] 1.0] tx ty
     wire m4 1.0 0.0 42.5 $xon 42.5
     vpoint 3 4 $xon 42.5 0.6
     set strip [expr {8.0 + [dict get $ctn strip]}]
@@ -128,7 +129,7 @@ proc build_crcore {} {
 
     # Ctp: top (op) up and along to the left edge and the op bus, bottom (on)
     # in metal3 to the on bus
-    lassign [mim_tab $ctp n 1.6 1.0] tx ty
+    lassign [mim_tab $ctp n [expr {71.2 - 64.0 - [dict get $ctp hl]}] 1.0] tx ty
     wire m4 1.0 0.0 71.2 $xop 71.2
     vpoint 3 4 $xop 71.2 0.6
     rect m3 [dict get $ctp x2] 59.5 [expr {$xon + 0.75}] 60.5

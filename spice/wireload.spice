@@ -3,7 +3,9 @@
 * ==============================================================================
 * Ideal capacitors to vss, estimated from the planned floorplan. They stand in
 * for routing until a block is drawn and extracted, and never enter a leaf cell.
-* qcore is drawn, so only the wiring outside it is estimated here.
+* qcore is drawn, so only the wiring outside it is estimated here, apart from
+* wire_core_tank, which block benches of one core use in place of the drawn
+* core's tank wiring.
 
 * ------------------------------------------------------------------------------
 * Inside qvco
@@ -20,3 +22,16 @@ Cp2   p2  vss  15f
 Cin   in  vss  5f
 Cout  out vss  5f
 .ends wire_buffer
+
+* ------------------------------------------------------------------------------
+* For block benches of one core, outside qvco
+* ------------------------------------------------------------------------------
+
+* the largest wiring terms on one tank in the capacitance extraction of the
+* drawn qcore (each side to vss, and across the tank); the smaller terms are
+* left out
+.subckt wire_core_tank op on vss
+Cop   op  vss  60f
+Con   on  vss  60f
+Cd    op  on   47f
+.ends wire_core_tank
