@@ -105,7 +105,7 @@ loop-gain: netlists deps
 # ------------------------------------------------------------------------------
 CROSSINGS := ss_cold_caplow,ff_hot_low,ff_cold_caphigh,sf_cold,sf_hot,fs_cold,fs_hot
 
-.PHONY: crossings mismatch review
+.PHONY: crossings mismatch review schematic
 
 crossings: netlists deps
 	signoff sim benches/crossings.toml varactor_cv capbank_block buffer_block coupling loop_gain \
@@ -117,6 +117,15 @@ crossings: netlists deps
 mismatch: netlists deps
 	signoff sim benches/mismatch.toml startup_mismatch --corner ss_hot --at code=3 \
 	    --samples 30 -j 3 --out build/signoff/mismatch
+
+# every macro row on the schematic netlists of every cell, for the README's
+# schematic column; bias_settle probes the extracted core's flat names, so it
+# runs on the extracted core only
+SCHEMATIC_BENCHES := startup tuning quadrature sequence disabled noise buffer_loop coupling
+
+schematic: netlists deps
+	signoff sim signoff/qvco.toml $(SCHEMATIC_BENCHES) --corner tt,ss_cold,ss_hot,ff_hot \
+	    --schematic -j 3 --out build/signoff/schematic
 
 # start-up on a supply ramp, after short en-low pulses and over 1 us, at the
 # slowest corner and at tt

@@ -121,3 +121,66 @@ result now. Results name the run that made them and come from the schematic.
      - refclk defined as the wanted output frequency divided by 25 (96 to 104 MHz), with the wait, window and target derived from it and stated in the pin table.
      - bandsel bench (not built yet).
      - open, in the pending list (bandsel_refclk_ratio)
+
+2. Review of the first circuit
+------------------------------
+
+The first circuit, which met every transistor row at tt, ss_cold and ff_hot on the
+schematic, was run at crossings of the specification's ranges and read through. Its
+findings, CR1 to CR7, are below with the test or run that covers each and its result
+now. Results come from the sign-off run on the extracted core (`signoff run
+signoff/qvco.toml`, qcore extracted with its wiring capacitance, buffers and coils
+as netlists) unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - CR1
+     - ss process, 1.5 V, 85 C had not been run; there code 3 did not oscillate by 180 ns and code 2 settled at 150 ns.
+     - blocker
+     - The locked fourth corner ss_hot (res and cap high); the causes CR2 and CR6 mended.
+     - Every locked row at ss_hot; startup at codes 0, 2 and 3.
+     - every transistor row met at ss_hot; settle_time 13.5 to 20.0 ns there (worst code 3, vctrl 0.2 V), function 89.77 to 89.79 degrees
+   * - CR2
+     - The enable transient: the tank common mode falls from 1.1 to 1.46 V to 0.6 V at enable, driving the array switch nodes to -0.64 V and holding the bias nodes 40 to 80 ns from their final values.
+     - blocker
+     - An enable kick in pbias, a faster reference, stiffer varactor and array bias, and clamps gated by the bit pins (the start-up decision).
+     - Project rows bias_settle, bias_low and bias_high from benches/bias_settle.sp at every corner, codes 0 and 3.
+     - bias nodes settle in 8.1 to 18.8 ns (worst ss_cold, code 0), so the 15 ns budget is missed and listed with its figure; lowest node -0.106 V (limit -0.2 V); highest 0.127 V or more below vdd + 0
+   * - CR3
+     - coil_b_swapped was not caught cleanly: at code 3 the outputs did not toggle by 200 ns, so function_tt had no value.
+     - serious
+     - A coupling bench with project rows coupling_a and coupling_b at every corner, and a second fault entry aimed at coupling_b.
+     - The faults check of the sign-off run.
+     - both entries caught: function_tt reads 360.0 degrees at codes 0, 2 and 3 (the cores lock in phase), and coupling_b reads -93 to -116 degrees against 20 to 45; the listed miss was removed
+   * - CR4
+     - The least buffer swing at ss_cold was 62.3%, 2.3 points over the limit.
+     - minor
+     - Buffer output stage widened; on the extracted core the PMOS gate coupling raised to 11 x 11 (failure note "Band and swing lost to the drawn core's wiring").
+     - buffer_swing at every corner; duty cycle printed by startup.
+     - least swing 66.7% at ss_cold, code 3 (budget 65%); duty cycle 38 to 40% at ss_cold, code 3
+   * - CR5
+     - The tuning gain varies about 3.5 times over the control range, so a model with one gain per code misses away from mid range.
+     - minor
+     - The model carries frequency against vctrl per code from five or more points.
+     - model_freq (model not built yet); tuning points printed.
+     - open, in the pending list (model)
+   * - CR6
+     - Growth at the slow corners was a quarter of tt's: envelope time constant 17 to 25 ns at ss_cold and ss_hot against 4.7 ns at tt.
+     - serious
+     - Measured; the bias settling, not the device gm, held the slow corners back, so the enable kick and faster reference were chosen (the start-up decision).
+     - make loop-gain (benches/loop_gain.py, one core, schematic blocks with the drawn core's tank wiring); settle_time row.
+     - growth time constant 2.1 ns (tt), 4.6 ns (ss_cold), 5.1 ns (ss_hot), 1.4 ns (ff_hot); loop gain 1.52, 1.25, 1.22 and 1.74, so the 1.5 budget is missed at the slow corners and listed; settle_time met with 20.0 ns worst against 70 ns
+   * - CR7
+     - The power row reads vctrl = vdd/2 only; at tt, code 0, vctrl = vdd - 0.2 V the macro drew 8.75 mW.
+     - serious
+     - Project row power_range at tt, codes 0 and 3, both vctrl ends.
+     - power_range.
+     - 7.97 mW worst (code 0, vctrl = vdd - 0.2 V), within the 8.3 mW budget on the extracted core; the schematic drew 8.42 mW there

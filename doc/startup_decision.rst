@@ -26,7 +26,8 @@ of the settle_time row. Four changes made this possible.
   PMOS 9/0.35 (was 8/0.35), because the header in series with the output PMOS had left
   the output duty cycle at 27 to 35% at ss_cold, which cost swing.
 
-The PMOS coupling capacitor stays at 10 x 10 (0.2 pF).
+The PMOS coupling capacitor stayed at 10 x 10 (0.2 pF) on the schematic; section 5 gives
+the sizes that the drawn core needed.
 
 2. Measurements of the first circuit
 ------------------------------------
@@ -153,3 +154,61 @@ the array switch nodes of an off MSB at ss_cold and the varactor gates, which re
 through their bias resistors from the 1 V fall of the tank common mode. Stiffer
 resistors load the tank further and cost swing at ss_cold, so the budget stays open
 with its figure.
+
+5. On the extracted core
+------------------------
+
+The drawn core's wiring moved two figures that the schematic had met: the band
+dropped by about 3.8% (highest frequency 2.547 GHz at ss_hot) and the least buffer
+swing at ss_cold fell to 56.1%, mostly through about 31 fF of wiring on each PMOS gate
+(failure note "Band and swing lost to the drawn core's wiring"). The tank trim was
+cut from 11.5 x 11.5 to 10.1 x 10.1 and the PMOS gate coupling raised from 10 x 10 to
+11 x 11. The table gives the figures of the sign-off run on the extracted core
+(`signoff run signoff/qvco.toml`) next to the schematic's.
+
+=============================================  ==============  ==============
+Figure                                         Schematic       Extracted
+=============================================  ==============  ==============
+Highest frequency at ss_hot (GHz)              2.64 [#s]_      2.683
+Lowest frequency at ff_hot (GHz)               2.36 [#s]_      2.320
+Least buffer swing, ss_cold code 3 (%)         69.5 [#s]_      66.7
+tt power, code 0, vctrl = vdd - 0.2 V (mW)     8.42 [#s]_      7.97
+Worst settle time, ss_hot code 3 (ns)          22 [#s]_        20.0
+Worst bias-node settling, ss_cold code 0 (ns)  18.5 [#s]_      18.8
+=============================================  ==============  ==============
+
+.. [#s] Schematic with the earlier trim (11.5 x 11.5) and coupling (10 x 10), from
+   single-corner `signoff sim ... --schematic` runs and the schematic sign-off run
+   of the start-up mend.
+
+On the extracted core the tt power budget of 8.3 mW is met (7.97 mW at the worst
+code and vctrl end), and the bias nodes still settle in 18.8 ns against the 15 ns
+budget, which stays open with its figure.
+
+6. Start-up loop gain
+---------------------
+
+`make loop-gain` builds core I alone on coil A's primary, with coil B's secondaries in
+its source leads, its varactor, array, bias, buffers and the largest wiring terms of
+the drawn core's tank, at code 3 and vctrl 0.2 V on the schematic cells. It gives the
+ratio of the pair's negative conductance to the loaded tank's conductance and the
+growth time constant of the envelope with en held high.
+
+=========  =========  ===============  ===========  ===========  ============
+Corner     Loop gain  Growth tau (ns)  PMOS gm      NMOS gm      Core current
+=========  =========  ===============  ===========  ===========  ============
+tt         1.52       2.1              10.3 mS      20.9 mS      1.28 mA
+ss_cold    1.25       4.6              8.6 mS       16.7 mS      0.91 mA
+ss_hot     1.22       5.1              8.5 mS       16.7 mS      1.13 mA
+ff_hot     1.74       1.4              11.7 mS      24.4 mS      1.82 mA
+=========  =========  ===============  ===========  ===========  ============
+
+The budget of 1.5 at every locked corner is missed at ss_cold and ss_hot. The
+device gm falls by about 18% from tt to the slow corners while the loaded tank's
+conductance rises by about 8% (3.16 and 3.21 mS against 2.94 mS), and the PMOS gate
+receives a third of the tank swing at every corner. Attempts 2, 3 and 10 to 13 of
+section 3 raised the slow corners' growth through more coupling or reference
+current, and each cost more tt power than the 8.3 mW budget leaves: a loop gain of
+1.5 at ss_hot needs about a quarter more gm. The budget stays open with its figure;
+the settling it protects is met with 20.0 ns worst against the 70 ns of the
+settle_time row and the 100 ns of the specification (sign-off run, extracted core).
