@@ -108,7 +108,7 @@ CROSSINGS := ss_cold_caplow,ff_hot_low,ff_cold_caphigh,sf_cold,sf_hot,fs_cold,fs
 .PHONY: crossings mismatch review schematic
 
 crossings: netlists deps
-	signoff sim benches/crossings.toml varactor_cv capbank_block buffer_block coupling loop_gain \
+	signoff sim benches/crossings_blocks.toml varactor_cv capbank_block buffer_block coupling loop_gain \
 	    --corner $(CROSSINGS) -j 3 --out build/signoff/crossings/blocks
 	signoff sim benches/crossings.toml startup bias_settle --corner $(CROSSINGS) \
 	    --at code=0,3 --at vend=0 -j 3 --out build/signoff/crossings/macro

@@ -18,7 +18,8 @@ rumba-quad short disable pulse while running
 .param seed_q    = 0.14f
 .param seed_w    = 100p
 .param back      = 150n
-.param fall      = {back - off_ns*1n}
+.param off       = {off_ns}
+.param fall      = {back - off*1n}
 
 .include benches/qvco_fixture.inc
 

@@ -1,0 +1,55 @@
+Runs outside CI
+===============
+
+These runs are too long or too many for CI, which runs only the configurations in
+signoff/. Each was run once on the design as committed with this record, and each
+section names its make target. The macro simulates the extracted qcore (wiring
+capacitance, fingers merged) with the coils and buffers as netlists, as in the
+sign-off run; the block benches simulate the schematic cells. Failures are recorded
+as they came out.
+
+1. Start-up cases of the review (make review)
+---------------------------------------------
+
+benches/review.toml, at tt and ss_hot, vctrl 0.2 V. settle_ns counts from the enable
+edge that each deck names, and a figure below zero says that the frequency and
+amplitude bounds held from before that edge.
+
+* supply_ramp: supply and en rise together over 1 us, so the enable kick passes only
+  about 5 mV and the bias starts through its starter; the edge is the end of the
+  ramp. The macro starts at every case: settle_ns -56.8 (tt, code 0), -48.7 (tt,
+  code 3), -25.2 (ss_hot, code 0) and 9.6 ns (ss_hot, code 3), with the same final
+  frequency, swing and power as from an enable edge.
+* en_pulse: en low for 1, 5 and 20 ns while running, code 3; the edge is the return
+  of en. settle_ns 2.7, 10.0 and 12.1 ns at tt and 4.3, 8.6 and 10.1 ns at ss_hot,
+  within the 20.0 ns that code 3 needs from a cold enable at ss_hot.
+* long_run: 1 us after enable, the edge given at 800 ns. settle_ns -792.7 and
+  -790.8 ns at tt (codes 0 and 3) and -786.1 and -780.0 ns at ss_hot, so frequency
+  within 1% and amplitude within 90% of the 980 to 1000 ns values held from 7 to
+  20 ns after enable to the end of the microsecond: the self-biased reference does
+  not squeg.
+
+2. Mismatch at the slowest corner (make mismatch)
+-------------------------------------------------
+
+benches/mismatch.toml, startup at ss_hot, code 3, vctrl = vdd/2, 30 fixed-seed
+samples of device and MIM mismatch.
+
+* settle_ns 18.2 to 62.9 ns (sigma 8.2 ns); the worst sample (21) settles at
+  62.9 ns with Q lagging by 89.2 degrees, within the 70 ns budget and the 100 ns of
+  the specification.
+* q_lag 85.0 to 95.8 degrees (sigma 2.8 degrees); three samples (1, 16 and 19, at
+  95.5, 95.8 and 95.5 degrees) fall outside 85 to 95 degrees. The specification's
+  quadrature row reads mismatch at tt (3.3 degrees at three sigma, sign-off run) and
+  is met there; at ss_hot the spread is about 2.5 times wider. This miss is listed
+  in the pending list (mismatch_ss_hot_lag) and is not mended yet.
+* least swing over the samples 61.1%, power 4.3 to 5.6 mW.
+
+3. Start-up loop gain (make loop-gain)
+--------------------------------------
+
+benches/loop_gain.py on core I alone, schematic cells with the drawn core's largest
+tank wiring terms, code 3, vctrl 0.2 V. Loop gain 1.52 (tt), 1.25 (ss_cold), 1.22
+(ss_hot) and 1.74 (ff_hot); growth time constant 2.1, 4.6, 5.1 and 1.4 ns. The 1.5
+budget is missed at the slow corners and listed; the start-up decision, section 6,
+gives the reasons.
