@@ -7,7 +7,9 @@ Design review
 The plan was reviewed before design work by hand calculation, and a second set of
 cases was worked through the band-select plan later. The table below gives each
 finding with its failing case, severity, fix, the test or run that covers it and its
-result now. Results name the run that made them and come from the schematic.
+result now. Results name the run that made them. Since qcore was drawn they come from
+the sign-off run on the extracted core (`signoff run signoff/qvco.toml`) unless a row
+says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -30,13 +32,13 @@ result now. Results name the run that made them and come from the schematic.
      - blocker
      - Measured first; the rule failed, so the PMOS gates are AC-coupled and biased from the pbias replica.
      - benches/dc_pair.sp at tt and ss_cold (the bias decision note); startup and power rows.
-     - rule failed (DC pair: no start-up at ss_cold, 2.1 mA at tt); with pbias every code settles at ss_cold (least amplitude 99.1% of final) and power at tt is 8.29 mW at code 0
+     - rule failed (DC pair on the schematic: no start-up at ss_cold, 2.1 mA at tt); with pbias every code settles at every corner (least amplitude 99.95% of final) and power at tt is 7.70 mW at code 0
    * - DR3
      - With in-phase coupling both phase orders grow alike, so a part can settle with Q leading.
      - serious
      - 10 ohm and 3 pF at each core source delay the injected current, which favours Q lagging.
      - Project rows sequence_start and sequence_reenable at every corner, codes 0 and 3, both vctrl ends.
-     - coupling lags by 19 to 44 degrees over corners and band (coupling bench); both sequence rows met at every corner, 89.6 to 89.9 degrees
+     - coupling rows coupling_a and coupling_b: 28.0 to 43.2 degrees lag over the four corners at code 2; both sequence rows met at every corner, 89.57 to 89.86 degrees
    * - DR4
      - A model centred on the LC frequency misses the oscillation by m/2Q (2.3 to 4.6%).
      - serious
@@ -48,7 +50,7 @@ result now. Results name the run that made them and come from the schematic.
      - serious
      - Coverage budgeted on the oscillation frequency with 3% at both ends.
      - tuning at every corner; the crossings run outside CI (step 2).
-     - coverage met: lowest frequency 2.360 GHz at ff_hot, highest 2.765 GHz at ss_cold, no gap; crossings not run yet (pending)
+     - coverage met: lowest frequency 2.320 GHz at ff_hot, highest 2.683 GHz at ss_hot, no gap, so 3.3% of margin at the bottom and 3.2% at the top; crossings in Runs outside CI, section 4
    * - DR6
      - A tuning point stepped through the 200 ns vctrl filter reads only a quarter of its step, so gap_mhz fails a design that covers the band.
      - serious
@@ -60,7 +62,7 @@ result now. Results name the run that made them and come from the schematic.
      - serious
      - Faults restated: coil B's primary swapped, caught by function_tt; MSB gate tied to vss in the third step.
      - Fault coil_b_swapped in signoff/qvco.toml.
-     - the fault is planted; at code 3 the swapped coil leaves the cores too slow to toggle the outputs by 200 ns, so function_tt has no value there and the fault is a listed miss; codes 0 and 2 lock near 0 degrees
+     - caught: on the extracted core function_tt reads 360.0 degrees at codes 0, 2 and 3 with coil B swapped, and the second entry fails coupling_b (CR3)
    * - DR8
      - The band search with en low, en toggled, a window opened before start-up, or refclk stopped, ends on a wrong code.
      - serious
@@ -72,7 +74,7 @@ result now. Results name the run that made them and come from the schematic.
      - serious
      - One footer per core (enable block) and 101 pF of vdd decoupling in the macro, vdd fed through 1 ohm.
      - function rows at every corner.
-     - function met at every corner, 89.5 to 89.8 degrees with no mismatch
+     - function met at every corner, 89.56 to 89.80 degrees with no mismatch
    * - DR10
      - The locked rows imply about 230 CPU minutes.
      - minor
@@ -90,13 +92,13 @@ result now. Results name the run that made them and come from the schematic.
      - minor
      - Buffer sized for 80% swing from 0.1 V peak at ss_cold.
      - benches/buffer_block.sp at ss_cold; buffer_swing row at every corner.
-     - macro swing met at every corner (least 62.3% at ss_cold, code 3); the block budget of 80% from 0.1 V peak is not met (47% at ss_cold) after the stages were narrowed for power
+     - macro swing met at every corner (least 66.7% at ss_cold, code 3); the block budget of 80% from 0.1 V peak was not met on the schematic block bench (47% at ss_cold) after the stages were narrowed for power
    * - DR13
      - Breaking the buffer loop inside its feedback resistor with one injection misreads the loop gain.
      - minor
      - Tian's double injection with the DC path kept, on a probe copy of the buffer netlist.
      - buffer_loop row at every corner.
-     - phase margin 74.5 to 80.5 degrees; the step-response check (2.8% overshoot at tt) was run on the first buffer sizing and not repeated after the stages were narrowed
+     - phase margin 70.4 to 77.5 degrees; the step-response check (2.8% overshoot at tt) was run on the first buffer sizing and not repeated after the stages were changed
    * - BS1
      - A successive search rounds one way, so at 2.40 GHz it can keep a code whose range does not reach the target.
      - serious
@@ -153,7 +155,7 @@ as netlists) unless a row names another run.
      - blocker
      - An enable kick in pbias, a faster reference, stiffer varactor and array bias, and clamps gated by the bit pins (the start-up decision).
      - Project rows bias_settle, bias_low and bias_high from benches/bias_settle.sp at every corner, codes 0 and 3.
-     - bias nodes settle in 8.1 to 18.8 ns (worst ss_cold, code 0), so the 15 ns budget is missed and listed with its figure; lowest node -0.106 V (limit -0.2 V); highest 0.127 V or more below vdd + 0
+     - bias nodes settle in 8.1 to 18.8 ns (worst ss_cold, code 0), so the 15 ns budget is missed and listed with its figure; lowest node -0.106 V (limit -0.2 V); highest node with a p+ junction 0.127 V below vdd (limit 0.2 V above)
    * - CR3
      - coil_b_swapped was not caught cleanly: at code 3 the outputs did not toggle by 200 ns, so function_tt had no value.
      - serious
@@ -184,3 +186,84 @@ as netlists) unless a row names another run.
      - Project row power_range at tt, codes 0 and 3, both vctrl ends.
      - power_range.
      - 7.97 mW worst (code 0, vctrl = vdd - 0.2 V), within the 8.3 mW budget on the extracted core; the schematic drew 8.42 mW there
+
+3. Review of the start-up mend
+------------------------------
+
+The start-up mend (enable kick, faster self-biased reference, clamps gated by the
+bit pins) was reviewed before it was built against the specification, the plan and
+the start-up decision note, hunting for failures in start-up, limits and budgets.
+The findings, SR1 to SR10, are below with their cover and result. Results come from
+the sign-off run on the extracted core or from the runs outside CI (Runs outside CI,
+sections 1 to 4), as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - SR1
+     - The kick settles the bias but leaves the small-signal loop gain at the slow corners near 1.2 to 1.3, below the 1.5 budget, so growth there still depends on the settled bias.
+     - serious
+     - Measure it per corner; the budget is kept and its miss listed if more gm costs the tt power budget.
+     - make loop-gain; settle_time row.
+     - loop gain 1.25 (ss_cold) and 1.22 (ss_hot), listed as loop_gain_budget; settle_time met, 20.0 ns worst
+   * - SR2
+     - Start-up leans on the enable edge. With en tied to a rising supply the RC kick sees no edge, and the reference must leave its zero-current state through the weak starter alone.
+     - serious
+     - Keep the starter; show a start on a supply ramp.
+     - supply_ramp in make review (1 us ramp, en with the supply).
+     - starts at tt and ss_hot, codes 0 and 3; settled 9.6 ns after the ramp's end at worst (ss_hot, code 3)
+   * - SR3
+     - The array clamps are gated by the b1 and b0 pins, so a band-select that drives the array through another node, or lets the bits float while disabled, loses the clamps.
+     - serious
+     - A rule for the band-select logic.
+     - pending rule bandsel_array_pins (logic not built yet).
+     - open, in the pending list
+   * - SR4
+     - The buffer swing at ss_cold has little margin over 60% and falls with any loss of tank amplitude.
+     - minor
+     - Budget of 65% at every corner.
+     - buffer_swing at every corner.
+     - 66.7% least (ss_cold, code 3) on the extracted core, after the gate coupling was raised for the drawn core's wiring
+   * - SR5
+     - The power budget is shared by cores (about 6.6 mW at tt), buffers (about 2.1 mW) and bias (about 0.15 mW, plan figures), so a faster reference or more core current eats the 8.3 mW budget.
+     - minor
+     - Power measured at both vctrl ends and codes 0 and 3.
+     - power and power_range at tt.
+     - 7.97 mW worst (code 0, vctrl = vdd - 0.2 V) on the extracted core; the split between blocks was not measured again
+   * - SR6
+     - A short en-low pulse discharges the kick's capacitor only partly, so a quick re-enable may get a weak kick while the bias line has already fallen.
+     - serious
+     - Show the re-start after short pulses.
+     - en_pulse in make review (1, 5 and 20 ns low, code 3).
+     - settles 2.7 to 12.1 ns after en returns at tt and ss_hot
+   * - SR7
+     - The passives vary apart from the process (res high with cap low and the reverse), which the locked corners do not cross.
+     - minor
+     - Run the crossings.
+     - make crossings (Runs outside CI, section 4).
+     - see section 4 of Runs outside CI
+   * - SR8
+     - The clamps and the kick's devices add leakage while disabled.
+     - minor
+     - Read the disabled current at ff_hot at code 0.
+     - idle_current row.
+     - 0.45 uA at ff_hot (limit 2 uA)
+   * - SR9
+     - An n+ junction begins to conduct at 85 C below 0.3 V forward, so a dip close to the -0.2 V row limit leaves little room.
+     - minor
+     - Keep the dips well inside the row.
+     - bias_low and bias_high rows at every corner.
+     - lowest -0.106 V (tt, code 3), highest p+ node 0.127 V below vdd
+   * - SR10
+     - A self-biased reference with 1 pF on its line and AC-coupled gates can squeg: the envelope collapses and regrows as the gate caps recharge.
+     - serious
+     - Show a long run with no collapse.
+     - long_run in make review (1 us).
+     - frequency and amplitude within their bounds from 7 to 20 ns after enable to 1 us at tt and ss_hot

@@ -15,29 +15,23 @@ rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky
     4 x buffer --> out_ip  out_qp  out_in  out_qn   (0, 90, 180, 270 degrees lag)
 ```
 
-## 1 Results at typical
+## 1 Results
 
-The table below gives the figures at tt (1.6 V, 25 C) from `signoff run signoff/qvco.toml`. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. Limits are the specification's.
+The table gives each row of signoff/qvco.toml on the schematic and on the drawn core. The extracted column is from `signoff run signoff/qvco.toml`, which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils and buffers as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist. Both columns are of the same circuit. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
 
-| Figure | Value at tt | Limit | Run | Netlist |
-|---|---|---|---|---|
-| Q lag at the outputs, codes 0, 2, 3 | 89.73, 89.68, 89.69 deg | 85 to 95 deg | startup | schematic |
-| Final frequency, codes 0, 2, 3 (vctrl = vdd/2) | 2.661, 2.382, 2.274 GHz | | startup | schematic |
-| Frequency error from 100 ns, worst code | 0.055 % | 1 % or less | startup | schematic |
-| Tank amplitude from 100 ns, least code | 99.98 % of final | 90 % or more | startup | schematic |
-| Supply power, codes 0, 2, 3 | 8.29, 7.52, 7.17 mW | 9 mW or less | startup | schematic |
-| Output swing from 100 ns, least | 100.2 % of vdd | 60 % or more | startup | schematic |
-| Tuning range over codes and vctrl | 2.241 to 2.876 GHz, no gap in 2.4 to 2.6 | 2.4 to 2.6 GHz covered | tuning | schematic |
-| Quadrature error, mean and 3 sigma, 30 samples | -0.61 +/- 3.04 deg (-3.65 to 2.43) | within +/- 5 deg | quadrature | schematic |
-| Q lag after a Q-leading start and re-enable | 89.71 to 89.89 deg | 85 to 95 deg (own row) | sequence | schematic |
-| Buffer self-bias loop phase margin | 75.0 deg | 45 deg or more | buffer_loop | schematic |
-| I/Q amplitude imbalance (stretch) | 1.09 % worst | 5 % or less | startup | schematic |
-| Phase noise at 1 MHz, code 2 (stretch, Leeson estimate) | -109.1 dBc/Hz | -105 dBc/Hz or better | noise | schematic |
-| Disabled supply current (ff_hot only) | 0.44 uA | 2 uA or less | disabled | schematic |
+@TABLE@
 
-Every row also holds at ss_cold (1.5 V, 0 C) and ff_hot (1.7 V, 85 C). The full table of that run, with the worst corner of each row, is in doc/results.md, and `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves at the three corners (doc/plots/tuning.png) from it.
+The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure; every other transistor row is met on the extracted core. The full table of the extracted run is in doc/results.md. `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves (doc/plots/tuning.png) from an earlier schematic run of the first circuit, and they have not been redrawn for the extracted core.
 
 ![Tuning at three corners](doc/plots/tuning.png)
+
+Runs outside CI (the start-up on a supply ramp, after short en-low pulses and over 1 us; 30 mismatch samples at ss_hot; the start-up loop gain; the range crossings) are recorded in doc/runs_outside_ci.rst. At ss_hot, code 3, 3 of the 30 mismatch samples put Q 95.5 to 95.8 degrees behind I, outside 85 to 95 degrees; the specification's quadrature row reads mismatch at tt, where it is met, and the ss_hot miss is listed.
+
+### The drawn core
+
+qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of vdd decoupling) is drawn by a Magic Tcl script (layout/qcore.tcl and one script per block), which `make layout` runs into build/layout/. The I and Q halves are mirror images, each tank's p and n sides are symmetric, the pins to the transformers leave on the top edge, wide devices are split into fingers with dummies at both ends, and guard rings surround the cores. `signoff run signoff/qcore.toml` gives SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, the capacitance extraction, its coupling rows on qcore alone, and the layout fault (one varactor gate strap left off) caught by LVS. The cell is 358 by 514.7 um (1.843e5 um2).
+
+![qcore layout](doc/plots/qcore_layout.png)
 
 Changes from the published transformer-feedback, current-reuse design are listed below with their reasons. The datasheet, which is not written yet, will carry them too.
 
@@ -47,6 +41,8 @@ Changes from the published transformer-feedback, current-reuse design are listed
 | 10 ohm and 3 pF at each core source | gives the coupling a 19 to 44 degree lag, so the Q-lagging order is favoured | doc/failures/core-coupling-phase.rst |
 | 1.5 to 1.7 V supply with nfet_01v8_lvt and pfet_01v8 cores | both thresholds and overdrive must fit below the supply when slow and cold | the specification |
 | lvt inverters in the buffers | standard-Vt inverters gave about 20% swing at ss_cold | doc/failures/buffer-standard-vt-swing.rst |
+| enable kick and a faster reference in pbias, clamps gated by the bit pins | the bias nodes took 40 to 80 ns to settle after enable, so code 3 did not start within 180 ns at ss_hot | doc/startup_decision.rst |
+| tank trim 10.1 x 10.1 and PMOS gate coupling 11 x 11 | the drawn core's wiring lowered the band by 3.8% and the swing at ss_cold by 10 points | doc/failures/extracted-core-band-and-swing.rst |
 
 ## 2 Pins
 
@@ -64,7 +60,7 @@ The band-select pins (vddd, refclk, rst_n, manual, done) belong to logic that is
 
 ## 3 Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/. Only a last line of SIGNOFF PASS is signed off. The configuration signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every part of the specification that is not built yet. While the model, the band-select logic and the layout are missing, the run ends in SIGNOFF FAIL on their rows, and every transistor row is met.
+The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met, every part of the specification that is not built yet and the rules for the parts to come. While the model and the band-select logic are missing, the qvco run ends in SIGNOFF OPEN on their rows and the bias-settling budget; qcore ends in SIGNOFF PASS.
 
 ## 4 Use
 
@@ -73,35 +69,32 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make` | netlists the xschem leaf cells into build/ |
 | `make sim` | the main job: start-up at tt for codes 0, 2 and 3, printing its figures |
 | `make test` | pytest, then `signoff run` on every configuration (the CI command) |
-| `make blocks` | the block benches and the bias decision at the three corners, outside CI |
+| `make layout` | draws qcore in Magic into build/layout/qcore.gds |
+| `make layout-plot` | the layout picture in doc/plots |
+| `make schematic` | every macro bench on the schematic netlists at the four corners, outside CI |
+| `make blocks` | the block benches and the bias decision at three corners, outside CI |
+| `make loop-gain` | start-up loop gain of one core at the four corners, outside CI |
+| `make crossings` | block benches and the macro's start-up at the range crossings, outside CI |
+| `make mismatch` | start-up at ss_hot with 30 mismatch samples, outside CI |
+| `make review` | start-up on a supply ramp, after short en-low pulses and over 1 us, outside CI |
 | `make plots` | the plots in doc/plots from the last sign-off run |
 
-The tools are xschem, ngspice and signoff with the sky130A PDK under PDK_ROOT. The Python packages are numpy and pytest, and matplotlib for the plots. The specification names scipy for the measurement code, but nothing here imports it, so it is not installed.
+The tools are xschem, ngspice, Magic, KLayout (its Python module draws the layout picture) and signoff, with the sky130A PDK under PDK_ROOT. The Python packages are numpy and pytest, and matplotlib for the plots. The specification names scipy for the measurement code, but nothing here imports it, so it is not installed.
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole sign-off run took 4 minutes 10 seconds of wall time and 26 CPU minutes, against the 230 CPU minutes that the plan estimated, because one 200 ns run of the whole macro takes under half a CPU minute.
-
-| Bench | Runs | Mean wall time (s) | Longest (s) |
-|---|---|---|---|
-| startup | 9 | 26.9 | 29.6 |
-| tuning | 3 | 71.4 | 77.5 |
-| quadrature | 30 | 24.8 | 31.5 |
-| sequence | 12 | 23.6 | 25.2 |
-| disabled | 1 | 1.0 | 1.0 |
-| noise | 3 | 6.8 | 7.3 |
-| buffer_loop | 3 | 0.5 | 0.6 |
-
-The planted fault reran function_tt in 19 s.
+@TIMES@
 
 ## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: crcore, varactor, capbank, buffer, enable, pbias |
+| layout/ | Magic Tcl scripts that draw qcore and its blocks |
 | spice/ | coil model, qcore, qvco and the estimated wire loads |
-| benches/ | ngspice decks, the buffer loop-gain command and the block benches |
+| benches/ | ngspice decks, bench commands and the configurations run outside CI |
 | measure/ | waveform extractors run after each deck |
+| scripts/ | finger merging of the extraction, bench times, plots |
 | tests/ | pytest cases, synthetic records in tests/cases, planted faults in tests/faults |
-| signoff/ | configuration, locked limits copy and the pending list |
-| doc/ | bias decision, design review, design failures, results and plots |
+| signoff/ | configurations, locked limits copy and the pending list |
+| doc/ | decisions, design review, runs outside CI, design failures, results and plots |
