@@ -112,6 +112,8 @@ crossings: netlists deps
 	    --corner $(CROSSINGS) -j 3 --out build/signoff/crossings/blocks
 	signoff sim benches/crossings.toml startup bias_settle --corner $(CROSSINGS) \
 	    --at code=0,3 --at vend=0 -j 3 --out build/signoff/crossings/macro
+	signoff sim benches/crossings.toml tuning --corner $(CROSSINGS) -j 3 \
+	    --out build/signoff/crossings/tuning
 
 # start-up at ss_hot, code 3, with 30 fixed-seed mismatch samples
 mismatch: netlists deps

@@ -49,8 +49,8 @@ says schematic.
      - The capacitance table did not sum and the MIM corner was understated, which left about 1% of coverage at ff_hot.
      - serious
      - Coverage budgeted on the oscillation frequency with 3% at both ends.
-     - tuning at every corner; the crossings run outside CI (step 2).
-     - coverage met: lowest frequency 2.320 GHz at ff_hot, highest 2.683 GHz at ss_hot, no gap, so 3.3% of margin at the bottom and 3.2% at the top; crossings in Runs outside CI, section 4
+     - tuning at every corner; tuning at the seven range crossings (make crossings).
+     - coverage met: lowest frequency 2.320 GHz at ff_hot, highest 2.683 GHz at ss_hot, no gap, so 3.3% of margin at the bottom and 3.2% at the top; at the crossings at least 3.6% and 4.0% (Runs outside CI, section 4)
    * - DR6
      - A tuning point stepped through the 200 ns vctrl filter reads only a quarter of its step, so gap_mhz fails a design that covers the band.
      - serious
@@ -248,7 +248,7 @@ sections 1 to 4), as each row says.
      - minor
      - Run the crossings.
      - make crossings (Runs outside CI, section 4).
-     - see section 4 of Runs outside CI
+     - every crossing starts and settles in 6.7 to 14.1 ns and covers the band; bias nodes settle in up to 20.8 ns and the loop gain is 1.37 to 1.45 at the sf and fs crossings, both listed with the locked corners' misses
    * - SR8
      - The clamps and the kick's devices add leakage while disabled.
      - minor

@@ -53,3 +53,42 @@ tank wiring terms, code 3, vctrl 0.2 V. Loop gain 1.52 (tt), 1.25 (ss_cold), 1.2
 (ss_hot) and 1.74 (ff_hot); growth time constant 2.1, 4.6, 5.1 and 1.4 ns. The 1.5
 budget is missed at the slow corners and listed; the start-up decision, section 6,
 gives the reasons.
+
+4. Range crossings (make crossings)
+-----------------------------------
+
+Seven corners that the locked four do not cross (benches/crossing_corners.toml): ss
+with res and cap low at 1.5 V and 0 C (ss_cold_caplow), ff at 1.5 V and 85 C with res
+and cap low (ff_hot_low), ff at 1.7 V and 0 C with res and cap high
+(ff_cold_caphigh), and sf and fs at 1.5 V at 0 C and at 85 C. The block benches run on
+the schematic cells (benches/crossings_blocks.toml), the macro's startup and
+bias_settle on the extracted core (benches/crossings.toml) at codes 0 and 3, vctrl
+0.2 V, and tuning there over every code and the control range.
+
+Blocks:
+
+* varactor_cv: monotonic at every crossing, swing 206 to 257 fF, transition at vctrl
+  0.83 to 1.04 V.
+* capbank_block: steps of 134 to 182 fF (LSB) and 273 to 367 fF (MSB), Q at code 3
+  30.7 (fs_hot) to 47.9, settling 8.8 to 20.4 ns, idle current 3.7 nA at most.
+* buffer_block: swing from 0.1 V peak 49.6% (ss_cold_caplow) to 87.6%, the block
+  budget of 80% missed as on the locked corners; power 212 to 834 uW.
+* coupling: lag 26.6 to 35.1 degrees at code 2 for both coils, inside the 20 to 45
+  degrees of the coupling rows.
+* loop_gain: 1.37 (fs_hot) to 1.64 (ss_cold_caplow); below the 1.5 budget at sf_cold,
+  sf_hot, fs_cold and fs_hot (1.37 to 1.45), as listed for the slow corners.
+
+Macro:
+
+* startup: every case starts and settles in 6.7 to 14.1 ns (worst fs_cold, code 0);
+  Q lags by 89.28 to 89.93 degrees; least buffer swing 90.7% (fs_hot, code 3);
+  frequency and amplitude within 0.0016% and 99.95% of final from 100 ns. Power is
+  8.97 mW at ff_cold_caphigh, code 0 (1.7 V, 0 C), the highest seen; the power row
+  of the specification reads tt only.
+* tuning: every crossing covers 2.4 to 2.6 GHz with no gap; lowest frequency 2.120
+  (ff_cold_caphigh) to 2.313 GHz (ff_hot_low), highest 2.704 (ff_cold_caphigh) to
+  2.867 GHz (ss_cold_caplow), so at least 3.6% of margin at the bottom and 4.0% at
+  the top.
+* bias_settle: 8.4 to 20.8 ns, above the 15 ns budget in 7 of 14 cases (worst
+  ff_cold_caphigh, code 3), as listed for the locked corners; lowest n+ node
+  -0.110 V, highest p+ node 0.035 V below vdd (fs_hot), inside both junction rows.
