@@ -3,7 +3,8 @@
 # plots.py    Datasheet plots from the last sign-off run
 # ==============================================================================
 # Reads the records that `signoff run signoff/qvco.toml` leaves under
-# build/signoff/qvco/spec and writes small PNG files to doc/plots.
+# build/signoff/qvco/spec, where qcore is extracted, and writes small PNG files
+# to doc/plots.
 
 import os
 import sys
@@ -19,7 +20,7 @@ from measure.waves import read_table  # noqa: E402
 
 RUNS = "build/signoff/qvco/spec"
 OUT = "doc/plots"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
 def startup_plot():
@@ -39,13 +40,13 @@ def startup_plot():
     lower.set_xlabel("time after en (ns)")
     lower.set_ylabel("output (V)")
     lower.legend(loc="lower right", ncol=4, fontsize=8)
-    figure.suptitle("Start-up at tt, code 2, vctrl = vdd/2 (schematic)")
+    figure.suptitle("Start-up at tt, code 2, vctrl = vdd/2 (extracted qcore, sign-off run)")
     figure.tight_layout()
     figure.savefig(f"{OUT}/startup_tt.png", dpi=90)
 
 
 def tuning_plot():
-    figure, axes = plt.subplots(1, 3, figsize=(10, 3.6), sharey=True)
+    figure, axes = plt.subplots(1, len(CORNERS), figsize=(12, 3.6), sharey=True)
     for axis, corner in zip(axes, CORNERS):
         for code in tuning.CODES:
             points = []
@@ -60,7 +61,7 @@ def tuning_plot():
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("frequency (GHz)")
     axes[0].legend(fontsize=8)
-    figure.suptitle("Tuning, every code at three control voltages (schematic)")
+    figure.suptitle("Tuning, every code at three control voltages (extracted qcore, sign-off run)")
     figure.tight_layout()
     figure.savefig(f"{OUT}/tuning.png", dpi=90)
 

@@ -21,11 +21,11 @@ The table gives each row of signoff/qvco.toml on the schematic and on the drawn 
 
 @TABLE@
 
-The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure; every other transistor row is met on the extracted core. The full table of the extracted run is in doc/results.md. `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves (doc/plots/tuning.png) from an earlier schematic run of the first circuit, and they have not been redrawn for the extracted core.
+The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure; every other transistor row is met on the extracted core. The full table of the extracted run is in Sign-off results (doc/). `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves at the four corners (doc/plots/tuning.png) from that sign-off run on the extracted core.
 
-![Tuning at three corners](doc/plots/tuning.png)
+![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
-Runs outside CI (the start-up on a supply ramp, after short en-low pulses and over 1 us; 30 mismatch samples at ss_hot; the start-up loop gain; the range crossings) are recorded in doc/runs_outside_ci.rst. At ss_hot, code 3, 3 of the 30 mismatch samples put Q 95.5 to 95.8 degrees behind I, outside 85 to 95 degrees; the specification's quadrature row reads mismatch at tt, where it is met, and the ss_hot miss is listed.
+Runs outside CI (the start-up on a supply ramp, after short en-low pulses and over 1 us; 30 mismatch samples at ss_hot; the start-up loop gain; the range crossings) are recorded in Runs outside CI (doc/). At ss_hot, code 3, 3 of the 30 mismatch samples put Q 95.5 to 95.8 degrees behind I, outside 85 to 95 degrees; the specification's quadrature row reads mismatch at tt, where it is met, and the ss_hot miss is listed.
 
 ### The drawn core
 
@@ -35,14 +35,14 @@ qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of
 
 Changes from the published transformer-feedback, current-reuse design are listed below with their reasons. The datasheet, which is not written yet, will carry them too.
 
-| Change | Reason | Record |
+| Change | Reason | Record in doc/ |
 |---|---|---|
-| PMOS gates AC-coupled and biased from a constant-gm replica (pbias), NMOS still diode-connected through the primary | the DC-coupled pair did not start at ss_cold and drew 2.1 mA per core at tt | doc/bias_decision.rst |
-| 10 ohm and 3 pF at each core source | gives the coupling a 19 to 44 degree lag, so the Q-lagging order is favoured | doc/failures/core-coupling-phase.rst |
+| PMOS gates AC-coupled and biased from a constant-gm replica (pbias), NMOS still diode-connected through the primary | the DC-coupled pair did not start at ss_cold and drew 2.1 mA per core at tt | Core bias decision |
+| 10 ohm and 3 pF at each core source | gives the coupling a 19 to 44 degree lag, so the Q-lagging order is favoured | failure note "Coupling phase missing from the first source network" |
 | 1.5 to 1.7 V supply with nfet_01v8_lvt and pfet_01v8 cores | both thresholds and overdrive must fit below the supply when slow and cold | the specification |
-| lvt inverters in the buffers | standard-Vt inverters gave about 20% swing at ss_cold | doc/failures/buffer-standard-vt-swing.rst |
-| enable kick and a faster reference in pbias, clamps gated by the bit pins | the bias nodes took 40 to 80 ns to settle after enable, so code 3 did not start within 180 ns at ss_hot | doc/startup_decision.rst |
-| tank trim 10.1 x 10.1 and PMOS gate coupling 11 x 11 | the drawn core's wiring lowered the band by 3.8% and the swing at ss_cold by 10 points | doc/failures/extracted-core-band-and-swing.rst |
+| lvt inverters in the buffers | standard-Vt inverters gave about 20% swing at ss_cold | failure note "Buffer swing with standard-Vt inverters" |
+| enable kick and a faster reference in pbias, clamps gated by the bit pins | the bias nodes took 40 to 80 ns to settle after enable, so code 3 did not start within 180 ns at ss_hot | Start-up decision |
+| tank trim 10.1 x 10.1 and PMOS gate coupling 11 x 11 | the drawn core's wiring lowered the band by 3.8% and the swing at ss_cold by 10 points | failure note "Band and swing lost to the drawn core's wiring" |
 
 ## 2 Pins
 
@@ -77,7 +77,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make crossings` | block benches and the macro's start-up at the range crossings, outside CI |
 | `make mismatch` | start-up at ss_hot with 30 mismatch samples, outside CI |
 | `make review` | start-up on a supply ramp, after short en-low pulses and over 1 us, outside CI |
-| `make plots` | the plots in doc/plots from the last sign-off run |
+| `make plots` | the start-up and tuning plots in doc/plots from the last sign-off run |
 
 The tools are xschem, ngspice, Magic, KLayout (its Python module draws the layout picture) and signoff, with the sky130A PDK under PDK_ROOT. The Python packages are numpy and pytest, and matplotlib for the plots. The specification names scipy for the measurement code, but nothing here imports it, so it is not installed.
 
