@@ -42,7 +42,11 @@ samples of device and MIM mismatch.
   95.5, 95.8 and 95.5 degrees) fall outside 85 to 95 degrees. The specification's
   quadrature row reads mismatch at tt (3.3 degrees at three sigma, sign-off run) and
   is met there; at ss_hot the spread is about 2.5 times wider. This miss is listed
-  in the pending list (mismatch_ss_hot_lag) and is not mended yet.
+  in the pending list (mismatch_ss_hot_lag) and is not mended yet. The same widening
+  shows on the schematic: `make schematic` ran the quadrature bench's 30 samples at
+  every locked corner, and the mean -/+ 3 sigma is -4.1 to 2.7 degrees at tt and
+  -2.8 to 1.6 at ff_hot, but -6.1 to 5.1 at ss_hot and -8.7 to 7.5 degrees at
+  ss_cold.
 * least swing over the samples 61.1%, power 4.3 to 5.6 mW.
 
 3. Start-up loop gain (make loop-gain)

@@ -163,28 +163,27 @@ dropped by about 3.8% (highest frequency 2.547 GHz at ss_hot) and the least buff
 swing at ss_cold fell to 56.1%, mostly through about 31 fF of wiring on each PMOS gate
 (failure note "Band and swing lost to the drawn core's wiring"). The tank trim was
 cut from 11.5 x 11.5 to 10.1 x 10.1 and the PMOS gate coupling raised from 10 x 10 to
-11 x 11. The table gives the figures of the sign-off run on the extracted core
-(`signoff run signoff/qvco.toml`) next to the schematic's.
+11 x 11. The table gives the first and the final sign-off runs on the extracted core
+(`signoff run signoff/qvco.toml`) and the final sizes on the schematic (`make
+schematic`).
 
-=============================================  ==============  ==============
-Figure                                         Schematic       Extracted
-=============================================  ==============  ==============
-Highest frequency at ss_hot (GHz)              2.64 [#s]_      2.683
-Lowest frequency at ff_hot (GHz)               2.36 [#s]_      2.320
-Least buffer swing, ss_cold code 3 (%)         69.5 [#s]_      66.7
-tt power, code 0, vctrl = vdd - 0.2 V (mW)     8.42 [#s]_      7.97
-Worst settle time, ss_hot code 3 (ns)          22 [#s]_        20.0
-Worst bias-node settling, ss_cold code 0 (ns)  18.5 [#s]_      18.8
-=============================================  ==============  ==============
+=============================================  ============  ============  ============
+Figure                                         Extracted,    Extracted,    Schematic,
+                                               first sizes   final sizes   final sizes
+=============================================  ============  ============  ============
+Highest frequency at ss_hot (GHz)              2.547         2.683         2.939
+Lowest frequency at ff_hot (GHz)               2.249         2.320         2.438
+Least buffer swing, ss_cold code 3 (%)         56.1          66.7          77.1
+tt power, code 0, vctrl = vdd - 0.2 V (mW)     7.26          7.97          9.28
+Worst settle time, ss_hot code 3 (ns)          21.1          20.0          20.0
+Worst bias-node settling, ss_cold code 0 (ns)  18.5          18.8          not run
+=============================================  ============  ============  ============
 
-.. [#s] Schematic with the earlier trim (11.5 x 11.5) and coupling (10 x 10), from
-   single-corner `signoff sim ... --schematic` runs and the schematic sign-off run
-   of the start-up mend.
-
-On the extracted core the tt power budget of 8.3 mW is met (7.97 mW at the worst
-code and vctrl end), and the bias nodes still settle in 18.8 ns against the 15 ns
-budget, which stays open with its figure.
-
+On the extracted core, which is the macro, the tt power budget of 8.3 mW is met
+(7.97 mW at the worst code and vctrl end), and the bias nodes still settle in 18.8 ns
+against the 15 ns budget, which stays open with its figure. The schematic with the
+final sizes lacks the wiring that they were chosen for, so it misses the bottom of
+the band at ff_hot and the 9 mW limit at tt; it is not the sign-off view.
 6. Start-up loop gain
 ---------------------
 

@@ -10,4 +10,5 @@ With every signal term removed the swing was 66.7%, close to the schematic's 69.
 Removing only the terms on the PMOS gate nodes gave back 4.5 points (65.2% against 60.7%): about 31 fF of wiring from each gate to the rails, to its source and, in antiphase to the coupling, 7.6 fF to the PMOS drain, which cut the share of the tank swing that reaches the gate.
 The source nodes' terms cost 2.6 points, the array's 1.3 and the varactors' 0.4.
 
-The tank trim was cut to 10.1 x 10.1, which centres the band between ss_hot (highest frequency 2.691 GHz) and ff_hot (lowest 2.323 GHz) on the extracted core (tuning bench at those corners), and the PMOS gate coupling was raised to 11 x 11, which gives 66.4% swing at ss_cold, code 3, and 7.97 mW at tt, code 0, vctrl = vdd - 0.2 V (startup bench, extracted core, before the final run).
+The tank trim was cut to 10.1 x 10.1, which centred the band between ss_hot (highest frequency 2.691 GHz) and ff_hot (lowest 2.323 GHz) on the extracted core (tuning bench at those corners, before the coupling change), and the PMOS gate coupling was raised to 11 x 11 after trial copies at 10.5 x 10.5 (63.7% swing) and 11 x 11 (66.4%).
+The sign-off run on the redrawn, re-extracted core gives 66.7% swing at ss_cold, code 3, and 7.97 mW at tt, code 0, vctrl = vdd - 0.2 V, and covers the band with 2.683 GHz at ss_hot and 2.320 GHz at ff_hot.

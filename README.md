@@ -19,9 +19,32 @@ rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky
 
 The table gives each row of signoff/qvco.toml on the schematic and on the drawn core. The extracted column is from `signoff run signoff/qvco.toml`, which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils and buffers as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist. Both columns are of the same circuit. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
 
-@TABLE@
+| Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench |
+|---|---|---|---|---|---|---|
+| Q lag at the outputs, codes 0, 2, 3 | 85 to 95 deg | 89.7, 89.55, 89.55 | 89.49 (ss_cold) | 89.65, 89.62, 89.61 | 89.56 (ff_hot) | startup |
+| Lowest frequency | 2.4 GHz or less | 2.315 | 2.438 (ff_hot) | 2.211 | 2.32 (ff_hot) | tuning |
+| Highest frequency | 2.6 GHz or more | 3.056 | 2.939 (ss_hot) | 2.78 | 2.683 (ss_hot) | tuning |
+| Part of 2.4 to 2.6 GHz no code reaches | 0 MHz | 0 | 38.11 (ff_hot) | 0 | 0 (tt) | tuning |
+| Frequency error from 100 ns | 1 % or less | 0.02163, 0.01131, 0.008392 | 0.02163 (tt) | 0.01161, 0.006003, 0.004682 | 0.01161 (tt) | startup |
+| Tank amplitude from 100 ns | 90 % of final or more | 99.97, 99.95, 99.97 | 99.95 (tt) | 99.95, 99.97, 99.98 | 99.95 (tt) | startup |
+| Quadrature error, 30 samples at tt, mean -/+ 3 sigma | within +/- 5 deg | -4.086, 2.723 | -4.086 to 2.723 | -3.271, 2.885 | -3.271 to 2.885 | quadrature |
+| Supply power at tt, vctrl = vdd/2 | 9 mW or less | 8.863, 7.954, 7.583 | 8.863 (tt) | 7.697, 6.961, 6.7 | 7.697 (tt) | startup |
+| Supply power at tt, vctrl 0.2 V and vdd - 0.2 V (project row) | 9 mW or less | 8.759, 9.277, 7.471, 7.862 | 9.277 (tt) | 7.601, 7.975, 6.628, 6.903 | 7.975 (tt) | startup |
+| Disabled supply current at ff_hot | 2 uA or less | - | 0.4503 (ff_hot) | - | 0.4504 (ff_hot) | disabled |
+| Output swing from 100 ns | 60 % of vdd or more | 102.5, 103, 102.9 | 77.05 (ss_cold) | 101.9, 101.3, 100.8 | 66.68 (ss_cold) | startup |
+| Buffer self-bias loop phase margin | 45 deg or more | 71.42 | 70.4 (ss_hot) | 71.42 | 70.4 (ss_hot) | buffer_loop |
+| I/Q amplitude imbalance (stretch) | 5 % or less | 0.5687, 0.9734, 1.102 | 1.102 (tt) | 0.9962, 1.164, 1.123 | 1.164 (tt) | startup |
+| Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -109.3 | -106.6 (ss_hot) | -108.5 | -106.1 (ss_cold) | noise |
+| Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.7, 89.92, 89.59, 89.62 | 89.53 (ff_hot) | 89.69, 89.81, 89.63, 89.66 | 89.57 (ff_hot) | sequence |
+| Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.7, 89.92, 89.59, 89.62 | 89.53 (ff_hot) | 89.69, 89.81, 89.63, 89.66 | 89.57 (ff_hot) | sequence |
+| Settling time after enable (project row) | 70 ns or less | 5.453, 5.392, 6.98, 6.521 | 20.03 (ss_hot) | 7.325, 6.38, 9.196, 8.245 | 19.97 (ss_hot) | startup |
+| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 15.18, 16.05 | 18.84 (ss_cold) | bias_settle |
+| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.749, -0.1059 | -0.1059 (tt) | bias_settle |
+| Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1983, -0.1983 | -0.1267 (ff_hot) | bias_settle |
+| Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 31.62 | 26.33 to 41.59 | 33.17 | 27.97 to 43.2 | coupling |
+| Coupling lag through coil B, inverted, code 2 (project row) | 20 to 45 deg | 31.62 | 26.34 to 41.5 | 33.21 | 28.01 to 43.14 | coupling |
 
-The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure; every other transistor row is met on the extracted core. The full table of the extracted run is in Sign-off results (doc/). `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves at the four corners (doc/plots/tuning.png) from that sign-off run on the extracted core.
+The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure; every other transistor row is met on the extracted core. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 38 MHz uncovered at the bottom at ff_hot, and tt power at code 0, vctrl = vdd - 0.2 V reads 9.28 mW, over the 9 mW limit; both are met on the extracted core. The bias_settle bench reads the extracted core's flat node names, so it has no schematic figures. The full table of the extracted run is in Sign-off results (doc/). `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves at the four corners (doc/plots/tuning.png) from that sign-off run on the extracted core.
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
