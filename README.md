@@ -52,7 +52,7 @@ Runs outside CI (the start-up on a supply ramp, after short en-low pulses and ov
 
 ### The drawn core
 
-qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of vdd decoupling) is drawn by a Magic Tcl script (layout/qcore.tcl and one script per block), which `make layout` runs into build/layout/. The I and Q halves are mirror images, each tank's p and n sides are symmetric, the pins to the transformers leave on the top edge, wide devices are split into fingers with dummies at both ends, and guard rings surround the cores. `signoff run signoff/qcore.toml` gives SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, the capacitance extraction, its coupling rows on qcore alone, and the layout fault (one varactor gate strap left off) caught by LVS. The cell is 358 by 514.7 um (1.843e5 um2).
+qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of vdd decoupling) is drawn by a Magic Tcl script (layout/qcore.tcl and one script per block), which `make layout` runs into build/layout/. The I and Q halves are mirror images, each tank's p and n sides are symmetric, the pins to the transformers leave on the top edge, wide devices are split into fingers with dummies at both ends, and guard rings surround the cores. `signoff run signoff/qcore.toml` gives SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, the capacitance extraction, one row on qcore alone (its supply current with en low), and the layout fault (one varactor gate strap left off) caught by LVS. The cell is 358 by 514.7 um (1.843e5 um2).
 
 ![qcore layout](doc/plots/qcore_layout.png)
 
@@ -106,7 +106,19 @@ The tools are xschem, ngspice, Magic, KLayout (its Python module draws the layou
 
 ## 5 Bench run times
 
-@TIMES@
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole CI run took 7 minutes 4 seconds of wall time and 39 CPU minutes: pytest 48 s, `signoff run signoff/qcore.toml` (Magic layout, extraction, DRC, LVS, its rows and layout fault) about 1.5 minutes, and `signoff run signoff/qvco.toml` 286 s for its rows and 29 s for its two planted faults, every macro run on the extracted core.
+
+| Bench | Runs | Mean wall time (s) | Longest (s) |
+|---|---|---|---|
+| startup | 28 | 22.3 | 25.1 |
+| tuning | 4 | 64.0 | 66.5 |
+| quadrature | 30 | 23.8 | 28.3 |
+| sequence | 16 | 23.7 | 25.5 |
+| bias_settle | 8 | 21.0 | 22.6 |
+| disabled | 1 | 0.8 | 0.8 |
+| noise | 4 | 7.4 | 8.0 |
+| buffer_loop | 4 | 0.5 | 0.5 |
+| coupling | 4 | 0.4 | 0.4 |
 
 ## 6 Layout of the repository
 
