@@ -11,11 +11,11 @@ the voltage source, the other the current source.
 """
 
 import os
-import re
-import subprocess
 import sys
 
 import numpy as np
+
+from benchlib import BenchError, extract_subckt, mos_terminals, read_columns, run_ngspice
 
 CELL = "buffer"
 PROBE_CELL = "buffer_probe"
@@ -23,7 +23,7 @@ GATE_NODE = "gin"
 BREAK_NODE = "gin_break"
 
 
-class LoopError(Exception):
+class LoopError(BenchError):
     pass
 
 
@@ -31,60 +31,9 @@ class LoopError(Exception):
 # Netlist surgery
 # ==============================================================================
 
-def logical_lines(text):
-    """Join SPICE continuation lines, dropping blank lines and comments."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LoopError(f"continuation with nothing to continue: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def extract_subckt(text, name):
-    """Return the lines of subcircuit `name`, .subckt and .ends included."""
-    body = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if body is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-                body = [line]
-        else:
-            body.append(line)
-            if keyword == ".ends":
-                return body
-            if keyword == ".subckt":
-                raise LoopError(f"nested .subckt inside {name}")
-    if body is None:
-        raise LoopError(f"subcircuit {name} not found")
-    raise LoopError(f"subcircuit {name} has no .ends")
-
-
 def mos_gate_index(words):
     """Index of the gate node in an instance line, or None when not a MOS."""
-    name = words[0].lower()
-    if name.startswith("m"):
-        return 2
-    if name.startswith("x"):
-        nodes = [w for w in words[1:] if "=" not in w]
-        if len(nodes) < 2:
-            raise LoopError(f"cannot parse instance: {' '.join(words)}")
-        model = nodes[-1].lower()
-        if "fet" in model:
-            if len(nodes) != 5:
-                raise LoopError(f"MOS instance without four terminals: {' '.join(words)}")
-            return 2
-        return None
-    if name[0] in "rcl":
-        return None
-    raise LoopError(f"unexpected line in {CELL}: {' '.join(words)}")
+    return None if mos_terminals(words) is None else 2
 
 
 def break_loop(text, cell=CELL, gate_node=GATE_NODE, probe_cell=PROBE_CELL,
@@ -173,53 +122,9 @@ def write_deck(folder, header, netlist, probe, vdd, points=40, fstart=1e3, fstop
     return path, voltage_file, current_file
 
 
-def run_ngspice(deck, folder):
-    """Run one deck in batch mode, raising on any error."""
-    for stale in ("loop_voltage.dat", "loop_current.dat"):
-        if os.path.exists(os.path.join(folder, stale)):
-            os.remove(os.path.join(folder, stale))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "buffer_loop.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited with {result.returncode}, see buffer_loop.log")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "errors: 0" not in line.lower():
-            raise LoopError(f"ngspice reported: {line.strip()}")
-    return log
-
-
 # ==============================================================================
 # AC data and Tian's formula
 # ==============================================================================
-
-def read_columns(path, count):
-    """Read a wrdata file of `count` vectors on one frequency scale."""
-    if not os.path.exists(path):
-        raise LoopError(f"missing AC output {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(w) for w in words]
-            except ValueError:
-                raise LoopError(f"{path}:{number}: unparsed line {line.strip()!r}")
-            if len(values) != count + 1:
-                raise LoopError(f"{path}:{number}: expected {count + 1} columns, got {len(values)}")
-            rows.append(values)
-    if len(rows) < 2:
-        raise LoopError(f"{path}: no AC data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: non-finite values")
-    return data
-
 
 def tian_loop_gain(v_left, v_right, i_right, i_inject=1.0):
     """Loop gain from the two injections.
@@ -281,10 +186,10 @@ def main():
         with open(netlist) as handle:
             probe, _ = break_loop(handle.read())
         deck, voltage_file, current_file = write_deck(folder, header, netlist, probe, vdd)
-        run_ngspice(deck, folder)
+        run_ngspice(deck, folder, (voltage_file, current_file))
         freq, loop = loop_from_files(voltage_file, current_file)
         margin, ugf = phase_margin(freq, loop)
-    except (LoopError, OSError) as error:
+    except (BenchError, OSError) as error:
         print(f"buffer_loop: {error}", file=sys.stderr)
         return 1
 

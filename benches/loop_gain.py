@@ -16,10 +16,15 @@ tank's own conductance.
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
+
+from benchlib import BenchError, extract_subckt, mos_terminals, read_columns, run_ngspice
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import signal  # noqa: E402
+from measure.waves import MeasureError  # noqa: E402
 
 CELL = "crcore"
 PROBE_CELL = "crcore_probe"
@@ -44,67 +49,13 @@ F_STOP = 4.0e9
 F_POINTS = 601
 
 
-class LoopGainError(Exception):
+class LoopGainError(BenchError):
     pass
 
 
 # ==============================================================================
 # Netlist surgery
 # ==============================================================================
-
-def logical_lines(text):
-    """Join SPICE continuation lines, dropping blank lines and comments."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise LoopGainError(f"continuation with nothing to continue: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def extract_subckt(text, name):
-    """Lines of subcircuit `name`, .subckt and .ends included."""
-    body = None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if body is None:
-            if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
-                body = [line]
-        else:
-            body.append(line)
-            if keyword == ".ends":
-                return body
-            if keyword == ".subckt":
-                raise LoopGainError(f"nested .subckt inside {name}")
-    if body is None:
-        raise LoopGainError(f"subcircuit {name} not found")
-    raise LoopGainError(f"subcircuit {name} has no .ends")
-
-
-def mos_terminals(words):
-    """(drain, gate, source, bulk, model) of a MOS instance, or None for other devices."""
-    name = words[0].lower()
-    if name[0] in "rcl":
-        return None
-    if name[0] not in "mx":
-        raise LoopGainError(f"unexpected line in {CELL}: {' '.join(words)}")
-    nodes = [w for w in words[1:] if "=" not in w]
-    if len(nodes) < 2:
-        raise LoopGainError(f"cannot parse instance: {' '.join(words)}")
-    model = nodes[-1]
-    if "fet" not in model.lower():
-        return None
-    if len(nodes) != 5:
-        raise LoopGainError(f"MOS instance without four terminals: {' '.join(words)}")
-    return tuple(nodes)
-
 
 def pair_devices(text, cell=CELL, tank=TANK_PORTS):
     """Instance name, model and gate of the PMOS and NMOS whose drains are on the tank."""
@@ -223,52 +174,19 @@ def envelope_fit(centres, amplitudes, low=ENVELOPE_LOW, high=ENVELOPE_HIGH,
 
 
 def cycle_amplitudes(time, value):
-    """Half the peak-to-peak value of each cycle between rising zero crossings."""
-    index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    crossings = time[index] - value[index] * (time[index + 1] - time[index]) / (value[index + 1] - value[index])
+    """Centre and half the peak-to-peak value of each cycle between rising zero crossings."""
+    crossings = signal.rising_crossings(time, value)
     if crossings.size < 3:
         raise LoopGainError("fewer than three rising crossings in the transient")
-    centres, amplitudes = [], []
-    for first, second in zip(crossings[:-1], crossings[1:]):
-        inside = (time >= first) & (time <= second)
-        if np.count_nonzero(inside) < 4:
-            raise LoopGainError("fewer than 4 samples in a cycle")
-        amplitudes.append(np.ptp(value[inside]) / 2)
-        centres.append((first + second) / 2)
-    return np.array(centres), np.array(amplitudes)
+    try:
+        return signal.cycle_amplitudes(time, value, crossings)
+    except MeasureError as error:
+        raise LoopGainError(str(error)) from None
 
 
 # ==============================================================================
 # Output files
 # ==============================================================================
-
-def read_columns(path, count):
-    """Read a wrdata file of `count` vectors on one scale, as rows."""
-    if not os.path.exists(path):
-        raise LoopGainError(f"missing output {path}")
-    rows = []
-    with open(path) as handle:
-        lines = handle.readlines()
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(w) for w in words]
-        except ValueError:
-            raise LoopGainError(f"{path}:{number}: unparsed line {line.strip()!r}") from None
-        if len(values) != count + 1:
-            raise LoopGainError(f"{path}:{number}: expected {count + 1} columns, got {len(values)}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise LoopGainError(f"{path}: no data")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopGainError(f"{path}: non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise LoopGainError(f"{path}: scale does not increase")
-    return data
-
 
 def tank_admittance(path, count=2):
     """Frequency and differential admittance from an AC file of 1 A injected."""
@@ -437,27 +355,6 @@ def write_decks(folder, header, netlist, root, vdd, code, vctrl):
     return paths
 
 
-def run_ngspice(deck, folder, outputs):
-    """Run one deck in batch mode, raising on any error; returns its log."""
-    deck = os.path.abspath(deck)
-    for name in outputs:
-        stale = os.path.join(folder, name)
-        if os.path.exists(stale):
-            os.remove(stale)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.splitext(deck)[0] + ".log", "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise LoopGainError(f"ngspice exited with {result.returncode} on {os.path.basename(deck)}")
-    for line in log.splitlines():
-        if re.search(r"\berror\b", line, re.IGNORECASE) and "errors: 0" not in line.lower():
-            raise LoopGainError(f"ngspice reported: {line.strip()}")
-    return log
-
-
 # ==============================================================================
 # Figures
 # ==============================================================================
@@ -525,7 +422,7 @@ def main():
         run_ngspice(paths["probe"], folder, ("probe_ac.dat",))
         log = run_ngspice(paths["core"], folder, ("core_ac.dat", "core_tran.dat"))
         results = figures(folder, log)
-    except (LoopGainError, OSError, ValueError) as error:
+    except (BenchError, OSError, ValueError) as error:
         print(f"loop_gain: {error}", file=sys.stderr)
         return 1
 

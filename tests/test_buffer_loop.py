@@ -3,7 +3,6 @@
 # ==============================================================================
 
 import os
-import shutil
 import sys
 
 import numpy as np
@@ -49,27 +48,9 @@ def test_break_leaves_other_cells_alone():
     assert "tail_cell" not in probe
 
 
-def test_missing_subckt_raises():
-    with pytest.raises(bl.LoopError, match="not found"):
-        bl.break_loop(read_case("buffer_loop_cell.spice"), cell="buffer_x")
-
-
 def test_missing_gate_node_raises():
     with pytest.raises(bl.LoopError, match="no MOS gate"):
         bl.break_loop(read_case("buffer_loop_cell.spice"), gate_node="gate_in")
-
-
-def test_unknown_element_raises():
-    text = read_case("buffer_loop_cell.spice").replace("XR1 gin x", "E1 gin x")
-    with pytest.raises(bl.LoopError, match="unexpected line"):
-        bl.break_loop(text)
-
-
-def test_unterminated_subckt_raises():
-    text = read_case("buffer_loop_cell.spice")
-    text = text[:text.index(".ends\n\n.subckt tail_cell")]
-    with pytest.raises(bl.LoopError, match="no .ends"):
-        bl.break_loop(text)
 
 
 # ==============================================================================
@@ -165,25 +146,6 @@ def write_text(path, text):
     return str(path)
 
 
-def test_garbled_ac_output_raises(tmp_path):
-    good = write_text(tmp_path / "v.dat", "1e3 1 0 2 0\n1e4 1 0 2 0\n")
-    bad = write_text(tmp_path / "i.dat", "1e3 0.5 0\n1e4 nan(ind) 0\n")
-    with pytest.raises(bl.LoopError, match="unparsed"):
-        bl.loop_from_files(good, bad)
-    short = write_text(tmp_path / "s.dat", "1e3 0.5 0\n1e4 0.5\n")
-    with pytest.raises(bl.LoopError, match="columns"):
-        bl.loop_from_files(good, short)
-
-
-def test_missing_ac_output_raises(tmp_path):
-    good = write_text(tmp_path / "v.dat", "1e3 1 0 2 0\n1e4 1 0 2 0\n")
-    with pytest.raises(bl.LoopError, match="missing"):
-        bl.loop_from_files(good, str(tmp_path / "absent.dat"))
-    empty = write_text(tmp_path / "e.dat", "")
-    with pytest.raises(bl.LoopError, match="no AC data"):
-        bl.loop_from_files(good, empty)
-
-
 def test_mismatched_frequencies_raise(tmp_path):
     voltage = write_text(tmp_path / "v.dat", "1e3 1 0 2 0\n1e4 1 0 2 0\n")
     current = write_text(tmp_path / "i.dat", "1e3 0.5 0\n2e4 0.5 0\n")
@@ -194,9 +156,6 @@ def test_mismatched_frequencies_raise(tmp_path):
 # ==============================================================================
 # Known loop through ngspice
 # ==============================================================================
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 
 def known_loop(freq):
     """Return ratio of the known netlist: gm times the gate-to-drain transimpedance."""
@@ -221,11 +180,10 @@ def run_known(tmp_path):
     probe, moved = bl.break_loop(read_case("buffer_loop_known.spice"))
     assert moved == 1
     deck, voltage_file, current_file = bl.write_deck(str(tmp_path), header, netlist, probe, 1.6)
-    bl.run_ngspice(deck, str(tmp_path))
+    bl.run_ngspice(deck, str(tmp_path), (voltage_file, current_file))
     return bl.loop_from_files(voltage_file, current_file)
 
 
-@needs_ngspice
 def test_known_loop_through_ngspice(tmp_path):
     freq, loop = run_known(tmp_path)
     expected = known_loop(freq)
@@ -239,15 +197,14 @@ def test_known_loop_through_ngspice(tmp_path):
     assert ugf == pytest.approx(ugf_expected, rel=0.005)
 
 
-@needs_ngspice
 def test_ngspice_error_raises(tmp_path):
     header = write_text(tmp_path / "header.spice", "* no models\n")
     netlist = os.path.join(CASES, "buffer_loop_known.spice")
     probe, _ = bl.break_loop(read_case("buffer_loop_known.spice"))
     probe = probe.replace("vccs_fet gm=1m", "missing_fet gm=1m")
-    deck, _, _ = bl.write_deck(str(tmp_path), header, netlist, probe, 1.6)
-    with pytest.raises(bl.LoopError):
-        bl.run_ngspice(deck, str(tmp_path))
+    deck, voltage_file, current_file = bl.write_deck(str(tmp_path), header, netlist, probe, 1.6)
+    with pytest.raises(bl.BenchError, match="ngspice"):
+        bl.run_ngspice(deck, str(tmp_path), (voltage_file, current_file))
 
 
 def test_main_fails_without_environment(monkeypatch):
@@ -256,7 +213,6 @@ def test_main_fails_without_environment(monkeypatch):
     assert bl.main() != 0
 
 
-@needs_ngspice
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     header = write_text(tmp_path / "header.spice", "* no models\n")
     monkeypatch.setenv("SIGNOFF_HEADER", header)

@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -13,8 +12,6 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "coupling_known.sp")
 CONTROL = os.path.join(ROOT, "measure", "coupling_phase.inc")
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 
 FIGURE = re.compile(r"^(coupling_\w+) = (\S+)$")
 

@@ -4,7 +4,6 @@
 
 import math
 import os
-import shutil
 import sys
 
 import numpy as np
@@ -77,11 +76,6 @@ def test_pair_devices_by_drain():
                        "mn": ("xmn", "sky130_fd_pr__nfet_01v8_lvt", "op")}
 
 
-def test_missing_subckt_fails():
-    with pytest.raises(lg.LoopGainError, match="not found"):
-        lg.open_pair(read_case("loop_gain_cell.spice"), cell="crcore_x")
-
-
 @pytest.mark.parametrize("device, kind", [("XMp", "mp"), ("XMn", "mn")])
 def test_missing_gate_fails(device, kind):
     text = read_case("loop_gain_cell.spice")
@@ -89,19 +83,6 @@ def test_missing_gate_fails(device, kind):
     end = text.index("m=1\n", start) + 4
     with pytest.raises(lg.LoopGainError, match=f"no {kind} "):
         lg.open_pair(text[:start] + text[end:])
-
-
-def test_unterminated_subckt_fails():
-    text = read_case("loop_gain_cell.spice")
-    text = text[:text.index(".ends\n\n.subckt pbias")]
-    with pytest.raises(lg.LoopGainError, match="no .ends"):
-        lg.open_pair(text)
-
-
-def test_unknown_element_fails():
-    text = read_case("loop_gain_cell.spice").replace("XRb pg vbias", "E1 pg vbias")
-    with pytest.raises(lg.LoopGainError, match="unexpected line"):
-        lg.open_pair(text)
 
 
 def test_missing_ground_port_fails():
@@ -218,24 +199,9 @@ def test_admittance_from_file(tmp_path):
     np.testing.assert_allclose(admittance, [(1 - 1j) / 141.421356, 0.01], rtol=1e-6)
 
 
-def test_garbled_ac_file_fails(tmp_path):
-    with pytest.raises(lg.LoopGainError, match="unparsed"):
-        lg.tank_admittance(write_text(tmp_path / "a.dat", "1e9 1 0\n2e9 nan(ind) 0\n"))
-    with pytest.raises(lg.LoopGainError, match="columns"):
-        lg.tank_admittance(write_text(tmp_path / "b.dat", "1e9 1 0\n2e9 1\n"))
-    with pytest.raises(lg.LoopGainError, match="non-finite"):
-        lg.tank_admittance(write_text(tmp_path / "c.dat", "1e9 1 0\n2e9 inf 0\n"))
-    with pytest.raises(lg.LoopGainError, match="does not increase"):
-        lg.tank_admittance(write_text(tmp_path / "d.dat", "2e9 1 0\n1e9 1 0\n"))
+def test_zero_tank_voltage_fails(tmp_path):
     with pytest.raises(lg.LoopGainError, match="zero tank"):
         lg.tank_admittance(write_text(tmp_path / "e.dat", "1e9 1 0\n2e9 0 0\n"))
-
-
-def test_missing_ac_file_fails(tmp_path):
-    with pytest.raises(lg.LoopGainError, match="missing"):
-        lg.tank_admittance(str(tmp_path / "absent.dat"))
-    with pytest.raises(lg.LoopGainError, match="no data"):
-        lg.tank_admittance(write_text(tmp_path / "empty.dat", ""))
 
 
 def test_echoed_values():
@@ -279,13 +245,10 @@ def test_main_fails_on_a_netlist_without_the_core(tmp_path, monkeypatch):
 # Known tank through ngspice
 # ==============================================================================
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
-
 KNOWN_ROOT = os.path.join(CASES, "loop_gain_root")
 KNOWN_NETLIST = os.path.join(CASES, "loop_gain_known.spice")
 
 
-@needs_ngspice
 def test_probe_deck_reads_the_known_tank(tmp_path):
     # 500 ohm, 1.6 pF and the stand-in coil's 3 nH; the pair's 5 mS must be gone
     header = write_text(tmp_path / "header.spice", "* no models\n")
@@ -297,13 +260,12 @@ def test_probe_deck_reads_the_known_tank(tmp_path):
     assert conductance == pytest.approx(2e-3, rel=1e-4)
 
 
-@needs_ngspice
 def test_ngspice_error_fails(tmp_path):
     header = write_text(tmp_path / "header.spice", "* no models\n")
     netlist = write_text(tmp_path / "cells.spice", read_case("loop_gain_known.spice")
                          .replace("Rbias vbias vss 1k", "Rbias vbias vss nokit_res"))
     paths = lg.write_decks(str(tmp_path), header, netlist, KNOWN_ROOT, 1.6, 3, 0.2)
-    with pytest.raises(lg.LoopGainError):
+    with pytest.raises(lg.BenchError, match="ngspice"):
         lg.run_ngspice(paths["probe"], str(tmp_path), ("probe_ac.dat",))
 
 
