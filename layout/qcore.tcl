@@ -106,18 +106,14 @@ foreach side {i q} {
     # --------------------------------------------------------------------------
     # Tank buses: p and n trunks on the outer side, fed in metal5
     # --------------------------------------------------------------------------
-    lassign [leafpin crcore op] x y
-    set y [expr {$ycr + $y}]
-    via $side 4 5 [expr {$xl + $x + 0.1}] $y
-    h5 $side $y [expr {$xl + $x + 0.1}] $xp
-    via $side 4 5 $xp $y
-    v4 $side $xp $y $ytop 1.5
-    lassign [leafpin crcore on] x y
-    set y [expr {$ycr + $y}]
-    via $side 4 5 [expr {$xl + $x + 0.1}] $y
-    h5 $side $y [expr {$xl + $x + 0.1}] $xn
-    via $side 4 5 $xn $y
-    v4 $side $xn $y $ytop 1.5
+    foreach name {op on} xt [list $xp $xn] {
+        lassign [leafpin crcore $name] x y
+        set y [expr {$ycr + $y}]
+        via $side 4 5 [expr {$xl + $x + 0.1}] $y
+        h5 $side $y [expr {$xl + $x + 0.1}] $xt
+        via $side 4 5 $xt $y
+        v4 $side $xt $y $ytop 1.5
+    }
 
     # varactor ears, reached from above
     foreach name {op on} xt [list $xp $xn] yf [list [expr {$yv + 44.4}] [expr {$yv + 48.0}]] {
