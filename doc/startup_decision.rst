@@ -181,7 +181,9 @@ Worst bias-node settling, ss_cold code 0 (ns)  18.5          18.8          not r
 
 On the extracted core, which is the macro, the tt power budget of 8.3 mW is met
 (7.97 mW at the worst code and vctrl end), and the bias nodes still settle in 18.8 ns
-against the 15 ns budget, which stays open with its figure. The schematic with the
+against the 15 ns budget, which stays open with its figure; the slowest nodes at
+ss_cold, code 0, are the off MSB's switch nodes (18.8 ns), the PMOS gates (18.4 ns)
+and the varactor gates (16.2 ns). The schematic with the
 final sizes lacks the wiring that they were chosen for, so it misses the bottom of
 the band at ff_hot and the 9 mW limit at tt; it is not the sign-off view.
 6. Start-up loop gain
