@@ -14,21 +14,14 @@ rumba-quad qcore supply current while disabled
 * ------------------------------------------------------------------------------
 * Sources
 * ------------------------------------------------------------------------------
+* code 0 and vctrl = vdd/2, en held low
+.param code      = 0
+.param vctrl_set = {vdd/2}
+
 vsup      vsupply 0      {vdd}
-rsup      vsupply vdd    1
-
 ven       en_src  0      0
-ren       en_src  en     1k
 
-vb1       b1_src  0      0
-rb1       b1_src  b1     1k
-vb0       b0_src  0      0
-rb0       b0_src  b0     1k
-
-* vctrl through the loop filter
-vvc       vc_src  0      {vdd/2}
-rvc       vc_src  vctrl  10k
-cvc       vctrl   0      20p
+.include benches/pin_sources.inc
 
 * ------------------------------------------------------------------------------
 * Device under test
