@@ -149,7 +149,7 @@ as netlists) unless a row names another run.
      - blocker
      - The locked fourth corner ss_hot (res and cap high); the causes CR2 and CR6 mended.
      - Every locked row at ss_hot; startup at codes 0, 2 and 3.
-     - every transistor row met at ss_hot; settle_time 13.5 to 20.0 ns there (worst code 3, vctrl 0.2 V), function 89.77 to 89.79 degrees
+     - every transistor row met at ss_hot; settle_time 13.5 to 21.7 ns there (worst code 0, vctrl = vdd/2), function 89.77 to 89.79 degrees
    * - CR2
      - The enable transient: the tank common mode falls from 1.1 to 1.46 V to 0.6 V at enable, driving the array switch nodes to -0.64 V and holding the bias nodes 40 to 80 ns from their final values.
      - blocker
@@ -179,7 +179,7 @@ as netlists) unless a row names another run.
      - serious
      - Measured; the bias settling, not the device gm, held the slow corners back, so the enable kick and faster reference were chosen (the start-up decision).
      - make loop-gain (benches/loop_gain.py, one core, schematic blocks with the drawn core's tank wiring); settle_time row.
-     - growth time constant 2.1 ns (tt), 4.6 ns (ss_cold), 5.1 ns (ss_hot), 1.4 ns (ff_hot); loop gain 1.52, 1.25, 1.22 and 1.74, so the 1.5 budget is missed at the slow corners and listed; settle_time met with 20.0 ns worst against 70 ns
+     - growth time constant 2.1 ns (tt), 4.6 ns (ss_cold), 5.1 ns (ss_hot), 1.4 ns (ff_hot); loop gain 1.52, 1.25, 1.22 and 1.74, so the 1.5 budget is missed at the slow corners and listed; settle_time met with 27.8 ns worst (ss_cold, code 0, vctrl = vdd/2) against 70 ns
    * - CR7
      - The power row reads vctrl = vdd/2 only; at tt, code 0, vctrl = vdd - 0.2 V the macro drew 8.75 mW.
      - serious
@@ -212,7 +212,7 @@ sections 1 to 4), as each row says.
      - serious
      - Measure it per corner; the budget is kept and its miss listed if more gm costs the tt power budget.
      - make loop-gain; settle_time row.
-     - loop gain 1.25 (ss_cold) and 1.22 (ss_hot), listed as loop_gain_budget; settle_time met, 20.0 ns worst
+     - loop gain 1.25 (ss_cold) and 1.22 (ss_hot), listed as loop_gain_budget; settle_time met, 27.8 ns worst
    * - SR2
      - Start-up leans on the enable edge. With en tied to a rising supply the RC kick sees no edge, and the reference must leave its zero-current state through the weak starter alone.
      - serious

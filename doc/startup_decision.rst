@@ -6,7 +6,9 @@ Start-up decision
 
 The macro now settles within 25 ns of enable at every locked corner, codes 0 and 3 and
 both ends of the control range, against the 100 ns of the specification and the 70 ns
-of the settle_time row. Four changes made this possible.
+of the settle_time row. At vctrl = vdd/2, which the row reads since the core was drawn,
+it settles in up to 29.5 ns on the schematic (`make schematic`) and 27.8 ns on the
+extracted core (sign-off run), both at ss_cold, code 0. Four changes made this possible.
 
 * An enable kick in pbias. An RC delay (res_high_po L = 10 with a 12 x 12 MIM) and an
   inverter hold two series nfets (Mk1, Mk2) on for about 3 ns after en rises, which
@@ -175,7 +177,7 @@ Highest frequency at ss_hot (GHz)              2.547         2.683         2.939
 Lowest frequency at ff_hot (GHz)               2.249         2.320         2.438
 Least buffer swing, ss_cold code 3 (%)         56.1          66.7          77.1
 tt power, code 0, vctrl = vdd - 0.2 V (mW)     7.26          7.97          9.28
-Worst settle time, ss_hot code 3 (ns)          21.1          20.0          20.0
+Settle time, ss_hot code 3, vctrl 0.2 V (ns)   21.1          20.0          20.0
 Worst bias-node settling, ss_cold code 0 (ns)  18.5          18.8          not run
 =============================================  ============  ============  ============
 
@@ -211,5 +213,6 @@ receives a third of the tank swing at every corner. Attempts 2, 3 and 10 to 13 o
 section 3 raised the slow corners' growth through more coupling or reference
 current, and each cost more tt power than the 8.3 mW budget leaves: a loop gain of
 1.5 at ss_hot needs about a quarter more gm. The budget stays open with its figure;
-the settling it protects is met with 20.0 ns worst against the 70 ns of the
+the settling it protects is met with 27.8 ns worst (ss_cold, code 0, vctrl =
+vdd/2) against the 70 ns of the
 settle_time row and the 100 ns of the specification (sign-off run, extracted core).

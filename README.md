@@ -37,7 +37,7 @@ The table gives each row of signoff/qvco.toml on the schematic and on the drawn 
 | Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -109.3 | -106.6 (ss_hot) | -108.5 | -106.1 (ss_cold) | noise |
 | Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.7, 89.92, 89.59, 89.62 | 89.53 (ff_hot) | 89.69, 89.81, 89.63, 89.66 | 89.57 (ff_hot) | sequence |
 | Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.7, 89.92, 89.59, 89.62 | 89.53 (ff_hot) | 89.69, 89.81, 89.63, 89.66 | 89.57 (ff_hot) | sequence |
-| Settling time after enable (project row) | 70 ns or less | 5.453, 5.392, 6.98, 6.521 | 20.03 (ss_hot) | 7.325, 6.38, 9.196, 8.245 | 19.97 (ss_hot) | startup |
+| Settling time after enable, codes 0 and 3, vctrl 0.2 V, vdd/2 and vdd - 0.2 V (project row) | 70 ns or less | 5.453, 18.06, 5.392, 6.98, 17.86, 6.521 | 29.51 (ss_cold) | 7.325, 22.01, 6.38, 9.196, 18.87, 8.245 | 27.83 (ss_cold) | startup |
 | Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 15.18, 16.05 | 18.84 (ss_cold) | bias_settle |
 | Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.749, -0.1059 | -0.1059 (tt) | bias_settle |
 | Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1983, -0.1983 | -0.1267 (ff_hot) | bias_settle |

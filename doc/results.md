@@ -29,7 +29,7 @@ The table below is the table that `signoff run signoff/qvco.toml` wrote (build/s
 | Worst settling time of the bias nodes after enable, 2 ns running mean within 10% | at most 15 | 18.84 | ns | ss_cold code=0 | 8.14 | 18.84 | missed on the schematic |
 | Lowest voltage on a bias node with an n+ junction, 0 to 200 ns | at least -0.2 | -0.10591 | V | tt code=3 | -0.10591 | 1.0143 | met on the schematic |
 | Highest voltage above vdd on a bias node with a p+ junction, 0 to 200 ns | at most 0.2 | -0.12672 | V | ff_hot code=0 | -0.29566 | -0.12672 | met on the schematic |
-| Time after enable from which frequency and amplitude stay within the settling bounds | at most 70 | 19.972 | ns | ss_hot code=3 vend=0 | 4.6369 | 19.972 | met on the schematic |
+| Time after enable from which frequency and amplitude stay within the settling bounds | at most 70 | 27.834 | ns | ss_cold code=0 vend=0.5 | 4.6369 | 27.834 | met on the schematic |
 | Supply power while enabled at the ends of the control range, buffers included | at most 9 | 7.9746 | mW | tt code=0 vend=1 | 6.6283 | 7.9746 | met on the schematic |
 | Lag of the current that tank I injects into core Q through coil A | at least 20, at most 45 | 43.204 | deg | ss_hot | 27.971 | 43.204 | met on the schematic |
 | Lag of the current that tank Q injects into core I through coil B, inverted | at least 20, at most 45 | 43.142 | deg | ss_hot | 28.013 | 43.142 | met on the schematic |
