@@ -130,3 +130,18 @@ def read_columns(path, count):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: scale does not increase")
     return data
+
+
+# ==============================================================================
+# signoff's environment
+# ==============================================================================
+
+def command_environment():
+    """Header, netlist, run folder and supply that signoff gives a bench command."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                os.environ["SIGNOFF_DIR"], float(os.environ["SIGNOFF_VDD"]))
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set") from None
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD {os.environ['SIGNOFF_VDD']!r} is not a number") from None

@@ -15,7 +15,8 @@ import sys
 
 import numpy as np
 
-from benchlib import BenchError, extract_subckt, mos_terminals, read_columns, run_ngspice
+from benchlib import (BenchError, command_environment, extract_subckt, mos_terminals,
+                      read_columns, run_ngspice)
 
 CELL = "buffer"
 PROBE_CELL = "buffer_probe"
@@ -174,12 +175,9 @@ def phase_margin(freq, loop):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"buffer_loop: {missing} is not set", file=sys.stderr)
+        header, netlist, folder, vdd = command_environment()
+    except BenchError as error:
+        print(f"buffer_loop: {error}", file=sys.stderr)
         return 2
 
     try:

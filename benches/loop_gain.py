@@ -20,7 +20,8 @@ import sys
 
 import numpy as np
 
-from benchlib import BenchError, extract_subckt, mos_terminals, read_columns, run_ngspice
+from benchlib import (BenchError, command_environment, extract_subckt, mos_terminals,
+                      read_columns, run_ngspice)
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import signal  # noqa: E402
@@ -405,12 +406,9 @@ def parameter(name, default):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        print(f"loop_gain: {missing} is not set", file=sys.stderr)
+        header, netlist, folder, vdd = command_environment()
+    except BenchError as error:
+        print(f"loop_gain: {error}", file=sys.stderr)
         return 2
 
     try:

@@ -130,3 +130,24 @@ def test_run_error_fails(tmp_path):
     with pytest.raises(benchlib.BenchError, match="ngspice"):
         benchlib.run_ngspice(deck, str(tmp_path), ("out.dat",))
     assert not os.path.exists(tmp_path / "out.dat")
+
+
+# ==============================================================================
+# signoff's environment
+# ==============================================================================
+
+def test_environment_read(monkeypatch):
+    for name, value in (("HEADER", "h.spice"), ("NETLIST", "n.spice"), ("DIR", "run"), ("VDD", "1.5")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert benchlib.command_environment() == ("h.spice", "n.spice", "run", 1.5)
+
+
+def test_environment_missing_or_garbled_fails(monkeypatch):
+    for name, value in (("HEADER", "h.spice"), ("NETLIST", "n.spice"), ("DIR", "run"), ("VDD", "1.5")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.5V")
+    with pytest.raises(benchlib.BenchError, match="not a number"):
+        benchlib.command_environment()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(benchlib.BenchError, match="SIGNOFF_DIR"):
+        benchlib.command_environment()
