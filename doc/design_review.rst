@@ -80,7 +80,7 @@ says schematic.
      - minor
      - Bench times measured and recorded.
      - The bench time table in the README.
-     - the whole CI run takes 7 minutes 4 seconds on 8 cores (39 CPU minutes), every macro row on the extracted core; per-bench times in the README
+     - the whole CI run takes 6 minutes 30 seconds on 8 cores (38 CPU minutes), every macro row on the extracted core; per-bench times in the README
    * - DR11
      - power_mw and i_ua read only vdd.
      - minor

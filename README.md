@@ -106,19 +106,19 @@ The tools are xschem, ngspice, Magic, KLayout (its Python module draws the layou
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole CI run took 7 minutes 4 seconds of wall time and 39 CPU minutes: pytest 48 s, `signoff run signoff/qcore.toml` (Magic layout, extraction, DRC, LVS, its rows and layout fault) about 1.5 minutes, and `signoff run signoff/qvco.toml` 286 s for its rows and 29 s for its two planted faults, every macro run on the extracted core.
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole CI run took 6 minutes 30 seconds of wall time and 38 CPU minutes: pytest 40 s, `signoff run signoff/qcore.toml` (Magic layout, extraction, DRC, LVS, its row and layout fault) about 1.5 minutes, and `signoff run signoff/qvco.toml` 272 s for its rows and 25 s for its two planted faults, every macro run on the extracted core.
 
 | Bench | Runs | Mean wall time (s) | Longest (s) |
 |---|---|---|---|
-| startup | 28 | 22.3 | 25.1 |
-| tuning | 4 | 64.0 | 66.5 |
-| quadrature | 30 | 23.8 | 28.3 |
-| sequence | 16 | 23.7 | 25.5 |
-| bias_settle | 8 | 21.0 | 22.6 |
-| disabled | 1 | 0.8 | 0.8 |
-| noise | 4 | 7.4 | 8.0 |
-| buffer_loop | 4 | 0.5 | 0.5 |
-| coupling | 4 | 0.4 | 0.4 |
+| startup | 36 | 20.7 | 24.8 |
+| tuning | 4 | 57.7 | 60.0 |
+| quadrature | 30 | 19.5 | 22.4 |
+| sequence | 16 | 22.4 | 25.3 |
+| bias_settle | 8 | 19.9 | 20.4 |
+| disabled | 1 | 0.6 | 0.6 |
+| noise | 4 | 6.7 | 8.2 |
+| buffer_loop | 4 | 0.4 | 0.4 |
+| coupling | 4 | 0.3 | 0.4 |
 
 ## 6 Layout of the repository
 
