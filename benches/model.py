@@ -1,0 +1,465 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py    Model parameters from qcore block runs, model against macro
+# ==============================================================================
+"""The block runs hold qcore with both coils and their wire loads, and load
+every tank node with a buffer netlist, its wiring and its 20 fF output load. A
+buffer's input load depends on its self-bias state, which a fixed resistor and
+capacitor from an AC run cannot follow through start-up.
+
+tau is the time constant of a first-order envelope that reaches 90% of its
+final amplitude when the block's tank I does, so tau = t90 / ln(10)."""
+
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from benchlib import BenchError, command_environment, run_ngspice  # noqa: E402
+from measure import signal  # noqa: E402
+from measure.waves import MeasureError, emit, read_table  # noqa: E402
+
+NS = 1e-9
+CODES = (0, 1, 2, 3)
+POINTS = 7
+VCTRL_MARGIN = 0.2
+MIDDLE = POINTS // 2
+WORKERS = 3
+
+# ------------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------------
+BLOCK_STOP = 80 * NS
+BLOCK_WINDOW = (70 * NS, 80 * NS)
+START_STOP = 200 * NS
+FINAL = (180 * NS, 200 * NS)
+SETTLED_SHARE = 0.9
+STEADY_SPREAD = 0.002
+CARD_TOLERANCE = 1e-4
+
+
+# ==============================================================================
+# Measurements
+# ==============================================================================
+
+def control_grid(vdd, points=POINTS):
+    """Equally spaced control voltages from 0.2 V to vdd - 0.2 V."""
+    low, high = VCTRL_MARGIN, vdd - VCTRL_MARGIN
+    if high <= low:
+        raise MeasureError(f"supply {vdd} V leaves no control range")
+    return np.linspace(low, high, points)
+
+
+def steady_frequency(time, tank, begin, finish):
+    """Mean 8-cycle frequency of a differential record, from rising zero crossings.
+
+    Every 8-cycle frequency inside the window must lie within 0.2% of the mean,
+    a tenth of the model row, or the record is not in steady state."""
+    crossings = signal.rising_crossings(time, tank)
+    start, end, track = signal.frequency_track(crossings)
+    inside = (start >= begin) & (end <= finish)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two 8-cycle runs inside {begin:.3g} to {finish:.3g} s")
+    mean = float(np.mean(track[inside]))
+    spread = float(np.max(np.abs(track[inside] - mean))) / mean
+    if spread > STEADY_SPREAD:
+        raise MeasureError(f"frequency moves by {100 * spread:.2f}% in the window, "
+                           "not in steady state")
+    return mean
+
+
+def settling_tau(time, tank, final=FINAL, share=SETTLED_SHARE):
+    """tau = t90 / ln(10) and t90, the time from which the cycle amplitude stays
+    at or above 90% of its mean over the final window."""
+    crossings = signal.rising_crossings(time, tank)
+    centres, amplitudes = signal.cycle_amplitudes(time, tank, crossings)
+    last = (centres >= final[0]) & (centres <= final[1])
+    if not last.any():
+        raise MeasureError("no whole cycle in the final window")
+    target = share * float(np.mean(amplitudes[last]))
+    low = np.nonzero(amplitudes < target)[0]
+    if len(low) == 0:
+        raise MeasureError("amplitude is above 90% of final from the first cycle, "
+                           "no start-up in the record")
+    index = low[-1]
+    if index == len(amplitudes) - 1:
+        raise MeasureError("amplitude is below 90% of final at the end of the record")
+
+    # interpolate between the last low cycle and the next one
+    before, after = amplitudes[index], amplitudes[index + 1]
+    fraction = (target - before) / (after - before)
+    t90 = centres[index] + fraction * (centres[index + 1] - centres[index])
+    if t90 <= 0:
+        raise MeasureError(f"settled at {t90 / NS:.2f} ns, not after the enable edge")
+    return t90 / math.log(10), t90
+
+
+def curve_value(grid, values, vctrl):
+    """Frequency at vctrl, linear between grid points and clamped at both ends,
+    as the model computes it."""
+    grid = np.asarray(grid, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if grid.shape != values.shape or len(grid) < 2 or np.any(np.diff(grid) <= 0):
+        raise MeasureError("the grid must rise and match the values")
+    return float(np.interp(vctrl, grid, values))
+
+
+def local_slope(grid, values, index):
+    """Slope at a grid point from its two neighbours."""
+    if not 0 < index < len(grid) - 1:
+        raise MeasureError(f"grid point {index} has no neighbour on both sides")
+    return float((values[index + 1] - values[index - 1]) / (grid[index + 1] - grid[index - 1]))
+
+
+def check_monotonic(values, code):
+    steps = np.diff(values)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasureError(f"code {code}: frequency is not monotonic in vctrl")
+
+
+def impedance_peak(frequency, magnitude):
+    """Frequency of the largest magnitude, refined by a parabola through three points."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    index = int(np.argmax(magnitude))
+    if index == 0 or index == len(magnitude) - 1:
+        raise MeasureError("impedance peak at the edge of the sweep")
+    left, centre, right = magnitude[index - 1:index + 2]
+    curvature = left - 2 * centre + right
+    offset = 0.5 * (left - right) / curvature if curvature < 0 else 0.0
+    step = frequency[index + 1] - frequency[index]
+    return float(frequency[index] + offset * step)
+
+
+def error_pct(model, macro):
+    if macro <= 0:
+        raise MeasureError(f"macro frequency {macro} is not positive")
+    return 100.0 * abs(model - macro) / macro
+
+
+# ==============================================================================
+# Model card
+# ==============================================================================
+
+def card_parameters(grid, frequencies, tau):
+    """Ordered parameters of qvco_model from the grid, {code: 7 frequencies} and tau."""
+    parameters = [("vc_lo", grid[0]), ("vc_hi", grid[-1])]
+    for code in CODES:
+        values = frequencies[code]
+        if len(values) != POINTS:
+            raise MeasureError(f"code {code} has {len(values)} points, not {POINTS}")
+        parameters += [(f"f{code}_{k}", values[k]) for k in range(POINTS)]
+    parameters.append(("tau", tau))
+    return parameters
+
+
+def card_text(name, parameters):
+    lines = [f".model {name} qvco_model ("]
+    for key, value in parameters:
+        lines.append(f"+ {key:<6} = {value:.6g}")
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+# ==============================================================================
+# Decks
+# ==============================================================================
+
+BLOCK = """\
+.include {header}
+.include {netlist}
+.include {root}/spice/coil.spice
+.include {root}/spice/wireload.spice
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param code      = {code}
+.param vctrl_set = {vctrl}
+.param seed_q    = {seed_q}
+.param seed_w    = 100p
+
+* ------------------------------------------------------------------------------
+* Core, coils and wiring
+* ------------------------------------------------------------------------------
+vsup      vsupply  0     {{vdd}}
+vsupd     vsupplyd 0     {{vddd}}
+.include {root}/benches/pin_sources.inc
+
+xcore     ip in qp qn spi sni spq snq footi footq vctrl b1 b0 en ena vdd 0  qcore
+xcoila    ip in spq vdd footq snq         coil
+xcoilb    qp qn vdd spi sni footi         coil
+xwla      ip in 0                         wire_coil
+xwlb      qp qn 0                         wire_coil
+
+* ------------------------------------------------------------------------------
+* Buffers as load
+* ------------------------------------------------------------------------------
+xbip      ip out_ip ena vdd 0             buffer
+xbqp      qp out_qp ena vdd 0             buffer
+xbin      in out_in ena vdd 0             buffer
+xbqn      qn out_qn ena vdd 0             buffer
+xwbip     ip out_ip 0                     wire_buffer
+xwbqp     qp out_qp 0                     wire_buffer
+xwbin     in out_in 0                     wire_buffer
+xwbqn     qn out_qn 0                     wire_buffer
+cip       out_ip  0      20f
+cqp       out_qp  0      20f
+cin       out_in  0      20f
+cqn       out_qn  0      20f
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+ven       en_src  0      {enable}
+iseed     in      ip     pulse(0 {{seed_q/seed_w}} 50p 10p 10p {{seed_w}} 1)
+iac       in      ip     dc 0 ac 1
+
+.save v(ip) v(in) v(vctrl)
+"""
+
+def write(folder, name, text):
+    path = os.path.join(folder, name)
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def block_deck(folder, environment, codes, vdd):
+    """Every grid point of `codes`, each from its own enabled operating point.
+    At the middle point an AC run gives the tank impedance for f_lc."""
+    header, netlist = environment
+    name = "block_" + "".join(str(code) for code in codes)
+    lines = [f"model bench: qcore block, codes {', '.join(map(str, codes))}",
+             BLOCK.format(header=header, netlist=netlist, root=ROOT, code=codes[0],
+                          vctrl=VCTRL_MARGIN, seed_q="14f", enable="{vdd}"),
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    outputs = []
+    for code in codes:
+        lines += [f"alter vb1 dc = {vdd if code >= 2 else 0}",
+                  f"alter vb0 dc = {vdd if code in (1, 3) else 0}"]
+        for point, vctrl in enumerate(control_grid(vdd)):
+            lines.append(f"alter vvc dc = {vctrl:.6g}")
+            if point == MIDDLE:
+                impedance = f"tank_z_c{code}.dat"
+                lines += ["ac lin 401 1.6g 3.6g",
+                          "let zmag = mag(v(ip) - v(in))",
+                          f"wrdata {impedance} zmag", "destroy all"]
+                outputs.append(impedance)
+            record = f"block_c{code}_v{point}.dat"
+            lines += [f"tran 5p {BLOCK_STOP:.6g} 0 5p",
+                      f"wrdata {record} v(ip) v(in) v(vctrl)", "destroy all"]
+            outputs.append(record)
+    lines += [".endc", ".end", ""]
+    return write(folder, name + ".sp", "\n".join(lines)), outputs
+
+
+def start_deck(folder, environment, vdd):
+    """Block start-up at code 2, vctrl = vdd/2, with the start-up bench's enable edge and seed."""
+    header, netlist = environment
+    lines = ["model bench: qcore block start-up, code 2",
+             BLOCK.format(header=header, netlist=netlist, root=ROOT, code=2,
+                          vctrl=f"{vdd / 2:.6g}", seed_q="0.14f", enable="pwl(0 0 100p {vdd})"),
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 5p {START_STOP:.6g} 0 5p",
+             "wrdata block_start.dat v(ip) v(in)",
+             ".endc", ".end", ""]
+    return write(folder, "block_start.sp", "\n".join(lines)), ["block_start.dat"]
+
+
+MACRO = """\
+model bench: whole macro start-up, code 2, vctrl = vdd/2
+.include {header}
+.include {netlist}
+.param code = 2
+.include {root}/benches/startup_stimulus.inc
+.save v(xdut.ip) v(xdut.in)
+.control
+tran 5p {stop} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata macro_start.dat v(xdut.ip) v(xdut.in)
+.endc
+.end
+"""
+
+MODEL = """\
+model bench: behavioural model start-up, code 2, vctrl = vdd/2
+.param vdd       = {vdd}
+.param vddd      = {vddd}
+.param code      = 2
+.param vctrl_set = {vctrl}
+.include {card}
+
+vsup      vsupply  0     {{vdd}}
+vsupd     vsupplyd 0     {{vddd}}
+.include {root}/benches/pin_sources.inc
+ven       en_src  0      pwl(0 0 100p {{vdd}})
+
+nvco      out_ip out_qp out_in out_qn vctrl b1 b0 en vdd 0  {name}
+cip       out_ip  0      20f
+cqp       out_qp  0      20f
+cin       out_in  0      20f
+cqn       out_qn  0      20f
+
+.save v(out_ip) v(out_in)
+.control
+pre_osdi {osdi}
+tran 5p {stop} 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata model_start.dat v(out_ip) v(out_in)
+.endc
+.end
+"""
+
+
+def run_deck(deck, folder, outputs):
+    """run_ngspice, and an error on a singular matrix or a failed operating
+    point, which ngspice would otherwise replace by a transient one."""
+    log = run_ngspice(deck, folder, outputs)
+    for line in log.splitlines():
+        if "singular" in line.lower() or "stepping failed" in line.lower():
+            raise BenchError(f"{os.path.basename(deck)}: {line.strip()}")
+    return log
+
+
+def spiceinit(folder):
+    write(folder, ".spiceinit", "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+                                f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+# ==============================================================================
+# Records
+# ==============================================================================
+
+def differential(path, positive, negative):
+    table = read_table(path, ("time", positive, negative))
+    return table["time"], table[positive] - table[negative]
+
+
+def read_impedance(path):
+    """Frequency and magnitude columns of an AC wrdata table with its header line."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        handle.readline()
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: unparsed line") from None
+    data = np.array(rows)
+    if data.ndim != 2 or data.shape[0] < 3 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: expected rows of frequency and magnitude")
+    return data[:, 0], data[:, 1]
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def characterise(folder, header, netlist, vdd, osdi):
+    spiceinit(folder)
+    environment = (header, netlist)
+    grid = control_grid(vdd)
+
+    # transistor runs, three ngspice processes at most
+    decks = [block_deck(folder, environment, (0, 1), vdd),
+             block_deck(folder, environment, (2, 3), vdd),
+             start_deck(folder, environment, vdd)]
+    macro = write(folder, "macro_start.sp", MACRO.format(header=header, netlist=netlist, root=ROOT,
+                                                         stop=f"{START_STOP:.6g}"))
+    decks.append((macro, ["macro_start.dat"]))
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = [pool.submit(run_deck, deck, folder, outputs) for deck, outputs in decks]
+        for job in jobs:
+            job.result()
+
+    # block frequencies
+    frequencies, lc = {}, {}
+    for code in CODES:
+        values = []
+        for point in range(POINTS):
+            time, tank = differential(os.path.join(folder, f"block_c{code}_v{point}.dat"),
+                                      "v(ip)", "v(in)")
+            try:
+                values.append(steady_frequency(time, tank, *BLOCK_WINDOW))
+            except MeasureError as error:
+                raise MeasureError(f"code {code}, point {point}: {error}") from None
+        check_monotonic(values, code)
+        frequencies[code] = values
+        lc[code] = impedance_peak(*read_impedance(os.path.join(folder, f"tank_z_c{code}.dat")))
+
+    # envelope
+    time, tank = differential(os.path.join(folder, "block_start.dat"), "v(ip)", "v(in)")
+    tau, t90 = settling_tau(time, tank)
+
+    # macro
+    time, tank = differential(os.path.join(folder, "macro_start.dat"), "v(xdut.ip)", "v(xdut.in)")
+    macro_frequency = signal.window_mean_frequency(signal.rising_crossings(time, tank), *FINAL)
+
+    # model with this corner's card
+    parameters = card_parameters(grid, frequencies, tau)
+    card = write(folder, "qvco_card.inc", card_text("qvco_bench", parameters))
+    deck = write(folder, "model_start.sp",
+                 MODEL.format(vdd=vdd, vddd=os.environ.get("SIGNOFF_VDDD", vdd), vctrl=f"{vdd / 2:.6g}",
+                              card=card, root=ROOT, name="qvco_bench", osdi=osdi,
+                              stop=f"{START_STOP:.6g}"))
+    run_deck(deck, folder, ["model_start.dat"])
+    time, output = differential(os.path.join(folder, "model_start.dat"), "v(out_ip)", "v(out_in)")
+    model_frequency = signal.window_mean_frequency(signal.rising_crossings(time, output), *FINAL)
+    expected = curve_value(grid, frequencies[2], vdd / 2)
+    if abs(model_frequency - expected) > CARD_TOLERANCE * expected:
+        raise MeasureError(f"model runs at {model_frequency / 1e9:.5f} GHz, "
+                           f"its card gives {expected / 1e9:.5f} GHz")
+
+    # figures
+    figures = {"f_err_pct": error_pct(model_frequency, macro_frequency),
+               "f_model_ghz": model_frequency / 1e9,
+               "f_macro_ghz": macro_frequency / 1e9}
+    for code in CODES:
+        figures[f"f_code{code}_ghz"] = frequencies[code][MIDDLE] / 1e9
+    figures["kvco_mhz_v"] = local_slope(grid, frequencies[2], MIDDLE) / 1e6
+    figures["tau_ns"] = tau / NS
+    figures["t90_ns"] = t90 / NS
+    for code in CODES:
+        for point in range(POINTS):
+            figures[f"f_c{code}_v{point}_ghz"] = frequencies[code][point] / 1e9
+    figures["vc_lo_v"] = grid[0]
+    figures["vc_hi_v"] = grid[-1]
+    for code in CODES:
+        figures[f"f_lc_c{code}_ghz"] = lc[code] / 1e9
+    return figures
+
+
+def main():
+    try:
+        header, netlist, folder, vdd = command_environment()
+    except BenchError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+
+    osdi = os.path.join(ROOT, "build", "qvco.osdi")
+    try:
+        if not os.path.isfile(osdi):
+            raise BenchError(f"{osdi} is missing, run make model")
+        figures = characterise(folder, header, netlist, vdd, osdi)
+    except (BenchError, MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+// ==============================================================================
+// qvco.va    Phase-domain model of the rumba-quad macro
+// ==============================================================================
+// The phase is the voltage of an internal node in cycles. Its time derivative
+// is the frequency, so no event or delay function is needed. Defaults are the
+// tt card (model/cards/tt.inc).
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module qvco_model(out_ip, out_qp, out_in, out_qn, vctrl, b1, b0, en, vdd, vss);
+
+inout out_ip, out_qp, out_in, out_qn;
+input vctrl, b1, b0, en;
+inout vdd, vss;
+electrical out_ip, out_qp, out_in, out_qn, vctrl, b1, b0, en, vdd, vss;
+electrical phase, envelope;
+
+// ------------------------------------------------------------------------------
+// Parameters
+// ------------------------------------------------------------------------------
+// control grid
+parameter real vc_lo = 0.2          from (-inf:inf);
+parameter real vc_hi = 1.4          from (vc_lo:inf);
+
+// frequency of each code at 7 grid points (Hz)
+parameter real f0_0  = 2.53534e+09  from (0:inf);
+parameter real f0_1  = 2.53861e+09  from (0:inf);
+parameter real f0_2  = 2.54748e+09  from (0:inf);
+parameter real f0_3  = 2.58483e+09  from (0:inf);
+parameter real f0_4  = 2.67973e+09  from (0:inf);
+parameter real f0_5  = 2.75616e+09  from (0:inf);
+parameter real f0_6  = 2.77867e+09  from (0:inf);
+parameter real f1_0  = 2.412e+09    from (0:inf);
+parameter real f1_1  = 2.41469e+09  from (0:inf);
+parameter real f1_2  = 2.42197e+09  from (0:inf);
+parameter real f1_3  = 2.45259e+09  from (0:inf);
+parameter real f1_4  = 2.5343e+09   from (0:inf);
+parameter real f1_5  = 2.59932e+09  from (0:inf);
+parameter real f1_6  = 2.61682e+09  from (0:inf);
+parameter real f2_0  = 2.30314e+09  from (0:inf);
+parameter real f2_1  = 2.30543e+09  from (0:inf);
+parameter real f2_2  = 2.31151e+09  from (0:inf);
+parameter real f2_3  = 2.33694e+09  from (0:inf);
+parameter real f2_4  = 2.40813e+09  from (0:inf);
+parameter real f2_5  = 2.46404e+09  from (0:inf);
+parameter real f2_6  = 2.47774e+09  from (0:inf);
+parameter real f3_0  = 2.21144e+09  from (0:inf);
+parameter real f3_1  = 2.21342e+09  from (0:inf);
+parameter real f3_2  = 2.21862e+09  from (0:inf);
+parameter real f3_3  = 2.24027e+09  from (0:inf);
+parameter real f3_4  = 2.30313e+09  from (0:inf);
+parameter real f3_5  = 2.35219e+09  from (0:inf);
+parameter real f3_6  = 2.36325e+09  from (0:inf);
+
+// envelope time constant (s), 90% of the final amplitude at tau * ln(10)
+parameter real tau   = 2.52569e-09  from (0:inf);
+
+// output tanh gain and source resistance (ohm)
+parameter real gain  = 4.0          from (0:inf);
+parameter real rout  = 100          from (0:inf);
+
+// width of the smooth threshold on en, b1 and b0 (V)
+parameter real vedge = 0.02         from (0:inf);
+
+// ------------------------------------------------------------------------------
+// Piecewise-linear curve through 7 equally spaced points
+// ------------------------------------------------------------------------------
+// x is the grid position, 0 at vc_lo and 6 at vc_hi. Every segment adds its
+// rise as x crosses it, so the curve is clamped at both ends.
+analog function real curve7;
+    input x, y0, y1, y2, y3, y4, y5, y6;
+    real x, y0, y1, y2, y3, y4, y5, y6;
+    begin
+        curve7 = y0
+            + (y1 - y0) * min(max(x,       0.0), 1.0)
+            + (y2 - y1) * min(max(x - 1.0, 0.0), 1.0)
+            + (y3 - y2) * min(max(x - 2.0, 0.0), 1.0)
+            + (y4 - y3) * min(max(x - 3.0, 0.0), 1.0)
+            + (y5 - y4) * min(max(x - 4.0, 0.0), 1.0)
+            + (y6 - y5) * min(max(x - 5.0, 0.0), 1.0);
+    end
+endfunction
+
+real supply, half, on, bit1, bit0, position;
+real freq0, freq1, freq2, freq3, freq;
+real start, swing_i, swing_q;
+
+analog begin
+
+    // --------------------------------------------------------------------------
+    // Logic pins
+    // --------------------------------------------------------------------------
+    // Pins are weighted smoothly against vdd/2, so a code change moves the
+    // frequency without a step in the solution.
+    supply = V(vdd, vss);
+    half   = supply / 2;
+    on     = 0.5 * (1 + tanh((V(en, vss) - half) / vedge));
+    bit1   = 0.5 * (1 + tanh((V(b1, vss) - half) / vedge));
+    bit0   = 0.5 * (1 + tanh((V(b0, vss) - half) / vedge));
+
+    // --------------------------------------------------------------------------
+    // Frequency
+    // --------------------------------------------------------------------------
+    position = 6 * (V(vctrl, vss) - vc_lo) / (vc_hi - vc_lo);
+    freq0 = curve7(position, f0_0, f0_1, f0_2, f0_3, f0_4, f0_5, f0_6);
+    freq1 = curve7(position, f1_0, f1_1, f1_2, f1_3, f1_4, f1_5, f1_6);
+    freq2 = curve7(position, f2_0, f2_1, f2_2, f2_3, f2_4, f2_5, f2_6);
+    freq3 = curve7(position, f3_0, f3_1, f3_2, f3_3, f3_4, f3_5, f3_6);
+    freq  = (1 - bit1) * ((1 - bit0) * freq0 + bit0 * freq1)
+          + bit1       * ((1 - bit0) * freq2 + bit0 * freq3);
+
+    // --------------------------------------------------------------------------
+    // Phase in cycles
+    // --------------------------------------------------------------------------
+    // d(phase)/dt = freq has no DC solution, so the node is held at zero by a
+    // unit conductance while $abstime is zero (operating point) and runs free
+    // from the first time step on.
+    start = ($abstime > 0) ? 0.0 : 1.0;
+    I(phase) <+ ddt(V(phase)) - (1 - start) * freq + start * V(phase);
+
+    // --------------------------------------------------------------------------
+    // Envelope
+    // --------------------------------------------------------------------------
+    I(envelope) <+ tau * ddt(V(envelope)) + V(envelope) - on;
+
+    // --------------------------------------------------------------------------
+    // Outputs
+    // --------------------------------------------------------------------------
+    // Q lags I by a quarter cycle. Outputs are parked at vss while en is low.
+    swing_i = tanh(gain * V(envelope) * cos(2 * `M_PI * V(phase)));
+    swing_q = tanh(gain * V(envelope) * sin(2 * `M_PI * V(phase)));
+
+    I(out_ip, vss) <+ (V(out_ip, vss) - on * half * (1 + swing_i)) / rout;
+    I(out_in, vss) <+ (V(out_in, vss) - on * half * (1 - swing_i)) / rout;
+    I(out_qp, vss) <+ (V(out_qp, vss) - on * half * (1 + swing_q)) / rout;
+    I(out_qn, vss) <+ (V(out_qn, vss) - on * half * (1 - swing_q)) / rout;
+
+end
+
+endmodule
