@@ -37,7 +37,7 @@ iseed2    xdut.in xdut.ip pulse(0 {seed_q/seed_w} {back+50p} 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 .control
 tran 5p 360n 0 5p
-let psup = -v(vsupply) * i(vsup)
+let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_qp) v(out_in) v(out_qn) psup

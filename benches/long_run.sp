@@ -17,7 +17,7 @@ rumba-quad start-up held for a microsecond
 * ------------------------------------------------------------------------------
 .control
 tran 5p 1u 0 5p
-let psup = -v(vsupply) * i(vsup)
+let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_qp) v(out_in) v(out_qn) psup

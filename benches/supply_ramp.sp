@@ -18,7 +18,8 @@ rumba-quad start-up on a rising supply
 .param seed_w    = 100p
 .param rise      = 1u
 
-vsup      vsupply 0      pwl(0 0 {rise} {vdd})
+vsup      vsupply  0     pwl(0 0 {rise} {vdd})
+vsupd     vsupplyd 0     pwl(0 0 {rise} {vddd})
 .include benches/qvco_pins.inc
 
 * ------------------------------------------------------------------------------
@@ -34,7 +35,7 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 50n)
 * ------------------------------------------------------------------------------
 .control
 tran 5p 1.2u 0 5p
-let psup = -v(vsupply) * i(vsup)
+let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) v(out_ip) v(out_qp) v(out_in) v(out_qn) psup

@@ -23,6 +23,16 @@ Cin   in  vss  5f
 Cout  out vss  5f
 .ends wire_buffer
 
+* prescaler: a tap from each output pin to its input gate or dummy, and pdiv
+* to the band-select logic
+.subckt wire_prescaler ip qp in qn out vss
+Cip   ip  vss  1f
+Cqp   qp  vss  1f
+Cin   in  vss  1f
+Cqn   qn  vss  1f
+Cout  out vss  10f
+.ends wire_prescaler
+
 * ------------------------------------------------------------------------------
 * For block benches of one core, outside qvco
 * ------------------------------------------------------------------------------

@@ -103,13 +103,13 @@ T {M6 0.5/0.15: pulls x high while disabled,
 so out parks low. Minimum size to keep x light.} 1360 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 80 0 0 {name=M4
 L=0.35
-W=10
-nf=10
+W=12
+nf=12
 mult=1
-ad=1.45
-pd=12.9
-as=1.74
-ps=15.48
+ad=1.74
+pd=15.48
+as=2.03
+ps=18.06
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -119,19 +119,20 @@ C {lab_pin.sym} 580 80 0 0 {name=l22 sig_type=std_logic lab=x}
 C {lab_pin.sym} 620 80 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 50 0 0 {name=l24 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 620 110 0 0 {name=l25 sig_type=std_logic lab=out}
-T {M4 10/0.35: drives 25 fF across the rail at 2.5 GHz.
-Wider than the M5 ratio alone asks, because M7 sits in series;
-the output duty cycle stays within 41 to 53% from ss_cold to tt.} 660 60 0 0 0.2 0.2 {}
+T {M4 12/0.35: drives 25 fF and the prescaler tap across the rail
+at 2.5 GHz. Wider than the M5 ratio alone asks, because M7 sits in series.
+14/0.35 centres the duty cycle at ss_cold but costs swing there;
+at 12 it is 38 to 53% from ss_cold to tt.} 660 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 240 0 0 {name=M5
 L=0.15
-W=3
+W=3.5
 nf=1
 mult=1
-ad=0.87
-pd=6.58
-as=0.87
-ps=6.58
-nrd=0.09667 nrs=0.09667
+ad=1.015
+pd=7.58
+as=1.015
+ps=7.58
+nrd=0.08286 nrs=0.08286
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -140,7 +141,7 @@ C {lab_pin.sym} 580 240 0 0 {name=l26 sig_type=std_logic lab=x}
 C {lab_pin.sym} 620 240 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 210 0 0 {name=l28 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 270 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {M5 3/0.15: pull-down, holds out low while disabled.} 660 220 0 0 0.2 0.2 {}
+T {M5 3.5/0.15: pull-down, holds out low while disabled.} 660 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 80 0 0 {name=M7
 L=0.15
 W=40
