@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON   ?= python3
 
-CELLS    := crcore varactor capbank buffer enable pbias
+CELLS    := crcore varactor capbank buffer enable pbias prescaler prescaler_load
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 LIMITS   := $(wildcard signoff/*.limits.toml)
@@ -65,6 +65,20 @@ signoff: build/extracted/qcore_merged.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) scripts/layout_plot.py build/layout/qcore.gds doc/plots/qcore_layout.png
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+.PHONY: model
+
+model: build/qvco.osdi
+
+build/qvco.osdi: model/qvco.va
+	@command -v openvaf > /dev/null || { echo "openvaf is not installed"; exit 1; }
+	@mkdir -p build
+	openvaf $< -o $@
+
+signoff: model
 
 # ------------------------------------------------------------------------------
 # Tools and packages
@@ -137,10 +151,23 @@ review: netlists deps
 	signoff sim benches/review.toml en_pulse --corner tt,ss_hot \
 	    --at code=3 --at vend=0 --at off_ns=1,5,20 -j 3 --out build/signoff/review/pulse
 
-# datasheet plots from the last sign-off run, outside CI
+# array code stepped from 1 to 2 while running, at the four corners
+.PHONY: code-step
+code-step: netlists deps
+	signoff sim benches/review.toml code_step --corner tt,ss_cold,ss_hot,ff_hot -j 2 \
+	    --out build/signoff/review/code_step
+
+# datasheet plots and its table of values from the last sign-off run, outside CI
 plots:
 	@$(PYTHON) -c 'import matplotlib' 2> /dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/datasheet_tables.py
+
+# band-select reset test, testbench around the model and flow, one at a time
+.PHONY: bandsel
+bandsel: deps
+	signoff sim signoff/qvco.toml bandsel_reset bandsel_bench bandsel_flow --corner tt \
+	    --out build/signoff/bandsel
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
