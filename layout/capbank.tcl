@@ -9,10 +9,10 @@
 # two bias resistors and the two inverters driving the switch gate.
 set capbank_size {
     0 {sw {w 8 l 0.15 nf 13}     c {w 13.35 l 13.35} r {l 5}
-       inv1 {wp 4 lp 0.5 nfp 2 wn 2 ln 0.5} inv2 {wp 1 lp 0.5 nfp 1 wn 0.5 ln 0.5}
+       inv1 {wp 4 lp 0.5 nfp 2 wn 2 ln 0.5} inv2 {wp 4 lp 0.5 nfp 1 wn 2 ln 0.5}
        clamp {w 4 l 0.15 nf 4}}
     1 {sw {w 7.705 l 0.15 nf 27} c {w 18.95 l 18.95} r {l 2.5}
-       inv1 {wp 4 lp 0.5 nfp 2 wn 2 ln 0.5} inv2 {wp 1 lp 0.5 nfp 1 wn 0.5 ln 0.5}
+       inv1 {wp 4 lp 0.5 nfp 2 wn 2 ln 0.5} inv2 {wp 4 lp 0.5 nfp 1 wn 2 ln 0.5}
        clamp {w 4 l 0.15 nf 4}}
 }
 

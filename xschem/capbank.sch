@@ -14,12 +14,12 @@ T {0.36 pF each, in series they give the 0.16 pF LSB step at tt} 20 -20 0 0 0.2 
 T {104/0.15 in 13 fingers holds Q at 30 at ss_cold with both bits on, odd nf keeps drain and source alike} 170 140 0 0 0.2 0.2 {}
 T {L = 5 (5.5 kohm) returns an off bit's switch nodes to vdd within 15 ns after enable, code 0 loads the tank with about 6 kohm in all} 20 320 0 0 0.2 0.2 {}
 T {8/0.5 and 2/0.5 charge the switch nodes through the bias resistors} -600 160 0 0 0.2 0.2 {}
-T {1/0.5 and 0.5/0.5, gate load only (about 0.2 pF)} -300 180 0 0 0.2 0.2 {}
+T {4/0.5 and 2/0.5 turn the switch on within about 4 ns of the bit, since the clamps load the tank until it is on} -300 180 0 0 0.2 0.2 {}
 T {0.73 pF each, in series they give the 0.32 pF MSB step at tt} 20 580 0 0 0.2 0.2 {}
 T {208/0.15 in 27 fingers, twice the LSB so both bits have the same Q} 170 740 0 0 0.2 0.2 {}
 T {L = 2.5 (3.8 kohm), for about twice the LSB node capacitance} 20 920 0 0 0.2 0.2 {}
 T {8/0.5 and 2/0.5 charge the switch nodes through the bias resistors} -600 760 0 0 0.2 0.2 {}
-T {1/0.5 and 0.5/0.5, gate load only (about 0.4 pF)} -300 780 0 0 0.2 0.2 {}
+T {4/0.5 and 2/0.5 turn the switch on within about 4 ns of the bit, since the clamps load the tank until it is on} -300 780 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -500 0 0 {name=p1 lab=op}
 C {iopin.sym} -700 -470 0 0 {name=p2 lab=on}
 C {ipin.sym} -700 -440 0 0 {name=p3 lab=b1}
@@ -115,15 +115,15 @@ C {lab_pin.sym} -380 70 0 1 {name=l20 lab=b0b}
 C {lab_pin.sym} -380 130 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} -380 100 0 1 {name=l22 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -250 0 0 0 {name=Mp2
-W=1
+W=4
 L=0.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -133,15 +133,15 @@ C {lab_pin.sym} -230 -30 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} -230 30 0 1 {name=l25 lab=g0}
 C {lab_pin.sym} -230 0 0 1 {name=l26 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -250 100 0 0 {name=Mn2
-W=0.5
+W=2
 L=0.5
 nf=1
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd=0.58 nrs=0.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -239,15 +239,15 @@ C {lab_pin.sym} -380 670 0 1 {name=l50 lab=b1b}
 C {lab_pin.sym} -380 730 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} -380 700 0 1 {name=l52 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -250 600 0 0 {name=Mp4
-W=1
+W=4
 L=0.5
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29 nrs=0.29
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -257,15 +257,15 @@ C {lab_pin.sym} -230 570 0 1 {name=l54 lab=vdd}
 C {lab_pin.sym} -230 630 0 1 {name=l55 lab=g1}
 C {lab_pin.sym} -230 600 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -250 700 0 0 {name=Mn4
-W=0.5
+W=2
 L=0.5
 nf=1
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd=0.58 nrs=0.58
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
