@@ -137,7 +137,7 @@ mismatch: netlists deps
 # every macro row on the schematic netlists of every cell, for the README's
 # schematic column; bias_settle probes the extracted core's flat names, so it
 # runs on the extracted core only
-SCHEMATIC_BENCHES := startup tuning quadrature sequence disabled noise buffer_loop coupling
+SCHEMATIC_BENCHES := startup tuning quadrature sequence disabled noise buffer_loop coupling prescaler model
 
 schematic: netlists deps
 	signoff sim signoff/qvco.toml $(SCHEMATIC_BENCHES) --corner tt,ss_cold,ss_hot,ff_hot \
