@@ -2,10 +2,10 @@
 # ==============================================================================
 # buffer_loop.py    Buffer self-bias loop gain by double injection
 # ==============================================================================
-"""Tian's double injection at the first stage input of the buffer.
+"""Tian's double injection at the inputs of the buffer's two stages.
 
-The loop is broken between the node that R1 and C1 drive (gin) and the gates
-of M1 and M2, which move to a new node. A 0 V source in series and a 0 A source
+Each loop is broken between the node that its resistor and capacitor drive
+(gin, g2) and the gates of the stage, which move to a new node. A 0 V source in series and a 0 A source
 in shunt sit at the break, so the DC path through R1 is kept. One AC run drives
 the voltage source, the other the current source.
 """
@@ -22,6 +22,9 @@ CELL = "buffer"
 PROBE_CELL = "buffer_probe"
 GATE_NODE = "gin"
 BREAK_NODE = "gin_break"
+
+# first stage at gin, output stage at g2, each self-biased through its resistor
+LOOPS = (("gin", ""), ("g2", "_out"))
 
 
 class LoopError(BenchError):
@@ -110,14 +113,15 @@ wrdata {current_file} ir_re ir_im
 """
 
 
-def write_deck(folder, header, netlist, probe, vdd, points=40, fstart=1e3, fstop=1e11):
-    voltage_file = os.path.join(folder, "loop_voltage.dat")
-    current_file = os.path.join(folder, "loop_current.dat")
+def write_deck(folder, header, netlist, probe, vdd, points=40, fstart=1e3, fstop=1e11,
+               gate_node=GATE_NODE, break_node=BREAK_NODE, stem="loop"):
+    voltage_file = os.path.join(folder, f"{stem}_voltage.dat")
+    current_file = os.path.join(folder, f"{stem}_current.dat")
     deck = DECK.format(header=header, netlist=netlist, probe=probe, vdd=vdd,
-                       gate=GATE_NODE, brk=BREAK_NODE, probe_cell=PROBE_CELL,
+                       gate=gate_node, brk=break_node, probe_cell=PROBE_CELL,
                        points=points, fstart=fstart, fstop=fstop,
                        voltage_file=voltage_file, current_file=current_file)
-    path = os.path.join(folder, "buffer_loop.sp")
+    path = os.path.join(folder, f"buffer_{stem}.sp")
     with open(path, "w") as handle:
         handle.write(deck)
     return path, voltage_file, current_file
@@ -180,19 +184,26 @@ def main():
         print(f"buffer_loop: {error}", file=sys.stderr)
         return 2
 
+    figures = {}
     try:
         with open(netlist) as handle:
-            probe, _ = break_loop(handle.read())
-        deck, voltage_file, current_file = write_deck(folder, header, netlist, probe, vdd)
-        run_ngspice(deck, folder, (voltage_file, current_file))
-        freq, loop = loop_from_files(voltage_file, current_file)
-        margin, ugf = phase_margin(freq, loop)
+            text = handle.read()
+        for gate_node, suffix in LOOPS:
+            probe, _ = break_loop(text, gate_node=gate_node, break_node=f"{gate_node}_break")
+            deck, voltage_file, current_file = write_deck(
+                folder, header, netlist, probe, vdd, gate_node=gate_node,
+                break_node=f"{gate_node}_break", stem=f"loop{suffix}")
+            run_ngspice(deck, folder, (voltage_file, current_file))
+            freq, loop = loop_from_files(voltage_file, current_file)
+            margin, ugf = phase_margin(freq, loop)
+            figures[f"pm{suffix}_deg"] = margin
+            figures[f"ugf{suffix}_mhz"] = ugf / 1e6
     except (BenchError, OSError) as error:
         print(f"buffer_loop: {error}", file=sys.stderr)
         return 1
 
-    print(f"pm_deg = {margin:.2f}")
-    print(f"ugf_mhz = {ugf / 1e6:.2f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
     return 0
 
 

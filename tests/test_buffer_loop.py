@@ -174,6 +174,22 @@ def known_loop(freq):
     return np.array(loop)
 
 
+def known_output_loop(freq):
+    """Return ratio of the output stage: its gm times the gate-to-drain transimpedance,
+    with the bench's 25 fF on out and node ab held by the 1 ohm copy."""
+    gm, rout, cload, rf, cc, cg = 2e-3, 1e3, 25e-15, 50e3, 1e-12, 0.1e-12
+    loop = []
+    for f in freq:
+        s = 2j * np.pi * f
+        # nodes out, g2
+        y = np.array([
+            [1 / rout + s * cload + 1 / rf, -1 / rf],
+            [-1 / rf, 1 / rf + s * cc + s * cg],
+        ])
+        loop.append(gm * np.linalg.inv(y)[1, 0])
+    return np.array(loop)
+
+
 def run_known(tmp_path):
     header = write_text(tmp_path / "header.spice", "* no models\n")
     netlist = os.path.join(CASES, "buffer_loop_known.spice")
@@ -221,7 +237,11 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VDD", "1.6")
     assert bl.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(figures) == {"pm_deg", "ugf_mhz"}
+    assert set(figures) == {"pm_deg", "ugf_mhz", "pm_out_deg", "ugf_out_mhz"}
     margin, ugf = bl.phase_margin(np.logspace(3, 11, 321), known_loop(np.logspace(3, 11, 321)))
     assert float(figures["pm_deg"]) == pytest.approx(margin, abs=0.3)
     assert float(figures["ugf_mhz"]) == pytest.approx(ugf / 1e6, rel=0.01)
+    margin, ugf = bl.phase_margin(np.logspace(3, 11, 321), known_output_loop(np.logspace(3, 11, 321)))
+    assert float(figures["pm_out_deg"]) == pytest.approx(margin, abs=0.3)
+    assert float(figures["ugf_out_mhz"]) == pytest.approx(ugf / 1e6, rel=0.01)
+    assert float(figures["ugf_out_mhz"]) != pytest.approx(float(figures["ugf_mhz"]), rel=0.2)

@@ -99,50 +99,50 @@ C {lab_pin.sym} 1280 -420 0 0 {name=l18 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1320 -420 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -450 0 0 {name=l20 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 -390 0 0 {name=l21 sig_type=std_logic lab=x}
-T {M6 0.5/0.15: pulls x high while disabled,
-so out parks low. Minimum size to keep x light.} 1360 -440 0 0 0.2 0.2 {}
+T {M6 0.5/0.15: pulls x and gin high while disabled.
+Minimum size to keep x light.} 1360 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 80 0 0 {name=M4
 L=0.35
-W=12
-nf=12
+W=10
+nf=10
 mult=1
-ad=1.74
-pd=15.48
-as=2.03
-ps=18.06
+ad=1.45
+pd=12.9
+as=1.74
+ps=15.48
 nrd=0.029 nrs=0.029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 580 80 0 0 {name=l22 sig_type=std_logic lab=x}
+C {lab_pin.sym} 580 80 0 0 {name=l22 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 620 80 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 50 0 0 {name=l24 sig_type=std_logic lab=vh}
 C {lab_pin.sym} 620 110 0 0 {name=l25 sig_type=std_logic lab=out}
-T {M4 12/0.35: drives 25 fF and the prescaler tap across the rail
-at 2.5 GHz. Wider than the M5 ratio alone asks, because M7 sits in series.
-14/0.35 centres the duty cycle at ss_cold but costs swing there;
-at 12 it is 38 to 53% from ss_cold to tt.} 660 60 0 0 0.2 0.2 {}
+T {M4 10/0.35: drives 25 fF and the prescaler tap across the rail
+at 2.5 GHz, with M7 in series. Its ratio to M5 sets the trip point
+of the output stage (out sits near 0.7 V at ss_cold).} 660 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 240 0 0 {name=M5
 L=0.15
-W=3.5
+W=5.5
 nf=1
 mult=1
-ad=1.015
-pd=7.58
-as=1.015
-ps=7.58
-nrd=0.08286 nrs=0.08286
+ad=1.595
+pd=11.58
+as=1.595
+ps=11.58
+nrd=0.05273 nrs=0.05273
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 580 240 0 0 {name=l26 sig_type=std_logic lab=x}
+C {lab_pin.sym} 580 240 0 0 {name=l26 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 620 240 0 0 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 210 0 0 {name=l28 sig_type=std_logic lab=out}
 C {lab_pin.sym} 620 270 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {M5 3.5/0.15: pull-down, holds out low while disabled.} 660 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 80 0 0 {name=M7
+T {M5 5.5/0.15: pull-down. A trip point below mid-rail gives more
+swing at ss_cold than a centred stage (59.6% with M5 at 3.5/0.15).} 660 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1300 80 0 0 {name=M7
 L=0.15
 W=40
 nf=20
@@ -153,15 +153,16 @@ as=6.38
 ps=50.38
 nrd=0.00725 nrs=0.00725
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1280 80 0 0 {name=l30 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1320 80 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 50 0 0 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 110 0 0 {name=l33 sig_type=std_logic lab=vh}
-T {M7 40/0.15 header: M4 alone leaks 1.6 uA at ff_hot when off.
-Wide, because its drop costs swing at ss_cold.} 1360 60 0 0 0.2 0.2 {}
+T {M7 40/0.15 hvt header: M4 is on while disabled, because g2
+follows out low, so M7 alone blocks the supply. A pfet_01v8 header
+here leaks 0.6 uA per buffer at ff_hot. Wide for its drop at ss_cold.} 1360 60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -260 0 0 {name=M8
 L=0.15
 W=1
@@ -200,3 +201,36 @@ C {lab_pin.sym} 1280 -100 0 0 {name=l38 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1320 -100 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 -130 0 0 {name=l40 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1320 -70 0 0 {name=l41 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 -400 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -430 0 0 {name=l42 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 2000 -370 0 0 {name=l43 sig_type=std_logic lab=x}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -200 0 0 {name=R2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 -230 0 0 {name=l44 sig_type=std_logic lab=out}
+C {lab_pin.sym} 2000 -170 0 0 {name=l45 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1980 -200 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 240 0 0 {name=M10
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1280 240 0 0 {name=l47 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1320 240 0 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 210 0 0 {name=l49 sig_type=std_logic lab=out}
+C {lab_pin.sym} 1320 270 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {C2 12x12 um, about 0.3 pF: AC coupling into the output stage,
+so the offset between the two stages does not reach out. A 20x20 cap
+gave no more swing and slowed the bias after enable.} 2060 -420 0 0 0.2 0.2 {}
+T {R2 about 20k: output stage self-bias. At 10k it loads out and
+costs swing. With 50k and 20x20 the first output edge after enable
+moved from 10 to 50 ns.} 2060 -220 0 0 0.2 0.2 {}
+T {M10 0.5/0.15: holds out low while disabled,
+since M5 now follows out through R2.} 1360 220 0 0 0.2 0.2 {}
