@@ -43,8 +43,8 @@ says schematic.
      - A model centred on the LC frequency misses the oscillation by m/2Q (2.3 to 4.6%).
      - serious
      - Code frequencies and gain from block runs of qcore with both coils and the buffers' load.
-     - model_freq row (model not built yet).
-     - open, in the pending list (model)
+     - model_freq row at every corner, with f_osc against the loaded tank's LC frequency printed per code by the model bench.
+     - met: model within 0.011% of the extracted macro at code 2, vctrl = vdd/2; f_osc lies 2.7 to 4.0% above the LC frequency
    * - DR5
      - The capacitance table did not sum and the MIM corner was understated, which left about 1% of coverage at ff_hot.
      - serious
@@ -61,14 +61,14 @@ says schematic.
      - The halved-MSB fault is caught by no row, and reversed secondaries lock at 0 or 180 degrees rather than with Q leading.
      - serious
      - Faults restated: coil B's primary swapped, caught by function_tt; MSB gate tied to vss in the third step.
-     - Fault coil_b_swapped in signoff/qvco.toml.
-     - caught: on the extracted core function_tt reads 360.0 degrees at codes 0, 2 and 3 with coil B swapped, and the second entry fails coupling_b (CR3)
+     - Faults coil_b_swapped and fault_msb_gate in signoff/qvco.toml.
+     - coil B: function_tt reads 360.0 degrees at codes 0, 2 and 3 with coil B swapped, and the second entry fails coupling_b (CR3). MSB gate: a listed miss (TR1)
    * - DR8
      - The band search with en low, en toggled, a window opened before start-up, or refclk stopped, ends on a wrong code.
      - serious
-     - Band-select rules of the plan (third step).
-     - bandsel bench (not built yet).
-     - open, in the pending list (bandsel)
+     - bandsel holds the cores and prescaler on during the search, waits 16 refclk cycles after each code change, raises done only when both bits are decided and leaves the pin code in force without refclk.
+     - logic_bench cases power-up with en low, en toggled in a trial, refclk stopped and manual changed mid-search; make code-step on transistors.
+     - logic_bench met (no failure); the code step from 1 to 2 settles in 26.5 ns at ss_cold, inside the 16-cycle wait (TR3)
    * - DR9
      - A shared switched ground couples the cores' currents in phase and costs 1 to 2 degrees of quadrature.
      - serious
@@ -80,13 +80,13 @@ says schematic.
      - minor
      - Bench times measured and recorded.
      - The bench time table in the README.
-     - the whole CI run takes 6 minutes 30 seconds on 8 cores (38 CPU minutes), every macro row on the extracted core; per-bench times in the README
+     - the whole CI run takes 23 minutes 42 seconds on 8 cores (112 CPU minutes), every macro row on the extracted core, the model, the logic's flow and four planted faults; per-bench times in the README
    * - DR11
      - power_mw and i_ua read only vdd.
      - minor
-     - Both sum every supply the benches drive (vdd now, vddd once the prescaler exists).
+     - Both sum vdd and vddd.
      - startup and disabled benches.
-     - done for vdd; vddd comes with the prescaler
+     - done; at ff_hot the disabled current is 0.55 uA from vdd and vddd together
    * - DR12
      - At ss_cold a buffer input sees about 0.13 V peak, so 60% swing is not assured.
      - minor
@@ -103,26 +103,26 @@ says schematic.
      - A successive search rounds one way, so at 2.40 GHz it can keep a code whose range does not reach the target.
      - serious
      - vctrl held at vdd/2 during the search and the comparison offset by half an array step, which picks the nearest code; the testbench checks that the chosen code's range holds the target.
-     - bandsel bench (not built yet).
-     - open, in the pending list (bandsel_nearest_code)
+     - logic_bench: targets 2.40 to 2.60 GHz in 50 MHz steps with the model cards of the four corners, each checking that the chosen code's range holds the target.
+     - met at every target and corner; the offset is 4 counts, since half a step alone fails at ff_hot (TR2)
    * - BS2
      - If refclk stops during the search, the cores stay forced on with en low and draw about 5 mA.
      - serious
      - A timeout counted on the prescaler output returns the cores to en and applies the pin code.
-     - bandsel bench and a disabled-current case with a stopped refclk (not built yet).
-     - open, in the pending list (bandsel_refclk_timeout)
+     - logic_bench case refclk_stopped, which checks that en_core follows en low and prun falls after the timeout, so the macro is in the state that the disabled row reads.
+     - met: the timeout hands the cores back to en after 64 prescaler cycles (about 0.4 us); no transistor run of the logic, whose outputs then equal those of the disabled bench
    * - BS3
      - No row checks that the transistor prescaler divides by 16 at slow corners from a 60% swing.
      - serious
      - A project row simulating the prescaler driven by the real buffer at every corner, code 0 and the highest vctrl, requiring 16 input cycles per output cycle.
-     - prescaler row (not built yet).
-     - open, in the pending list (prescaler_divide_row)
+     - Project rows prescaler_divide_min and prescaler_divide_max at every corner.
+     - met: 16 input cycles in every output cycle at every corner, 2.68 to 2.87 GHz
    * - BS4
      - Neither the target count nor the refclk frequency is defined, so a user's refclk can select a code that misses the wanted frequency.
      - serious
      - refclk defined as the wanted output frequency divided by 25 (96 to 104 MHz), with the wait, window and target derived from it and stated in the pin table.
-     - bandsel bench (not built yet).
-     - open, in the pending list (bandsel_refclk_ratio)
+     - Pin table of the datasheet; logic_bench drives refclk at target/25.
+     - met: target 100 counts in a 64-cycle window, wait 16 cycles, offset 4 counts, stated in the datasheet
 
 2. Review of the first circuit
 ------------------------------
@@ -267,3 +267,62 @@ sections 1 to 4), as each row says.
      - Show a long run with no collapse.
      - long_run in make review (1 us).
      - frequency and amplitude within their bounds from 7 to 20 ns after enable to 1 us at tt and ss_hot
+
+4. Findings of the third step
+-----------------------------
+
+Building the model, the prescaler and the band-select search turned up the cases
+below. Each was found by a run and is covered as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - TR1
+     - With the MSB switch gate on vss, the clamps that the b1 pin turns on still tie the MSB capacitors to vss through about 16 um of channel. At ss_cold and ss_hot that loss stops codes 2 and 3 altogether, so tuning gives no value there and the fault is not a clean catch of coverage_low or coverage_gap.
+     - minor
+     - None: the clamps are needed for the enable transient (Start-up decision), and a design is never weakened so that a fault gets caught.
+     - fault_msb_gate in signoff/qvco.toml.
+     - listed miss; at ff_hot the fault fails coverage_low (2.447 GHz) and coverage_gap (46.5 MHz)
+   * - TR2
+     - vdd/2 sits in the lower third of each code's range (CR5), so an offset of half an array step alone keeps code 2 for 2.40 GHz at ff_hot, whose range starts at 2.411 GHz.
+     - serious
+     - Offset of 4 counts: half an array step (about 2.4%) plus the rise of the range centre above the frequency at vdd/2.
+     - logic_bench targets at the four corners.
+     - met; at ff_hot 2.40 GHz the search keeps code 3 (2.320 to 2.476 GHz)
+   * - TR3
+     - A code change while running collapses the oscillation, because the array's switch nodes step the tank common mode through the array capacitors, and it regrows from a few millivolts. At ss_cold the code step from 1 to 2 took 58.8 ns against the 50 ns budget.
+     - minor
+     - Second driver inverters of both bits widened to 4/0.5 and 2/0.5, so the switch is on 4.5 ns after its bit rather than 15 ns (failure note "Oscillation stopped by an array code change", three attempts recorded).
+     - make code-step at the four corners.
+     - met: 26.5 ns at ss_cold, 23.2 ns at ss_hot, 11.8 ns at tt and 5.8 ns at ff_hot (Runs outside CI, section 5)
+   * - TR4
+     - The prescaler's input gate and its dummies add about 2.5 fF to each output, which cut the least swing at ss_cold, code 3 from 66.7% to 60.9% of vdd at vdd/2 and to 58.8% at vdd - 0.2 V.
+     - serious
+     - Buffer output stage widened first; it is now AC-coupled from the first stage and self-biased (TR6), with M4 10/0.35 and M5 5.5/0.15.
+     - buffer_swing row; settle_time runs print the swing at both vctrl ends.
+     - met: least swing 63.6% at ss_cold, code 3, after the output stage of TR6
+   * - TR5
+     - A qcore block loaded with the buffers' small-signal input admittance settles at 0.38 V of tank amplitude against 0.52 V in the macro and starts 13 times slower, because the buffers' loss falls at large swing and their self-bias kicks the tanks at enable.
+     - minor
+     - The model bench loads each tank node with the buffer netlist, its wiring and its 20 fF.
+     - model bench at every corner.
+     - block and macro agree within 0.011% at code 2, vctrl = vdd/2
+   * - TR6
+     - With the output stage biased from the first stage's output, any offset between the two stages' trip points moves the outputs' mean level. At ss_hot the outputs do not reach the rails, so in 30 mismatch samples the Q lag at the outputs spread over 82.4 to 101.5 degrees (6 outside 85 to 95) while the tanks stayed within 0.3 degrees of quadrature.
+     - serious
+     - Output stage AC-coupled through C2 (12 x 12) and self-biased through R2 (about 20 kohm), M10 parks out low, hvt header M7 against the leak that the new bias opens (failure note "Buffer phase spread under mismatch at ss_hot", three attempts recorded).
+     - make mismatch; the output stage's loop margin in buffer_loop (project row buffer_output_stability).
+     - met: 87.9 to 91.9 degrees over the 30 samples at ss_hot, code 3 (make mismatch); quadrature at tt -2.45 to 2.15 degrees at three sigma; output stage margin 100.9 degrees at worst
+   * - TR7
+     - With the prescaler taps on the outputs, 30 mismatch samples at ss_hot, code 3 give a least output swing of 45.1% of vdd (61.1% before the taps), under the 60% that the swing row asks of the nominal circuit.
+     - minor
+     - None yet; the row reads the nominal circuit and is met (63.6% least at ss_cold).
+     - make mismatch.
+     - listed in the pending list (mismatch_ss_hot_swing)

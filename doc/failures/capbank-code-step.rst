@@ -33,7 +33,7 @@ Attempts 2 and 3 reduced the common-mode kick to 0.52 to 0.54 V and kept the LSB
 
 The fix is attempt 1, which turns the switch on 4.5 ns after the bit instead of 15 ns.
 The oscillation still dips to about 5 mV but grows again at once.
-The drawn array now has the same second inverters (layout/capbank.tcl), and on the extracted core the array settles in 26.1 ns at ss_cold, 11.7 ns at tt, 22.7 ns at ss_hot and 5.8 ns at ff_hot (make code-step).
+The drawn array now has the same second inverters (layout/capbank.tcl), and on the extracted core the array settles in 26.5 ns at ss_cold, 11.8 ns at tt, 23.2 ns at ss_hot and 5.8 ns at ff_hot (make code-step, with the present buffer).
 
 Note that the step still forward-biases junctions in the array.
 g1 stays below -0.2 V for 1.8 ns (down to -0.61 V), and the LSB switch nodes reach -0.33 V for 0.3 ns.

@@ -1,0 +1,419 @@
+rumba-quad datasheet
+====================
+
+1. Description
+--------------
+
+rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A).
+It clocks a die-to-die link and gives a settled I/Q clock within 100 ns of enable, so
+the link can be gated off between bursts. Two complementary current-reuse LC cores each
+drive the primary of one transformer, and each transformer's two secondaries sit in the
+source leads of the other core. The tank voltage of one core therefore injects current
+into the other, which locks the pair in quadrature without a tail source. Transformer B
+couples with the opposite sense to A, and a 10 ohm, 3 pF network at each core source
+delays the injected current, so Q always lags I.
+
+Each tank is tuned by a pair of nfet_01v8 varactors on vctrl and a 2-bit binary
+switched MIM array on b1 and b0. Four AC-coupled, self-biased inverter buffers drive
+the four phases. One nfet_01v8 footer per core and one per buffer power the macro down
+when en is low, and the outputs are then parked low. A transistor-level divide-by-16
+prescaler on vddd and a synthesised band-select search pick the array code at power-up
+against a reference clock and keep it while en gates the oscillator between bursts.
+
+The block diagram below shows the macro. The transformers are lumped coupled-inductor
+models outside the drawn core (Lp = 2.99 nH with 4.7 ohm, Ls = 0.38 nH with 0.60 ohm,
+kps = 0.52, kss = 0.15).
+
+.. code-block:: text
+
+      vctrl      en  b1 b0  manual rst_n refclk      done
+        |         |   |  |     |     |     |           ^
+        |     +---+---+--+-----+-----+-----+--------+  |
+        |     |   bandsel (sky130_fd_sc_hd, vddd)   |--+
+        |     +--+-------+--------+--------+--------+
+        |        | en    | b1 b0  | prun   ^ pdiv
+    +---+--------+-------+--------+---+    |
+    |  qcore: crcore I and Q, varactors, |   |
+    |  capbanks, pbias, footers,         |   |
+    |  101 pF vdd decoupling             |   |
+    +--+--+--+--+------------+--+--+--+--+   |
+       ip in qp qn    coils A and B          |
+       |  |  |  |                            |
+       4 x buffer --> out_ip --> prescaler --+
+                      out_qp, out_in, out_qn (dummy loads)
+
+2. Pins
+-------
+
+The macro's pins are listed below. Digital inputs and outputs are CMOS levels of their
+supply, and vddd must be at the level of vdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 20 50
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.5 to 1.7 V
+     - cores, buffers and array drivers
+   * - vddd
+     - supply
+     - vdd
+     - prescaler and band-select logic
+   * - en
+     - in
+     - 0 / vdd
+     - enables the cores and buffers; low parks the outputs low. A running search holds them on whatever en does.
+   * - vctrl
+     - in
+     - 0.2 V to vdd - 0.2 V
+     - varactor control. It must be held at vdd/2 while a search runs (from the release of rst_n with manual low until done rises).
+   * - b1, b0
+     - in
+     - 0 / vdd
+     - pin code, b1 the MSB; a set bit switches its capacitor in. It drives the array while manual is high, before the first search and after a refclk timeout.
+   * - manual
+     - in
+     - 0 / vddd
+     - high: the pin code drives the array and en alone enables the cores. Raised during a search, it stops the search; when it falls, the search starts again from the MSB.
+   * - rst_n
+     - in
+     - 0 / vddd
+     - power-up reset, active low and asynchronous. The search starts on the first refclk edges after it rises.
+   * - refclk
+     - in
+     - 96 to 104 MHz
+     - search reference, the wanted output frequency divided by 25
+   * - done
+     - out
+     - 0 / vddd
+     - high once both bits are decided; the found code then holds until the next reset
+   * - out_ip, out_qp, out_in, out_qn
+     - out
+     - 0 to vdd
+     - buffered phases, 0, 90, 180 and 270 degrees behind out_ip, 20 fF load each
+
+3. Operating conditions
+-----------------------
+
+The macro is specified over the conditions below. The four locked corners of the
+sign-off span them: tt (1.6 V, 25 C), ss_cold (ss, 1.5 V, 0 C), ss_hot (ss, 1.5 V,
+85 C) and ff_hot (ff, 1.7 V, 85 C), with the resistor and capacitor corners high at ss
+and low at ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Note
+   * - vdd, vddd
+     - 1.5 to 1.7 V
+     - vddd at the level of vdd
+   * - Junction temperature
+     - 0 to 85 C
+     -
+   * - vctrl
+     - 0.2 V to vdd - 0.2 V
+     - through the user's loop filter (benches: 10 kohm, 20 pF)
+   * - Output load
+     - 20 fF on each output
+     - out_ip also carries the prescaler input
+   * - refclk
+     - 96 to 104 MHz, wanted frequency divided by 25
+     - needed only for the search
+   * - Digital input edges
+     - 100 ps, 1 kohm source
+     - as the benches drive them
+
+4. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the sign-off at each locked corner, as the
+sign-off run printed it (`signoff run signoff/qvco.toml` in the CI run of the committed design, `bash .ci/run` in a clean clone). The value at a
+corner is the worst over the codes and control voltages that the row reads. Figures
+marked extracted core come from the capacitance extraction of the drawn qcore with the
+coils, buffers and prescaler as netlists and estimated wire loads; the buffer's loop
+margin is from its schematic; the model row compares the model with the extracted
+core; the logic rows come from the RTL and the routed block. A dash means that the row
+is read at other corners only.
+
+.. include:: datasheet_values.rst
+
+Note that the quadrature row reads the 30 mismatch samples at tt, as the
+specification asks. At ss_hot, code 3, the same 30 samples give a wider spread
+(section 9).
+
+5. Curves
+---------
+
+5.1 Tuning
+~~~~~~~~~~
+
+The frequency of every code against vctrl at each corner is shown below, from the
+seven-point block runs of the model bench (qcore with both coils and the four buffers
+as load) of the sign-off run. The gain is about four times higher above vdd/2 than
+below it, so vdd/2 sits in the lower third of each code's range.
+
+.. image:: plots/tuning.png
+
+The whole macro's tuning points (crosses) lie on the block curves. Every corner covers
+2.4 to 2.6 GHz with no gap, with at least 3.3% of margin at the bottom (2.320 GHz at
+ff_hot) and 3.2% at the top (2.682 GHz at ss_hot). The gain at vdd/2 is given in
+section 7.
+
+5.2 Start-up
+~~~~~~~~~~~~
+
+The start-up from the disabled state at tt, code 2, vctrl = vdd/2, with the 100 uV
+seed on tank I at the enable edge, is shown below, with the four outputs over the last
+2 ns (sign-off run, extracted core).
+
+.. image:: plots/startup_tt.png
+
+In this run the frequency and both tank amplitudes stay within 1% and 90% of their
+final values from 20.6 ns after enable, and the outputs swing 94.7% of vdd with a
+duty cycle of 47%.
+
+5.3 Quadrature over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Q lag of the 30 fixed-seed mismatch samples at tt, code 2, vctrl = vdd/2 is shown
+below (quadrature bench of the sign-off run, extracted core, no trim).
+
+.. image:: plots/quadrature.png
+
+5.4 Phase noise estimate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The curve below is a Leeson estimate, not a simulation of phase noise: ngspice has no
+periodic noise analysis. The tank's noise current comes from .noise at the enabled
+operating point at code 2 and the signal power and frequency from a short transient
+(noise bench of the sign-off run, extracted core).
+
+.. image:: plots/phase_noise.png
+
+5.5 Output waveforms
+~~~~~~~~~~~~~~~~~~~~
+
+The four outputs in steady state at each corner, code 3 (the lowest swing),
+vctrl = vdd/2, are shown below with their levels and duty cycles (startup bench of the
+sign-off run, extracted core).
+
+.. image:: plots/outputs.png
+
+5.6 The drawn core
+~~~~~~~~~~~~~~~~~~
+
+qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of vdd
+decoupling) is drawn by Magic Tcl scripts and is 358 by 514.7 um. It passes DRC in
+KLayout and Magic and LVS (`signoff run signoff/qcore.toml`).
+
+.. image:: plots/qcore_layout.png
+
+6. Power-up and band-select timing
+----------------------------------
+
+6.1 Enable
+~~~~~~~~~~
+
+From the rising edge of en the oscillation settles within 27.8 ns at the worst
+corner, code and control voltage of the sign-off run (settle_time row), against the
+100 ns of the specification. At enable the tank common mode falls and the AC-coupled
+bias nodes recover through their resistors within 18.8 ns, which misses the
+project's 15 ns budget (section 9) without delaying the settling past the figure above.
+With en low the outputs are parked low and the macro draws 0.55 uA from vdd and
+vddd together at ff_hot.
+
+6.2 Band-select search
+~~~~~~~~~~~~~~~~~~~~~~
+
+The search runs in the refclk domain after rst_n rises, unless manual is high. It
+forces the cores, buffers and prescaler on, sets a trial bit, waits, counts the
+prescaler's output over a window and keeps or clears the bit. The MSB is tried first,
+then the LSB. The count is compared with the target less an offset, and a bit is kept
+when the count reaches it. The numbers are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Quantity
+     - Value
+     - Note
+   * - refclk
+     - f / 25
+     - 96 to 104 MHz for 2.4 to 2.6 GHz
+   * - Wait before each window
+     - 16 refclk cycles
+     - covers start-up and array settling, 154 ns at 104 MHz
+   * - Window
+     - 64 refclk cycles
+     - the prescaler counts 1.5625 x 64 = 100 cycles at the wanted frequency
+   * - Target
+     - 100 counts
+     - one count is 1% of the frequency
+   * - Offset
+     - 4 counts
+     - half an array step (about 2.4%) plus the rise of the range centre above the frequency at vdd/2
+   * - Timeout
+     - 64 prescaler cycles without refclk
+     - about 0.4 us; then the pin code applies, en alone enables the cores and done stays low
+   * - Search time
+     - about 168 refclk cycles
+     - two trials of 80 cycles after the reset's release, 1.61 to 1.75 us from rst_n at 104 to 96 MHz (bandsel_bench)
+
+vctrl must be held at vdd/2 during the search. With vctrl there the chosen code's
+range holds the wanted frequency for targets of 2.40 to 2.60 GHz at every locked corner
+(bandsel_bench around the model with the cards of the four corners). After done the
+loop may move vctrl anywhere in its range.
+
+6.3 Code change while running
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A code change while the macro runs disturbs the oscillation through the array
+capacitors. The switch nodes of a bit that is set are pulled to
+vss by their clamps within a nanosecond, and until the switch itself is on, the array
+capacitor loads the tank through the clamp. The oscillation then dips to a few
+millivolts and grows again. With the code stepped from 1 to 2 at vctrl = vdd/2 the
+frequency and amplitude are back within 1% and 90% of their final values after
+11.8 ns at tt, 26.5 ns at ss_cold, 23.2 ns at ss_hot and 5.8 ns at ff_hot (make
+code-step, extracted core), inside the search's 16-cycle wait. A user who changes
+the code while running must allow the same time.
+
+7. Model
+--------
+
+model/qvco.va is a phase-domain model for OpenVAF. Its phase is the voltage of an
+internal node, whose time derivative is the frequency, its frequency is a
+piecewise-linear curve of vctrl through seven points for each code, its envelope
+settles with the measured constant tau after en rises, and its four outputs swing
+between vss and vdd like the buffered phases. The parameters of each corner come from
+block runs of qcore with both coils and the four buffers as load, never from the whole
+macro, and are kept in model/cards/. Its frequency at code 2 and vctrl = vdd/2 is
+compared with the whole macro on the extracted core at each corner (model_freq row).
+The figures of the model bench are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 12 10 12 14
+
+   * - Corner
+     - Code 0 (GHz)
+     - Code 1 (GHz)
+     - Code 2 (GHz)
+     - Code 3 (GHz)
+     - Gain at code 2 (MHz/V)
+     - tau (ns)
+     - LC frequency, code 2 (GHz)
+     - Model against macro (%)
+   * - tt
+     - 2.5843
+     - 2.4521
+     - 2.3364
+     - 2.2397
+     - 242
+     - 2.52
+     - 2.2698
+     - 0.0025
+   * - ss_cold
+     - 2.5084
+     - 2.3716
+     - 2.2549
+     - 2.1568
+     - 308
+     - 3.66
+     - 2.2108
+     - 0.0102
+   * - ss_hot
+     - 2.5014
+     - 2.3668
+     - 2.2518
+     - 2.1547
+     - 228
+     - 7.17
+     - 2.2120
+     - 0.0075
+   * - ff_hot
+     - 2.6690
+     - 2.5465
+     - 2.4346
+     - 2.3405
+     - 168
+     - 1.91
+     - 2.3364
+     - 0.0055
+
+The code frequencies are at vctrl = vdd/2. The oscillation runs 2.7 to 4.0% above the
+LC frequency of the loaded tank, as the transformer coupling sets it off resonance, so
+a model built from the tank capacitance alone would miss by that much. The cards
+committed in model/cards/, which the band-select testbench reads, were generated from
+model bench runs of the core before the prescaler and the present buffer were added
+(each card names its run); their code frequencies at vdd/2 agree with the table above
+within 0.03%.
+
+8. Changes from the published design
+------------------------------------
+
+The published transformer-feedback, current-reuse QVCO ran at 0.7 V with
+through-silicon-via transformers. The changes made here are listed below with their
+reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Reason
+   * - 1.5 to 1.7 V supply with nfet_01v8_lvt and pfet_01v8 cores
+     - both thresholds and overdrive must fit below the supply when slow and cold
+   * - Lumped coupled-inductor transformers outside the drawn core
+     - no through-silicon vias in this process; Magic extracts no inductance
+   * - PMOS gates AC-coupled and biased from a constant-gm replica (pbias), NMOS still diode-connected through the primary
+     - the DC-coupled pair did not start at ss_cold and drew 2.1 mA per core at tt (Core bias decision)
+   * - 10 ohm and 3 pF at each core source
+     - gives the coupling a 28 to 43 degree lag, so the Q-lagging order is favoured and the other order decays
+   * - Varactor gates AC-coupled through MIM and biased through res_high_po
+     - with their gates on the tank the varactors stayed in depletion over the control range
+   * - One footer per core and 101 pF of vdd decoupling
+     - a shared switched ground coupled I and Q in phase
+   * - lvt inverters in the buffers, and an output stage that is AC-coupled and self-biased like the first
+     - standard-Vt inverters gave about 20% swing at ss_cold, and with the output stage biased from the first stage, mismatch put up to 11.5 degrees of phase error on the outputs at ss_hot
+   * - Enable kick and a faster reference in pbias, array clamps gated by the bit pins
+     - the bias nodes took 40 to 80 ns to settle after enable, so code 3 did not start within 180 ns at ss_hot (Start-up decision)
+   * - Tank trim 10.1 x 10.1 and PMOS gate coupling 11 x 11
+     - the drawn core's wiring lowered the band by 3.8% and the swing at ss_cold by 10 points
+   * - Prescaler and band-select search on vddd
+     - the array code is chosen at power-up against refclk, so the four bands need no trim
+
+9. Rows not met
+---------------
+
+Every row of the specification is met at every locked corner. The items below are
+the project's own budgets, runs and checks that are not met, each with its best figure and
+reason. They stand in the pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Item
+     - Figure
+     - Reason
+   * - Bias-node settling after enable (project row, 15 ns)
+     - 18.8 ns at ss_cold, code 0
+     - At ss_cold, code 0, the switch nodes of the off MSB, the PMOS gates and the varactor gates recover through their bias resistors from the fall of the tank common mode at enable. Stiffer resistors cost swing at ss_cold (Start-up decision, section 4). The oscillation settles within 27.8 ns all the same.
+   * - Start-up loop gain (budget 1.5, code 3, vctrl 0.2 V)
+     - 1.25 at ss_cold, 1.22 at ss_hot
+     - More gm costs more tt power than the 8.3 mW budget leaves (Start-up decision, section 6). The worst settling time is still 27.8 ns.
+   * - Output swing under mismatch at ss_hot (60% of vdd, which the swing row asks of the nominal circuit)
+     - 45.1% least over 30 samples, code 3
+     - The nominal swing is 74.4% there (make mismatch, Runs outside CI, section 2). The cause has not been analysed, and it is not mended.
+   * - Planted fault with the MSB switch gate on vss
+     - caught at ff_hot only
+     - The clamps that the b1 pin turns on still tie the MSB capacitors to vss, and the loss stops codes 2 and 3 at ss_cold and ss_hot, so the tuning bench gives no value there and the fault is no clean catch.
