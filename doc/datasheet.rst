@@ -79,7 +79,7 @@ supply, and vddd must be at the level of vdd.
    * - manual
      - in
      - 0 / vddd
-     - high: the pin code drives the array and en alone enables the cores. Raised during a search, it stops the search; when it falls, the search starts again from the MSB.
+     - high: the pin code drives the array and en alone enables the cores. Raised during a search or after done, it stops the search or releases the found code, and when it falls the search starts again from the MSB. After a refclk timeout the pin code stays until the next reset.
    * - rst_n
      - in
      - 0 / vddd
@@ -91,7 +91,7 @@ supply, and vddd must be at the level of vdd.
    * - done
      - out
      - 0 / vddd
-     - high once both bits are decided; the found code then holds until the next reset
+     - high once both bits are decided; the found code then holds until the next reset or manual rises
    * - out_ip, out_qp, out_in, out_qn
      - out
      - 0 to vdd
@@ -414,6 +414,9 @@ reason. They stand in the pending list of the sign-off.
    * - Output swing under mismatch at ss_hot (60% of vdd, which the swing row asks of the nominal circuit)
      - 45.1% least over 30 samples, code 3
      - The nominal swing is 74.4% there (make mismatch, Runs outside CI, section 2). The cause has not been analysed, and it is not mended.
+   * - Supply power at the range crossing ff, 1.7 V, 0 C (9 mW, which the specification asks at tt)
+     - 9.35 mW at code 0, vctrl 0.2 V
+     - The fast cold crossing draws the most current (make crossings, Runs outside CI, section 4). At tt the macro draws 7.94 mW at vdd/2 and 8.22 mW at the top of the control range. Not mended.
    * - Planted fault with the MSB switch gate on vss
      - caught at ff_hot only
      - The clamps that the b1 pin turns on still tie the MSB capacitors to vss, and the loss stops codes 2 and 3 at ss_cold and ss_hot, so the tuning bench gives no value there and the fault is no clean catch.

@@ -289,7 +289,7 @@ below. Each was found by a run and is covered as the table says.
      - minor
      - None: the clamps are needed for the enable transient (Start-up decision), and a design is never weakened so that a fault gets caught.
      - fault_msb_gate in signoff/qvco.toml.
-     - listed miss; at ff_hot the fault fails coverage_low (2.447 GHz) and coverage_gap (46.5 MHz)
+     - listed miss; at ff_hot the fault fails coverage_low (2.447 GHz) and coverage_gap (46.5 MHz), and it moves the model's f_code2 from 2.336 to 2.506 GHz and f_code3 from 2.240 to 2.384 GHz at tt (Runs outside CI, section 6)
    * - TR2
      - vdd/2 sits in the lower third of each code's range (CR5), so an offset of half an array step alone keeps code 2 for 2.40 GHz at ff_hot, whose range starts at 2.411 GHz.
      - serious
@@ -326,3 +326,9 @@ below. Each was found by a run and is covered as the table says.
      - None yet; the row reads the nominal circuit and is met (63.6% least at ss_cold).
      - make mismatch.
      - listed in the pending list (mismatch_ss_hot_swing)
+   * - TR8
+     - At the range crossing ff, 1.7 V, 0 C with res and cap high, code 0, vctrl 0.2 V, the macro draws 9.35 mW (8.97 mW before the prescaler and the new buffer output stage), above the 9 mW that the specification asks at tt.
+     - minor
+     - None yet; the power rows read tt, where the macro draws 7.94 mW at vdd/2 and 8.22 mW at the top of the control range.
+     - make crossings.
+     - listed in the pending list (crossing_power_ff_cold)
