@@ -135,8 +135,8 @@ and low at ff.
 -----------------------------
 
 The table below gives every row of the sign-off at each locked corner, as the
-sign-off run printed it (`signoff run signoff/qvco.toml` in the CI run of the committed design, `bash .ci/run` in a clean clone). The value at a
-corner is the worst over the codes and control voltages that the row reads. Figures
+sign-off run printed it (`signoff run signoff/qvco.toml` in the CI run of the
+committed design, `bash .ci/run` in a clean clone). The value at a corner is the worst over the codes and control voltages that the row reads. Figures
 marked extracted core come from the capacitance extraction of the drawn qcore with the
 coils, buffers and prescaler as netlists and estimated wire loads; the buffer's loop
 margin is from its schematic; the model row compares the model with the extracted
@@ -146,8 +146,8 @@ is read at other corners only.
 .. include:: datasheet_values.rst
 
 Note that the quadrature row reads the 30 mismatch samples at tt, as the
-specification asks. At ss_hot, code 3, the same 30 samples give a wider spread
-(section 9).
+specification asks. At ss_hot, code 3, the 30 samples of make mismatch put Q 87.9
+to 91.9 degrees behind I, but their least output swing is 45.1% of vdd (section 9).
 
 5. Curves
 ---------

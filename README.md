@@ -1,54 +1,63 @@
 # rumba-quad
 
-rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A). It clocks a die-to-die link and gives a settled I/Q clock within 100 ns of enable, so the link can be gated off between bursts. Two complementary current-reuse LC cores each drive the primary of one transformer. Each transformer's two secondaries sit in the other core's source leads, which locks the pair in quadrature without a tail source, and transformer B couples with the opposite sense to A so that Q lags I. Nfet_01v8 varactors and a 2-bit switched MIM array tune each tank, and four AC-coupled, self-biased inverter buffers drive the four phases. One nfet_01v8 footer per core and one per buffer power the macro down when en is low.
+rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A). It clocks a die-to-die link and gives a settled I/Q clock within 100 ns of enable, so the link can be gated off between bursts. Two complementary current-reuse LC cores each drive the primary of one transformer. Each transformer's two secondaries sit in the other core's source leads, which locks the pair in quadrature without a tail source, and transformer B couples with the opposite sense to A so that Q lags I. Nfet_01v8 varactors and a 2-bit switched MIM array tune each tank, and four AC-coupled, self-biased inverter buffers drive the four phases. One nfet_01v8 footer per core and one per buffer power the macro down when en is low. A transistor divide-by-16 prescaler on vddd and a band-select search in SystemVerilog pick the array code at power-up against a reference clock, and a Verilog-A phase-domain model stands for the macro in system simulation. The datasheet (doc/) gives the figures at every corner, the curves, the timing and the changes from the published design.
 
 ```
-   vctrl  b1 b0      en                                   coil A: primary ip-in
-     |      |        |                                    secondaries vdd-spq, snq-footq
- +---+------+--------+------------- qcore -------------+  coil B: primary qp-qn
- |  varactor I   capbank I   crcore I   footer I       |  secondaries vdd-spi, sni-footi,
- |  varactor Q   capbank Q   crcore Q   footer Q       |  opposite sense
- |  pbias        vdd decoupling (101 pF)               |
- +--+--+--+--+------------+--+--+--+-------------------+
-    ip in qp qn           spi sni spq snq
-    |  |  |  |
-    4 x buffer --> out_ip  out_qp  out_in  out_qn   (0, 90, 180, 270 degrees lag)
+      vctrl      en  b1 b0  manual rst_n refclk      done
+        |         |   |  |     |     |     |           ^
+        |     +---+---+--+-----+-----+-----+--------+  |
+        |     |   bandsel (sky130_fd_sc_hd, vddd)   |--+
+        |     +--+-------+--------+--------+--------+
+        |        | en    | b1 b0  | prun   ^ pdiv
+    +---+--------+-------+--------+---+    |
+    |  qcore: crcore I and Q, varactors, |   |
+    |  capbanks, pbias, footers,         |   |
+    |  101 pF vdd decoupling             |   |
+    +--+--+--+--+------------+--+--+--+--+   |
+       ip in qp qn    coils A and B          |
+       |  |  |  |                            |
+       4 x buffer --> out_ip --> prescaler --+
+                      out_qp, out_in, out_qn (dummy loads)
 ```
 
 ## 1 Results
 
-The table gives each row of signoff/qvco.toml on the schematic and on the drawn core. The extracted column is from `signoff run signoff/qvco.toml`, which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils and buffers as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist. Both columns are of the same circuit. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
+The table gives each transistor row of signoff/qvco.toml on the schematic and on the drawn core; the model row compares the model with each. The extracted column is from `signoff run signoff/qvco.toml` in the CI run (`bash .ci/run` in a clean clone), which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils, buffers and prescaler as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist. Both columns are of the same circuit. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|---|
-| Q lag at the outputs, codes 0, 2, 3 | 85 to 95 deg | 89.7, 89.55, 89.55 | 89.49 (ss_cold) | 89.65, 89.62, 89.61 | 89.56 (ff_hot) | startup |
-| Lowest frequency | 2.4 GHz or less | 2.315 | 2.438 (ff_hot) | 2.211 | 2.32 (ff_hot) | tuning |
-| Highest frequency | 2.6 GHz or more | 3.056 | 2.939 (ss_hot) | 2.78 | 2.683 (ss_hot) | tuning |
-| Part of 2.4 to 2.6 GHz no code reaches | 0 MHz | 0 | 38.11 (ff_hot) | 0 | 0 (tt) | tuning |
-| Frequency error from 100 ns | 1 % or less | 0.02163, 0.01131, 0.008392 | 0.02163 (tt) | 0.01161, 0.006003, 0.004682 | 0.01161 (tt) | startup |
-| Tank amplitude from 100 ns | 90 % of final or more | 99.97, 99.95, 99.97 | 99.95 (tt) | 99.95, 99.97, 99.98 | 99.95 (tt) | startup |
-| Quadrature error, 30 samples at tt, mean -/+ 3 sigma | within +/- 5 deg | -4.086, 2.723 | -4.086 to 2.723 | -3.271, 2.885 | -3.271 to 2.885 | quadrature |
-| Supply power at tt, vctrl = vdd/2 | 9 mW or less | 8.863, 7.954, 7.583 | 8.863 (tt) | 7.697, 6.961, 6.7 | 7.697 (tt) | startup |
-| Supply power at tt, vctrl 0.2 V and vdd - 0.2 V (project row) | 9 mW or less | 8.759, 9.277, 7.471, 7.862 | 9.277 (tt) | 7.601, 7.975, 6.628, 6.903 | 7.975 (tt) | startup |
-| Disabled supply current at ff_hot | 2 uA or less | - | 0.4503 (ff_hot) | - | 0.4504 (ff_hot) | disabled |
-| Output swing from 100 ns | 60 % of vdd or more | 102.5, 103, 102.9 | 77.05 (ss_cold) | 101.9, 101.3, 100.8 | 66.68 (ss_cold) | startup |
-| Buffer self-bias loop phase margin | 45 deg or more | 71.42 | 70.4 (ss_hot) | 71.42 | 70.4 (ss_hot) | buffer_loop |
-| I/Q amplitude imbalance (stretch) | 5 % or less | 0.5687, 0.9734, 1.102 | 1.102 (tt) | 0.9962, 1.164, 1.123 | 1.164 (tt) | startup |
-| Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -109.3 | -106.6 (ss_hot) | -108.5 | -106.1 (ss_cold) | noise |
-| Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.7, 89.92, 89.59, 89.62 | 89.53 (ff_hot) | 89.69, 89.81, 89.63, 89.66 | 89.57 (ff_hot) | sequence |
-| Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.7, 89.92, 89.59, 89.62 | 89.53 (ff_hot) | 89.69, 89.81, 89.63, 89.66 | 89.57 (ff_hot) | sequence |
-| Settling time after enable, codes 0 and 3, vctrl 0.2 V, vdd/2 and vdd - 0.2 V (project row) | 70 ns or less | 5.453, 18.06, 5.392, 6.98, 17.86, 6.521 | 29.51 (ss_cold) | 7.325, 22.01, 6.38, 9.196, 18.87, 8.245 | 27.83 (ss_cold) | startup |
-| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 15.18, 16.05 | 18.84 (ss_cold) | bias_settle |
-| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.749, -0.1059 | -0.1059 (tt) | bias_settle |
+| Q lag at the outputs, codes 0, 2, 3 | 85 to 95 deg | 89.93, 89.82, 89.83 | 89.66 (ss_cold) | 89.89, 89.89, 89.89 | 89.76 (ff_hot) | startup |
+| Lowest frequency | 2.4 GHz or less | 2.315 | 2.438 (ff_hot) | 2.211 | 2.319 (ff_hot) | tuning |
+| Highest frequency | 2.6 GHz or more | 3.056 | 2.938 (ss_hot) | 2.779 | 2.682 (ss_hot) | tuning |
+| Part of 2.4 to 2.6 GHz no code reaches | 0 MHz | 0 | 37.76 (ff_hot) | 0 | 0 (tt) | tuning |
+| Frequency error from 100 ns | 1 % or less | 0.02111, 0.01127, 0.008305 | 0.02111 (tt) | 0.0117, 0.0059, 0.004797 | 0.0117 (tt) | startup |
+| Tank amplitude from 100 ns | 90 % of final or more | 99.97, 99.95, 99.97 | 99.95 (tt) | 99.95, 99.97, 99.98 | 99.95 (ss_cold) | startup |
+| Quadrature error, 30 samples at tt, mean -/+ 3 sigma | within +/- 5 deg | -2.858, 1.87 | -2.858 to 1.87 | -2.451, 2.147 | -2.451 to 2.147 | quadrature |
+| Supply power at tt, vctrl = vdd/2 | 9 mW or less | 9.111, 8.201, 7.839 | 9.111 (tt) | 7.943, 7.208, 6.957 | 7.943 (tt) | startup |
+| Supply power at tt, vctrl 0.2 V and vdd - 0.2 V (project row) | 9 mW or less | 9.004, 9.523, 7.73, 8.115 | 9.523 (tt) | 7.856, 8.219, 6.883, 7.15 | 8.219 (tt) | startup |
+| Disabled supply current at ff_hot, vdd and vddd | 2 uA or less | - | 0.5492 (ff_hot) | - | 0.5493 (ff_hot) | disabled |
+| Output swing from 100 ns | 60 % of vdd or more | 95.41, 96.1, 96.1 | 74.28 (ss_cold) | 95.1, 94.71, 94.21 | 63.64 (ss_cold) | startup |
+| Buffer self-bias loop phase margin | 45 deg or more | 79.09 | 75.68 (ss_cold) | 79.09 | 75.68 (ss_cold) | buffer_loop |
+| Buffer output stage loop phase margin (project row) | 45 deg or more | 102.4 | 100.9 (ff_hot) | 102.4 | 100.9 (ff_hot) | buffer_loop |
+| Model frequency against the macro, code 2, vctrl = vdd/2 | 2 % or less | 0.008782 | 0.01013 (ss_cold) | 0.002462 | 0.01022 (ss_cold) | model |
+| I/Q amplitude imbalance (stretch) | 5 % or less | 0.5683, 0.9759, 1.104 | 1.104 (tt) | 0.996, 1.167, 1.125 | 1.167 (tt) | startup |
+| Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -109.4 | -106.6 (ss_hot) | -108.6 | -106.1 (ss_cold) | noise |
+| Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.93, 90.16, 89.85, 89.91 | 89.74 (ff_hot) | 89.92, 90.06, 89.89, 89.95 | 89.77 (ff_hot) | sequence |
+| Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.93, 90.16, 89.85, 89.91 | 89.74 (ff_hot) | 89.92, 90.06, 89.9, 89.95 | 89.77 (ff_hot) | sequence |
+| Settling time after enable, codes 0 and 3, vctrl 0.2 V, vdd/2 and vdd - 0.2 V (project row) | 70 ns or less | 5.455, 18.07, 5.395, 6.98, 17.87, 6.521 | 29.51 (ss_cold) | 7.326, 22.02, 6.383, 9.196, 19.32, 8.246 | 27.84 (ss_cold) | startup |
+| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 15.19, 16.05 | 18.84 (ss_cold) | bias_settle |
+| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7609, -0.1055 | -0.1055 (tt) | bias_settle |
 | Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1983, -0.1983 | -0.1267 (ff_hot) | bias_settle |
-| Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 31.62 | 26.33 to 41.59 | 33.17 | 27.97 to 43.2 | coupling |
-| Coupling lag through coil B, inverted, code 2 (project row) | 20 to 45 deg | 31.62 | 26.34 to 41.5 | 33.21 | 28.01 to 43.14 | coupling |
+| Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 31.63 | 26.34 to 41.6 | 33.19 | 27.98 to 43.21 | coupling |
+| Coupling lag through coil B, inverted, code 2 (project row) | 20 to 45 deg | 31.63 | 26.35 to 41.51 | 33.22 | 28.03 to 43.15 | coupling |
+| Fewest input cycles per prescaler output cycle, code 0, vctrl = vdd - 0.2 V (project row) | 16 or more | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
+| Most input cycles per prescaler output cycle (project row) | 16 or less | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 
-The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure; every other transistor row is met on the extracted core. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 38 MHz uncovered at the bottom at ff_hot, and tt power at code 0, vctrl = vdd - 0.2 V reads 9.28 mW, over the 9 mW limit; both are met on the extracted core. The bias_settle bench reads the extracted core's flat node names, so it has no schematic figures. The full table of the extracted run is in Sign-off results (doc/). `make plots` drew the start-up at tt (doc/plots/startup_tt.png) and the tuning curves at the four corners (doc/plots/tuning.png) from that sign-off run on the extracted core.
+Every row of the specification is met on the extracted core at every locked corner. The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure, and the planted fault with the MSB switch gate on vss is caught at ff_hot only and listed (Design review, TR1). The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 38 MHz uncovered at the bottom at ff_hot, and tt power reads 9.11 mW at code 0 and 9.52 mW at code 0, vctrl = vdd - 0.2 V, over the 9 mW limit; all three are met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -2.86 to 1.87 degrees at tt, -4.46 to 3.01 at ss_cold, -3.76 to 2.70 at ss_hot and -2.01 to 1.21 at ff_hot. The bias_settle bench reads the extracted core's flat node names, so it has no schematic figures. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 23 cases, the reset test leaves no unknown output, and the routed block has 0.361 ns of setup slack, 0.240 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
-Runs outside CI (the start-up on a supply ramp, after short en-low pulses and over 1 us; 30 mismatch samples at ss_hot; the start-up loop gain; the range crossings) are recorded in Runs outside CI (doc/). At ss_hot, code 3, 3 of the 30 mismatch samples put Q 95.5 to 95.8 degrees behind I, outside 85 to 95 degrees; the specification's quadrature row reads mismatch at tt, where it is met, and the ss_hot miss is listed.
+Runs outside CI (the start-up on a supply ramp, after short en-low pulses and over 1 us; 30 mismatch samples at ss_hot; the start-up loop gain; the range crossings; a code change while running) are recorded in Runs outside CI (doc/). At ss_hot, code 3, the 30 mismatch samples put Q 87.9 to 91.9 degrees behind I, but the least output swing over them is 45.1% of vdd, and at the range crossing ff, 1.7 V, 0 C the macro draws 9.35 mW at code 0; both are listed.
 
 ### The drawn core
 
@@ -56,34 +65,40 @@ qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of
 
 ![qcore layout](doc/plots/qcore_layout.png)
 
-Changes from the published transformer-feedback, current-reuse design are listed below with their reasons. The datasheet, which is not written yet, will carry them too.
+Changes from the published transformer-feedback, current-reuse design are listed below with their reasons, as in the datasheet (section 8).
 
 | Change | Reason | Record in doc/ |
 |---|---|---|
 | PMOS gates AC-coupled and biased from a constant-gm replica (pbias), NMOS still diode-connected through the primary | the DC-coupled pair did not start at ss_cold and drew 2.1 mA per core at tt | Core bias decision |
 | 10 ohm and 3 pF at each core source | gives the coupling a 19 to 44 degree lag, so the Q-lagging order is favoured | failure note "Coupling phase missing from the first source network" |
 | 1.5 to 1.7 V supply with nfet_01v8_lvt and pfet_01v8 cores | both thresholds and overdrive must fit below the supply when slow and cold | the specification |
-| lvt inverters in the buffers | standard-Vt inverters gave about 20% swing at ss_cold | failure note "Buffer swing with standard-Vt inverters" |
+| lvt inverters in the buffers, and an output stage that is AC-coupled and self-biased like the first | standard-Vt inverters gave about 20% swing at ss_cold, and with the output stage biased from the first stage, mismatch put up to 11.5 degrees of phase error on the outputs at ss_hot | failure notes "Buffer swing with standard-Vt inverters" and "Buffer phase spread under mismatch at ss_hot" |
 | enable kick and a faster reference in pbias, clamps gated by the bit pins | the bias nodes took 40 to 80 ns to settle after enable, so code 3 did not start within 180 ns at ss_hot | Start-up decision |
 | tank trim 10.1 x 10.1 and PMOS gate coupling 11 x 11 | the drawn core's wiring lowered the band by 3.8% and the swing at ss_cold by 10 points | failure note "Band and swing lost to the drawn core's wiring" |
+| prescaler and band-select search on vddd | the array code is chosen at power-up against refclk, so the four bands need no trim | the datasheet, section 6 |
 
 ## 2 Pins
 
-The macro's pins are listed below. Digital inputs are CMOS levels of vdd.
+The macro's pins are listed below. Digital inputs and outputs are CMOS levels of their supply, and vddd must be at the level of vdd.
 
 | Pin | Direction | Range | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.5 to 1.7 V | cores, buffers, array drivers |
-| en | in | 0 / vdd | enables cores and buffers; low parks the outputs low |
-| vctrl | in | 0.2 V to vdd - 0.2 V | varactor control |
-| b1, b0 | in | 0 / vdd | array code, b1 the MSB; a set bit switches its capacitor in |
+| vddd | supply | vdd | prescaler and band-select logic |
+| en | in | 0 / vdd | enables cores and buffers; low parks the outputs low. A running search holds them on whatever en does |
+| vctrl | in | 0.2 V to vdd - 0.2 V | varactor control; must be held at vdd/2 while a search runs (from the release of rst_n with manual low until done rises) |
+| b1, b0 | in | 0 / vdd | pin code, b1 the MSB; a set bit switches its capacitor in. It drives the array while manual is high, before the first search and after a refclk timeout |
+| manual | in | 0 / vddd | high: the pin code drives the array and en alone enables the cores. Raised during a search or after done, it stops the search or releases the found code, and when it falls the search starts again from the MSB. After a refclk timeout the pin code stays until the next reset |
+| rst_n | in | 0 / vddd | power-up reset, active low, asynchronous; the search starts on the first refclk edges after it rises |
+| refclk | in | 96 to 104 MHz | the wanted output frequency divided by 25 |
+| done | out | 0 / vddd | high once both bits are decided; the code then holds until the next reset or manual rises |
 | out_ip, out_qp, out_in, out_qn | out | 0 to vdd | buffered phases, Q lagging I; 20 fF load each |
 
-The band-select pins (vddd, refclk, rst_n, manual, done) belong to logic that is not built yet.
+The search forces the cores and the prescaler on, tries the MSB and then the LSB, and for each waits 16 refclk cycles, counts the prescaler's output over 64 refclk cycles and keeps the bit when the count reaches 100 less an offset of 4 counts. At the wanted frequency the count is exactly 100, so one count is 1%. If refclk stops during a search, a timeout of 64 prescaler cycles hands the cores back to en and applies the pin code, and done stays low.
 
 ## 3 Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met, every part of the specification that is not built yet and the rules for the parts to come. While the model and the band-select logic are missing, the qvco run ends in SIGNOFF OPEN on their rows and the bias-settling budget; qcore ends in SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the bias-settling budget and the MSB gate fault; qcore ends in SIGNOFF PASS.
 
 ## 4 Use
 
@@ -92,6 +107,8 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make` | netlists the xschem leaf cells into build/ |
 | `make sim` | the main job: start-up at tt for codes 0, 2 and 3, printing its figures |
 | `make test` | pytest, then `signoff run` on every configuration (the CI command) |
+| `make model` | compiles the Verilog-A model into build/qvco.osdi with OpenVAF |
+| `make bandsel` | the band-select testbench, reset test and OpenROAD flow, through signoff |
 | `make layout` | draws qcore in Magic into build/layout/qcore.gds |
 | `make layout-plot` | the layout picture in doc/plots |
 | `make schematic` | every macro bench on the schematic netlists at the four corners, outside CI |
@@ -100,31 +117,40 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make crossings` | block benches and the macro's start-up at the range crossings, outside CI |
 | `make mismatch` | start-up at ss_hot with 30 mismatch samples, outside CI |
 | `make review` | start-up on a supply ramp, after short en-low pulses and over 1 us, outside CI |
-| `make plots` | the start-up and tuning plots in doc/plots from the last sign-off run |
+| `make code-step` | the array code stepped from 1 to 2 while running, at the four corners, outside CI |
+| `make plots` | the datasheet's plots in doc/plots and its table of values from the last sign-off run |
 
-The tools are xschem, ngspice, Magic, KLayout (its Python module draws the layout picture) and signoff, with the sky130A PDK under PDK_ROOT. The Python packages are numpy and pytest, and matplotlib for the plots. The specification names scipy for the measurement code, but nothing here imports it, so it is not installed.
+The tools are xschem, ngspice, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts (sky130hd), Magic, KLayout (its Python module draws the layout picture) and signoff, with the sky130A PDK under PDK_ROOT. The Python packages are numpy and pytest, and matplotlib for the plots. The specification names scipy for the measurement code, but nothing here imports it, so it is not installed.
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole CI run took 6 minutes 30 seconds of wall time and 38 CPU minutes: pytest 40 s, `signoff run signoff/qcore.toml` (Magic layout, extraction, DRC, LVS, its row and layout fault) about 1.5 minutes, and `signoff run signoff/qvco.toml` 272 s for its rows and 25 s for its two planted faults, every macro run on the extracted core.
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole CI run took 23 minutes 42 seconds of wall time and 112 CPU minutes: pytest 54 s, `signoff run signoff/qcore.toml` (Magic layout, extraction, DRC, LVS, its row and layout fault) about 1.5 minutes, and `signoff run signoff/qvco.toml` 780 s for its rows and 533 s for its four planted faults, every macro run on the extracted core. The planted faults rerun the band-select testbench and, after redrawing and extracting qcore, four tuning runs; during them a mismatch run outside CI shared the machine, so their time is on the high side.
 
 | Bench | Runs | Mean wall time (s) | Longest (s) |
 |---|---|---|---|
-| startup | 36 | 20.7 | 24.8 |
-| tuning | 4 | 57.7 | 60.0 |
-| quadrature | 30 | 19.5 | 22.4 |
-| sequence | 16 | 22.4 | 25.3 |
-| bias_settle | 8 | 19.9 | 20.4 |
-| disabled | 1 | 0.6 | 0.6 |
-| noise | 4 | 6.7 | 8.2 |
-| buffer_loop | 4 | 0.4 | 0.4 |
-| coupling | 4 | 0.3 | 0.4 |
+| startup | 36 | 40.1 | 47.6 |
+| tuning | 4 | 115.0 | 121.0 |
+| quadrature | 30 | 45.8 | 83.4 |
+| sequence | 16 | 54.1 | 87.1 |
+| bias_settle | 8 | 41.6 | 44.8 |
+| disabled | 1 | 1.5 | 1.5 |
+| noise | 4 | 26.7 | 30.3 |
+| buffer_loop | 4 | 0.7 | 0.7 |
+| coupling | 4 | 0.7 | 0.8 |
+| prescaler | 4 | 39.5 | 40.2 |
+| model | 4 | 211.6 | 218.5 |
+| bandsel_bench | 1 | 266.4 | 266.4 |
+| bandsel_reset | 1 | 0.6 | 0.6 |
+| bandsel_flow | 1 | 213.1 | 213.1 |
 
 ## 6 Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: crcore, varactor, capbank, buffer, enable, pbias |
+| xschem/ | leaf cells: crcore, varactor, capbank, buffer, enable, pbias, prescaler, prescaler_load |
+| rtl/ | band-select search in SystemVerilog |
+| flow/ | OpenROAD-flow-scripts settings and constraints of the band-select block |
+| model/ | Verilog-A model and its generated cards of the four corners |
 | layout/ | Magic Tcl scripts that draw qcore and its blocks |
 | spice/ | coil model, qcore, qvco and the estimated wire loads |
 | benches/ | ngspice decks, bench commands and the configurations run outside CI |
@@ -132,4 +158,4 @@ The times below were printed by scripts/bench_times.py at the end of a CI run (`
 | scripts/ | finger merging of the extraction, bench times, plots |
 | tests/ | pytest cases, synthetic records in tests/cases, planted faults in tests/faults |
 | signoff/ | configurations, locked limits copy and the pending list |
-| doc/ | decisions, design review, runs outside CI, design failures, results and plots |
+| doc/ | datasheet, decisions, design review, runs outside CI, design failures, results and plots |
