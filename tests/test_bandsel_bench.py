@@ -3,18 +3,15 @@
 # ==============================================================================
 
 import os
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+import bandsel_bench as bench
+from benchlib import BenchError
+from casefiles import CASES
 
-import bandsel_bench as bench  # noqa: E402
-from benchlib import BenchError  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases")
 VDD = 1.6
 
 

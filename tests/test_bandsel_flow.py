@@ -2,23 +2,11 @@
 # test_bandsel_flow.py    Slack and violations from the flow's reports
 # ==============================================================================
 
-import os
-import sys
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import bandsel_flow as flow  # noqa: E402
-from benchlib import BenchError  # noqa: E402
-
-CASES = os.path.join(ROOT, "tests", "cases")
-
-
-def read_case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
+import bandsel_flow as flow
+from benchlib import BenchError
+from casefiles import CASES, read_case
 
 
 def test_report_figures():

@@ -2,16 +2,10 @@
 # test_bandsel_reset.py    Reading the Icarus reset test's log
 # ==============================================================================
 
-import os
-import sys
-
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import bandsel_reset as reset  # noqa: E402
-from benchlib import BenchError  # noqa: E402
+import bandsel_reset as reset
+from benchlib import BenchError
 
 
 def log(cases=reset.CASES, x_outputs=0, extra=""):

@@ -3,15 +3,12 @@
 # ==============================================================================
 
 import os
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+import benchlib
 
-import benchlib  # noqa: E402
 
 CELLS = """\
 * two cells

@@ -8,17 +8,8 @@ import sys
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import buffer_loop as bl  # noqa: E402
-
-CASES = os.path.join(ROOT, "tests", "cases")
-
-
-def read_case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
+import buffer_loop as bl
+from casefiles import CASES, read_case
 
 
 # ==============================================================================

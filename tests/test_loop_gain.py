@@ -4,22 +4,12 @@
 
 import math
 import os
-import sys
 
 import numpy as np
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
-
-import loop_gain as lg  # noqa: E402
-
-CASES = os.path.join(ROOT, "tests", "cases")
-
-
-def read_case(name):
-    with open(os.path.join(CASES, name)) as handle:
-        return handle.read()
+import loop_gain as lg
+from casefiles import CASES, read_case
 
 
 def write_text(path, text):

@@ -13,7 +13,6 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
 import model as bench  # noqa: E402
@@ -21,7 +20,7 @@ import model_cards  # noqa: E402
 from measure import signal  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
-CASES = os.path.join(ROOT, "tests", "cases")
+from casefiles import CASES  # noqa: E402
 NS = 1e-9
 GRID = np.linspace(0.2, 1.4, 7)
 
