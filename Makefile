@@ -96,7 +96,8 @@ deps:
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
-sim: netlists deps
+# builds the extracted core and the model first, so it runs on a fresh clone
+sim: netlists deps build/extracted/qcore_merged.spice model
 	signoff sim signoff/qvco.toml startup --corner tt
 
 # block benches and the bias decision at the three corners, outside CI

@@ -123,6 +123,7 @@ def startup_figures(table, vdd, enable=0.0):
         "swing_pct": 100.0 * swing / vdd,
         "power_mw": 1e3 * signal.time_mean(time, table[SUPPLY], *FINAL),
         "imbalance_pct": 100.0 * imbalance,
+        "tank_amp_v": min(finals),
         "f_final_ghz": final / 1e9,
         "settle_ns": settle / NS,
         "duty_low_pct": 100.0 * min(duties),

@@ -106,6 +106,19 @@ def test_imbalance_both_orders(tmp_path, order):
     assert figures["imbalance_pct"] == pytest.approx(100 * 0.1 / 0.95, abs=0.05)
 
 
+# differential peak, so a tank of 0.42 V peak reads 0.42 and not its 0.84 V swing
+@pytest.mark.parametrize("order", [(0.42, 0.5), (0.5, 0.42)])
+def test_tank_amplitude_is_lesser_final_peak(tmp_path, order):
+    figures = figures_of(tmp_path, amp_i=order[0], amp_q=order[1])
+    assert figures["tank_amp_v"] == pytest.approx(0.42, rel=0.01)
+
+
+def test_tank_amplitude_reads_final_window_only(tmp_path):
+    grow = ramp(0.2, 170 * NS)
+    figures = figures_of(tmp_path, amp_i=lambda t: 0.4 * grow(t), amp_q=0.6)
+    assert figures["tank_amp_v"] == pytest.approx(0.4, rel=0.01)
+
+
 @pytest.mark.parametrize("weak", range(4))
 def test_least_swing_of_any_output(tmp_path, weak):
     swings = [1.6, 1.4, 1.5, 1.55]
