@@ -9,7 +9,9 @@ module bandsel #(
     parameter int WINDOW  = 64,   // refclk cycles counted
     parameter int TARGET  = 100,  // pdiv cycles in a window at the wanted frequency
     parameter int OFFSET  = 4,    // half an array step plus the range centre's rise above vdd/2
-    parameter int TIMEOUT = 64    // pdiv cycles without refclk before the search is given up
+    parameter int TIMEOUT = 64,   // pdiv cycles without refclk before the search is given up
+    parameter int RUNNING = 2,    // pdiv cycles that show the cores running
+    parameter int STARTUP = 4096  // refclk cycles allowed for the cores to start
 ) (
     input  logic refclk,
     input  logic rst_n,
@@ -26,10 +28,11 @@ module bandsel #(
 );
 
     localparam int COUNT_BITS = 8;
-    localparam int TIMER_BITS = $clog2(WAIT > WINDOW ? WAIT : WINDOW);
+    localparam int LONGEST    = STARTUP > WINDOW ? STARTUP : WINDOW;
+    localparam int TIMER_BITS = $clog2(LONGEST > WAIT ? LONGEST : WAIT);
     localparam int IDLE_BITS  = $clog2(TIMEOUT + 1);
 
-    typedef enum logic [2:0] {IDLE, SETTLE, MEASURE, FINISHED, ABORTED} state_t;
+    typedef enum logic [2:0] {IDLE, START, SETTLE, MEASURE, FINISHED, ABORTED} state_t;
 
     // =========================================================================
     // Reset release
@@ -140,9 +143,11 @@ module bandsel #(
     logic [COUNT_BITS-1:0] start_count;
     logic [COUNT_BITS-1:0] window_count;
     logic                  keep;
+    logic                  running;
 
     assign window_count = sampled_count - start_count;
     assign keep         = window_count >= COUNT_BITS'(TARGET - OFFSET);
+    assign running      = window_count >= COUNT_BITS'(RUNNING);
 
     always_ff @(posedge refclk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -163,10 +168,24 @@ module bandsel #(
         end else begin
             case (state)
                 IDLE: begin
-                    state     <= SETTLE;
-                    code      <= 2'b10;
-                    trial_bit <= 1'b1;
-                    timer     <= '0;
+                    state       <= START;
+                    code        <= 2'b10;
+                    trial_bit   <= 1'b1;
+                    timer       <= '0;
+                    start_count <= sampled_count;
+                end
+
+                // The settling wait counts from the prescaler's first cycles,
+                // not from reset, because on a rising supply the cores start
+                // late. Cores that never start leave the pin code in force.
+                START: begin
+                    timer <= timer + 1'b1;
+                    if (running) begin
+                        state <= SETTLE;
+                        timer <= '0;
+                    end else if (timer == TIMER_BITS'(STARTUP - 1)) begin
+                        state <= ABORTED;
+                    end
                 end
 
                 SETTLE: begin
@@ -206,7 +225,7 @@ module bandsel #(
     logic searching;
     logic holding;
 
-    assign searching = (state == SETTLE || state == MEASURE) && !manual && !timeout;
+    assign searching = (state == START || state == SETTLE || state == MEASURE) && !manual && !timeout;
     assign holding   = state == FINISHED && !manual && !timeout;
 
     assign en_core = searching || en;
