@@ -37,6 +37,10 @@ WORKERS = 3
 BLOCK_STOP = 80 * NS
 BLOCK_WINDOW = (70 * NS, 80 * NS)
 START_STOP = 200 * NS
+RAMP_RISE = 20 * NS
+RAMP_STOP = 400 * NS
+RAMP_FINAL = 20 * NS
+SUPPLY_SHARE = 0.95
 FINAL = (180 * NS, 200 * NS)
 SETTLED_SHARE = 0.9
 STEADY_SPREAD = 0.002
@@ -99,6 +103,49 @@ def settling_tau(time, tank, final=FINAL, share=SETTLED_SHARE):
     return t90 / math.log(10), t90
 
 
+def supply_settling(time, supply, tank, vdd, final_span=RAMP_FINAL,
+                    share=SETTLED_SHARE, level=SUPPLY_SHARE):
+    """Time from the supply's first rise through 95% of vdd until the cycle
+    amplitude stays at or above 90% of its mean over the record's last
+    final_span."""
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    if supply.shape != time.shape or len(time) < 2:
+        raise MeasureError("supply and time records differ in length")
+    rising = signal.rising_crossings(time, supply, level * vdd)
+    if len(rising) == 0:
+        raise MeasureError(f"the supply never rises through {100 * level:.0f}% of {vdd} V")
+    powered = rising[0]
+
+    finish = time[-1]
+    centres, amplitudes = signal.cycle_amplitudes(time, tank, signal.rising_crossings(time, tank))
+    last = centres >= finish - final_span
+    if np.count_nonzero(last) < 2:
+        raise MeasureError("no oscillation in the final window")
+    target = share * float(np.mean(amplitudes[last]))
+    low = np.nonzero(amplitudes < target)[0]
+    if len(low) == 0:
+        raise MeasureError("amplitude is above 90% of final from the first cycle, "
+                           "no start-up in the record")
+    index = low[-1]
+    if centres[index] >= finish - final_span:
+        raise MeasureError("amplitude is below 90% of final in the final window")
+
+    before, after = amplitudes[index], amplitudes[index + 1]
+    fraction = (target - before) / (after - before)
+    settled = centres[index] + fraction * (centres[index + 1] - centres[index])
+    if settled <= powered:
+        raise MeasureError(f"settled at {settled / NS:.2f} ns, before the supply reached "
+                           f"{100 * level:.0f}% at {powered / NS:.2f} ns")
+    return settled - powered
+
+
+def supply_delay(settling, tau):
+    """Model delay after vdd passes 95%, so that its envelope, which then rises
+    with tau, reaches 90% when the block's does. Never negative."""
+    return max(0.0, settling - tau * math.log(10))
+
+
 def curve_value(grid, values, vctrl):
     """Frequency at vctrl, linear between grid points and clamped at both ends,
     as the model computes it."""
@@ -146,22 +193,25 @@ def error_pct(model, macro):
 # Model card
 # ==============================================================================
 
-def card_parameters(grid, frequencies, tau):
-    """Ordered parameters of qvco_model from the grid, {code: 7 frequencies} and tau."""
+def card_parameters(grid, frequencies, tau, t_supply, vdd):
+    """Ordered parameters of qvco_model from the grid, {code: 7 frequencies}, the
+    envelope's tau and supply delay, and the corner's vdd."""
     parameters = [("vc_lo", grid[0]), ("vc_hi", grid[-1])]
     for code in CODES:
         values = frequencies[code]
         if len(values) != POINTS:
             raise MeasureError(f"code {code} has {len(values)} points, not {POINTS}")
         parameters += [(f"f{code}_{k}", values[k]) for k in range(POINTS)]
-    parameters.append(("tau", tau))
+    if t_supply < 0 or vdd <= 0:
+        raise MeasureError(f"t_supply {t_supply} s and vdd {vdd} V must not be negative")
+    parameters += [("tau", tau), ("t_supply", t_supply), ("vdd_nom", vdd)]
     return parameters
 
 
 def card_text(name, parameters):
     lines = [f".model {name} qvco_model ("]
     for key, value in parameters:
-        lines.append(f"+ {key:<6} = {value:.6g}")
+        lines.append(f"+ {key:<8} = {value:.6g}")
     lines.append("+ )")
     return "\n".join(lines) + "\n"
 
@@ -187,8 +237,8 @@ BLOCK = """\
 * ------------------------------------------------------------------------------
 * Core, coils and wiring
 * ------------------------------------------------------------------------------
-vsup      vsupply  0     {{vdd}}
-vsupd     vsupplyd 0     {{vddd}}
+vsup      vsupply  0     {supply}
+vsupd     vsupplyd 0     {supply_digital}
 .include {root}/benches/pin_sources.inc
 
 xcore     ip in qp qn spi sni spq snq footi footq vctrl b1 b0 en ena vdd 0  qcore
@@ -217,7 +267,7 @@ cqn       out_qn  0      20f
 * Stimulus
 * ------------------------------------------------------------------------------
 ven       en_src  0      {enable}
-iseed     in      ip     pulse(0 {{seed_q/seed_w}} 50p 10p 10p {{seed_w}} 1)
+iseed     in      ip     pulse(0 {{seed_q/seed_w}} {seed_at} 10p 10p {{seed_w}} 1)
 iac       in      ip     dc 0 ac 1
 
 .save v(ip) v(in) v(vctrl)
@@ -237,7 +287,8 @@ def block_deck(folder, environment, codes, vdd):
     name = "block_" + "".join(str(code) for code in codes)
     lines = [f"model bench: qcore block, codes {', '.join(map(str, codes))}",
              BLOCK.format(header=header, netlist=netlist, root=ROOT, code=codes[0],
-                          vctrl=VCTRL_MARGIN, seed_q="14f", enable="{vdd}"),
+                          vctrl=VCTRL_MARGIN, seed_q="14f", seed_at="50p", enable="{vdd}",
+                          supply="{vdd}", supply_digital="{vddd}"),
              ".control", "set wr_singlescale", "set wr_vecnames"]
     outputs = []
     for code in codes:
@@ -264,12 +315,32 @@ def start_deck(folder, environment, vdd):
     header, netlist = environment
     lines = ["model bench: qcore block start-up, code 2",
              BLOCK.format(header=header, netlist=netlist, root=ROOT, code=2,
-                          vctrl=f"{vdd / 2:.6g}", seed_q="0.14f", enable="pwl(0 0 100p {vdd})"),
+                          vctrl=f"{vdd / 2:.6g}", seed_q="0.14f", seed_at="50p",
+                          enable="pwl(0 0 100p {vdd})", supply="{vdd}", supply_digital="{vddd}"),
              ".control", "set wr_singlescale", "set wr_vecnames",
              f"tran 5p {START_STOP:.6g} 0 5p",
              "wrdata block_start.dat v(ip) v(in)",
              ".endc", ".end", ""]
     return write(folder, "block_start.sp", "\n".join(lines)), ["block_start.dat"]
+
+
+def ramp_deck(folder, environment, vdd):
+    """Block start-up at code 2, vctrl = vdd/2, on a supply that rises from 0 with
+    en tied to it, seeded as vdd passes 95%."""
+    header, netlist = environment
+    rise = f"pwl(0 0 {RAMP_RISE:.6g} {{vdd}})"
+    rise_digital = f"pwl(0 0 {RAMP_RISE:.6g} {{vddd}})"
+    seed_at = f"{SUPPLY_SHARE * RAMP_RISE:.6g}"
+    lines = ["model bench: qcore block on a rising supply, code 2",
+             BLOCK.format(header=header, netlist=netlist, root=ROOT, code=2,
+                          vctrl=f"{vdd / 2:.6g}", seed_q="0.14f", seed_at=seed_at,
+                          enable=rise, supply=rise, supply_digital=rise_digital),
+             ".save v(vdd)",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             f"tran 5p {RAMP_STOP:.6g} 0 5p",
+             "wrdata block_ramp.dat v(vdd) v(ip) v(in)",
+             ".endc", ".end", ""]
+    return write(folder, "block_ramp.sp", "\n".join(lines)), ["block_ramp.dat"]
 
 
 MACRO = """\
@@ -343,6 +414,12 @@ def differential(path, positive, negative):
     return table["time"], table[positive] - table[negative]
 
 
+def ramp_settling(path, vdd):
+    """supply_settling of a block_ramp.dat record."""
+    table = read_table(path, ("time", "v(vdd)", "v(ip)", "v(in)"))
+    return supply_settling(table["time"], table["v(vdd)"], table["v(ip)"] - table["v(in)"], vdd)
+
+
 def read_impedance(path):
     """Frequency and magnitude columns of an AC wrdata table with its header line."""
     if not os.path.isfile(path):
@@ -376,7 +453,8 @@ def characterise(folder, header, netlist, vdd, osdi):
     # transistor runs, three ngspice processes at most
     decks = [block_deck(folder, environment, (0, 1), vdd),
              block_deck(folder, environment, (2, 3), vdd),
-             start_deck(folder, environment, vdd)]
+             start_deck(folder, environment, vdd),
+             ramp_deck(folder, environment, vdd)]
     macro = write(folder, "macro_start.sp", MACRO.format(header=header, netlist=netlist, root=ROOT,
                                                          stop=f"{START_STOP:.6g}"))
     decks.append((macro, ["macro_start.dat"]))
@@ -404,12 +482,16 @@ def characterise(folder, header, netlist, vdd, osdi):
     time, tank = differential(os.path.join(folder, "block_start.dat"), "v(ip)", "v(in)")
     tau, t90 = settling_tau(time, tank)
 
+    # envelope on a rising supply
+    settling = ramp_settling(os.path.join(folder, "block_ramp.dat"), vdd)
+    t_supply = supply_delay(settling, tau)
+
     # macro
     time, tank = differential(os.path.join(folder, "macro_start.dat"), "v(xdut.ip)", "v(xdut.in)")
     macro_frequency = signal.window_mean_frequency(signal.rising_crossings(time, tank), *FINAL)
 
     # model with this corner's card
-    parameters = card_parameters(grid, frequencies, tau)
+    parameters = card_parameters(grid, frequencies, tau, t_supply, vdd)
     card = write(folder, "qvco_card.inc", card_text("qvco_bench", parameters))
     deck = write(folder, "model_start.sp",
                  MODEL.format(vdd=vdd, vddd=os.environ.get("SIGNOFF_VDDD", vdd), vctrl=f"{vdd / 2:.6g}",
@@ -432,6 +514,9 @@ def characterise(folder, header, netlist, vdd, osdi):
     figures["kvco_mhz_v"] = local_slope(grid, frequencies[2], MIDDLE) / 1e6
     figures["tau_ns"] = tau / NS
     figures["t90_ns"] = t90 / NS
+    figures["t_supply_ns"] = t_supply / NS
+    figures["t_settle_supply_ns"] = settling / NS
+    figures["vdd_v"] = vdd
     for code in CODES:
         for point in range(POINTS):
             figures[f"f_c{code}_v{point}_ghz"] = frequencies[code][point] / 1e9

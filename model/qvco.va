@@ -14,7 +14,7 @@ inout out_ip, out_qp, out_in, out_qn;
 input vctrl, b1, b0, en;
 inout vdd, vss;
 electrical out_ip, out_qp, out_in, out_qn, vctrl, b1, b0, en, vdd, vss;
-electrical phase, envelope;
+electrical phase, envelope, ready;
 
 // ------------------------------------------------------------------------------
 // Parameters
@@ -24,44 +24,53 @@ parameter real vc_lo = 0.2          from (-inf:inf);
 parameter real vc_hi = 1.4          from (vc_lo:inf);
 
 // frequency of each code at 7 grid points (Hz)
-parameter real f0_0  = 2.53534e+09  from (0:inf);
-parameter real f0_1  = 2.53861e+09  from (0:inf);
-parameter real f0_2  = 2.54748e+09  from (0:inf);
-parameter real f0_3  = 2.58483e+09  from (0:inf);
-parameter real f0_4  = 2.67973e+09  from (0:inf);
-parameter real f0_5  = 2.75616e+09  from (0:inf);
-parameter real f0_6  = 2.77867e+09  from (0:inf);
-parameter real f1_0  = 2.412e+09    from (0:inf);
-parameter real f1_1  = 2.41469e+09  from (0:inf);
-parameter real f1_2  = 2.42197e+09  from (0:inf);
-parameter real f1_3  = 2.45259e+09  from (0:inf);
-parameter real f1_4  = 2.5343e+09   from (0:inf);
-parameter real f1_5  = 2.59932e+09  from (0:inf);
-parameter real f1_6  = 2.61682e+09  from (0:inf);
-parameter real f2_0  = 2.30314e+09  from (0:inf);
-parameter real f2_1  = 2.30543e+09  from (0:inf);
-parameter real f2_2  = 2.31151e+09  from (0:inf);
-parameter real f2_3  = 2.33694e+09  from (0:inf);
-parameter real f2_4  = 2.40813e+09  from (0:inf);
-parameter real f2_5  = 2.46404e+09  from (0:inf);
-parameter real f2_6  = 2.47774e+09  from (0:inf);
-parameter real f3_0  = 2.21144e+09  from (0:inf);
-parameter real f3_1  = 2.21342e+09  from (0:inf);
-parameter real f3_2  = 2.21862e+09  from (0:inf);
-parameter real f3_3  = 2.24027e+09  from (0:inf);
-parameter real f3_4  = 2.30313e+09  from (0:inf);
-parameter real f3_5  = 2.35219e+09  from (0:inf);
-parameter real f3_6  = 2.36325e+09  from (0:inf);
+parameter real f0_0  = 2.53481e+09  from (0:inf);
+parameter real f0_1  = 2.53808e+09  from (0:inf);
+parameter real f0_2  = 2.54695e+09  from (0:inf);
+parameter real f0_3  = 2.58429e+09  from (0:inf);
+parameter real f0_4  = 2.67917e+09  from (0:inf);
+parameter real f0_5  = 2.75559e+09  from (0:inf);
+parameter real f0_6  = 2.77806e+09  from (0:inf);
+parameter real f1_0  = 2.41147e+09  from (0:inf);
+parameter real f1_1  = 2.41416e+09  from (0:inf);
+parameter real f1_2  = 2.42145e+09  from (0:inf);
+parameter real f1_3  = 2.45208e+09  from (0:inf);
+parameter real f1_4  = 2.53381e+09  from (0:inf);
+parameter real f1_5  = 2.59881e+09  from (0:inf);
+parameter real f1_6  = 2.61628e+09  from (0:inf);
+parameter real f2_0  = 2.30257e+09  from (0:inf);
+parameter real f2_1  = 2.30485e+09  from (0:inf);
+parameter real f2_2  = 2.31094e+09  from (0:inf);
+parameter real f2_3  = 2.33639e+09  from (0:inf);
+parameter real f2_4  = 2.40761e+09  from (0:inf);
+parameter real f2_5  = 2.46351e+09  from (0:inf);
+parameter real f2_6  = 2.47719e+09  from (0:inf);
+parameter real f3_0  = 2.21083e+09  from (0:inf);
+parameter real f3_1  = 2.21281e+09  from (0:inf);
+parameter real f3_2  = 2.21802e+09  from (0:inf);
+parameter real f3_3  = 2.23969e+09  from (0:inf);
+parameter real f3_4  = 2.30259e+09  from (0:inf);
+parameter real f3_5  = 2.35164e+09  from (0:inf);
+parameter real f3_6  = 2.36268e+09  from (0:inf);
 
 // envelope time constant (s), 90% of the final amplitude at tau * ln(10)
-parameter real tau   = 2.52569e-09  from (0:inf);
+parameter real tau   = 2.51738e-09  from (0:inf);
+
+// delay of the envelope's start after vdd passes 95% of vdd_nom (s)
+parameter real t_supply = 4.67204e-08  from [0:inf);
+parameter real vdd_nom  = 1.6          from (0:inf);
 
 // output tanh gain and source resistance (ohm)
 parameter real gain  = 4.0          from (0:inf);
 parameter real rout  = 100          from (0:inf);
 
-// width of the smooth threshold on en, b1 and b0 (V)
+// width of the smooth threshold on en, b1, b0 and vdd (V)
 parameter real vedge = 0.02         from (0:inf);
+
+// supply state: least delay and discharge time (s), settled ready level
+parameter real t_least  = 10e-12       from (0:inf);
+parameter real t_drop   = 1e-9         from (0:inf);
+parameter real r_top    = 1.2          from (1:inf);
 
 // ------------------------------------------------------------------------------
 // Piecewise-linear curve through 7 equally spaced points
@@ -85,6 +94,7 @@ endfunction
 real supply, half, on, bit1, bit0, position;
 real freq0, freq1, freq2, freq3, freq;
 real start, swing_i, swing_q;
+real powered, rise, charge, gate;
 
 analog begin
 
@@ -120,21 +130,36 @@ analog begin
     I(phase) <+ ddt(V(phase)) - (1 - start) * freq + start * V(phase);
 
     // --------------------------------------------------------------------------
+    // Supply state
+    // --------------------------------------------------------------------------
+    // ready integrates at 1/t_supply while vdd is above 95% of vdd_nom and is
+    // discharged below it. The gate opens as ready passes 1, t_supply after
+    // vdd crossed 95%, and ready then settles at r_top so that the gate stays
+    // open. A supply that is up at the operating point starts at r_top, so a
+    // bench with a fixed supply sees no delay.
+    powered = 0.5 * (1 + tanh((supply - 0.95 * vdd_nom) / vedge));
+    rise    = min((r_top - V(ready)) / (r_top - 1.0), 1.0);
+    charge  = powered * rise / max(t_supply, t_least) - (1 - powered) * V(ready) / t_drop;
+    I(ready) <+ ddt(V(ready)) - charge;
+    gate    = 0.5 * (1 + tanh((V(ready) - 1.0) / 0.01));
+
+    // --------------------------------------------------------------------------
     // Envelope
     // --------------------------------------------------------------------------
-    I(envelope) <+ tau * ddt(V(envelope)) + V(envelope) - on;
+    I(envelope) <+ tau * ddt(V(envelope)) + V(envelope) - on * gate;
 
     // --------------------------------------------------------------------------
     // Outputs
     // --------------------------------------------------------------------------
-    // Q lags I by a quarter cycle. Outputs are parked at vss while en is low.
+    // Q lags I by a quarter cycle. Outputs are parked at vss while en is low
+    // or the supply state is not ready.
     swing_i = tanh(gain * V(envelope) * cos(2 * `M_PI * V(phase)));
     swing_q = tanh(gain * V(envelope) * sin(2 * `M_PI * V(phase)));
 
-    I(out_ip, vss) <+ (V(out_ip, vss) - on * half * (1 + swing_i)) / rout;
-    I(out_in, vss) <+ (V(out_in, vss) - on * half * (1 - swing_i)) / rout;
-    I(out_qp, vss) <+ (V(out_qp, vss) - on * half * (1 + swing_q)) / rout;
-    I(out_qn, vss) <+ (V(out_qn, vss) - on * half * (1 - swing_q)) / rout;
+    I(out_ip, vss) <+ (V(out_ip, vss) - on * gate * half * (1 + swing_i)) / rout;
+    I(out_in, vss) <+ (V(out_in, vss) - on * gate * half * (1 - swing_i)) / rout;
+    I(out_qp, vss) <+ (V(out_qp, vss) - on * gate * half * (1 + swing_q)) / rout;
+    I(out_qn, vss) <+ (V(out_qn, vss) - on * gate * half * (1 - swing_q)) / rout;
 
 end
 

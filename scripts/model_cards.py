@@ -79,10 +79,12 @@ def card_values(figures, bench):
         frequencies = {code: [figures[f"f_c{code}_v{point}_ghz"] * 1e9 for point in range(bench.POINTS)]
                        for code in bench.CODES}
         tau = figures["tau_ns"] * 1e-9
+        t_supply = figures["t_supply_ns"] * 1e-9
+        vdd = figures["vdd_v"]
     except KeyError as missing:
         raise CardError(f"figure {missing} is missing from the run") from None
     try:
-        return bench.card_parameters(grid, frequencies, tau)
+        return bench.card_parameters(grid, frequencies, tau, t_supply, vdd)
     except bench.MeasureError as error:
         raise CardError(str(error)) from None
 

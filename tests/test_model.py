@@ -157,6 +157,73 @@ def test_settling_tau_failures():
 
 
 # ==============================================================================
+# Envelope on a rising supply
+# ==============================================================================
+
+def ramp_record(rise=20 * NS, start=60 * NS, tau=5 * NS, vdd=1.6, stop=300 * NS):
+    """Supply rising from 0 over `rise`, and a tank whose envelope starts at `start`
+    and rises with tau from there."""
+    shape = lambda t: 0.5 * np.where(t > start, 1 - np.exp(-(t - start) / tau), 0.0)
+    time, tank = tone(2.4e9, shape, stop=stop)
+    supply = vdd * np.clip(time / rise, 0.0, 1.0)
+    return time, supply, tank
+
+
+@pytest.mark.parametrize("rise, start, tau", [(20 * NS, 60 * NS, 5 * NS), (20 * NS, 120 * NS, 10 * NS),
+                                              (40 * NS, 60 * NS, 5 * NS)])
+def test_supply_settling(rise, start, tau):
+    time, supply, tank = ramp_record(rise, start, tau)
+    expected = start + tau * math.log(10) - 0.95 * rise
+    assert bench.supply_settling(time, supply, tank, 1.6) == pytest.approx(expected, abs=0.3 * NS)
+
+
+def test_supply_settling_counts_from_the_rise():
+    # a supply that falls back under 95% late in the record changes nothing
+    time, supply, tank = ramp_record()
+    supply = np.where(time > 250 * NS, 1.4, supply)
+    expected = 60 * NS + 5 * NS * math.log(10) - 19 * NS
+    assert bench.supply_settling(time, supply, tank, 1.6) == pytest.approx(expected, abs=0.3 * NS)
+
+
+def test_supply_delay():
+    assert bench.supply_delay(52.5 * NS, 2.5 * NS) == pytest.approx(52.5 * NS - 2.5 * NS * math.log(10))
+    assert bench.supply_delay(3 * NS, 2.5 * NS) == 0.0
+
+
+def test_supply_settling_failures():
+    time, supply, tank = ramp_record()
+    with pytest.raises(MeasureError, match="never rises"):
+        bench.supply_settling(time, 0.9 * supply, tank, 1.6)
+    with pytest.raises(MeasureError, match="before the supply"):
+        bench.supply_settling(time, np.clip(time / (200 * NS), 0, 1) * 1.6, tank, 1.6)
+    with pytest.raises(MeasureError, match="no start-up"):
+        bench.supply_settling(*tone_with_supply(0.5), 1.6)
+    with pytest.raises(MeasureError, match="final window"):
+        bench.supply_settling(*ramp_record(start=290 * NS), 1.6)
+    with pytest.raises(MeasureError):
+        bench.supply_settling(time[:-1], supply, tank, 1.6)
+
+
+def tone_with_supply(amplitude):
+    time, tank = tone(2.4e9, amplitude, stop=300 * NS)
+    return time, 1.6 * np.clip(time / (20 * NS), 0, 1), tank
+
+
+def test_ramp_record_files(tmp_path):
+    time, supply, tank = ramp_record()
+    path = tmp_path / "block_ramp.dat"
+    rows = np.column_stack([time, supply, tank / 2, -tank / 2])[::2]
+    np.savetxt(path, rows, header="time v(vdd) v(ip) v(in)", comments="")
+    expected = 60 * NS + 5 * NS * math.log(10) - 19 * NS
+    assert bench.ramp_settling(str(path), 1.6) == pytest.approx(expected, abs=0.3 * NS)
+    with pytest.raises(MeasureError):
+        bench.ramp_settling(str(tmp_path / "missing.dat"), 1.6)
+    for name in ("garbled.dat", "short_header.dat", "no_time.dat"):
+        with pytest.raises(MeasureError):
+            bench.ramp_settling(os.path.join(CASES, name), 1.6)
+
+
+# ==============================================================================
 # Tank impedance
 # ==============================================================================
 
@@ -186,15 +253,19 @@ def test_impedance_file_errors(tmp_path):
 
 def test_card_parameters():
     frequencies = {code: [2.0e9 + 1e8 * code + 1e7 * k for k in range(7)] for code in range(4)}
-    parameters = bench.card_parameters([0.2, 1.4], frequencies, 3e-9)
+    parameters = bench.card_parameters([0.2, 1.4], frequencies, 3e-9, 40e-9, 1.5)
     names = [name for name, _ in parameters]
     assert names[:3] == ["vc_lo", "vc_hi", "f0_0"]
-    assert names[-1] == "tau"
-    assert len(names) == 31
+    assert names[-3:] == ["tau", "t_supply", "vdd_nom"]
+    assert len(names) == 33
     assert dict(parameters)["f2_4"] == pytest.approx(2.24e9)
+    assert dict(parameters)["t_supply"] == pytest.approx(40e-9)
+    assert dict(parameters)["vdd_nom"] == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        bench.card_parameters([0.2, 1.4], frequencies, 3e-9, -1e-9, 1.5)
     frequencies[3] = frequencies[3][:6]
     with pytest.raises(MeasureError):
-        bench.card_parameters([0.2, 1.4], frequencies, 3e-9)
+        bench.card_parameters([0.2, 1.4], frequencies, 3e-9, 40e-9, 1.5)
 
 
 def make_run(tmp_path, edit=lambda text: text):
@@ -219,12 +290,16 @@ def test_card_from_run(tmp_path):
     assert card["f2_3"] == pytest.approx(2.33694e9)
     assert card["f0_6"] == pytest.approx(2.77867e9)
     assert card["tau"] == pytest.approx(2.52567e-9)
+    assert card["t_supply"] == pytest.approx(46.7014e-9)
+    assert card["vdd_nom"] == pytest.approx(1.6)
     assert card["vc_hi"] == pytest.approx(1.4)
 
 
 @pytest.mark.parametrize("edit", [
     lambda text: text.replace("f_c1_v4_ghz = 2.5343", "f_c1_v4_ghz = 2.53.43"),
     lambda text: text.replace("tau_ns", "tau_us"),
+    lambda text: text.replace("t_supply_ns", "t_supply"),
+    lambda text: text.replace("vdd_v = 1.6", "vdd_v = -1.6"),
     lambda text: text.replace("f_err_pct", "f_error"),
     lambda text: "",
 ])
@@ -254,7 +329,7 @@ def test_defaults_are_tt_card():
     with open(os.path.join(ROOT, "model", "cards", "tt.inc")) as handle:
         card = card_numbers(handle.read())
     defaults = model_defaults()
-    assert len(card) == 31
+    assert len(card) == 33
     for name, value in card.items():
         assert defaults[name] == pytest.approx(value, rel=1e-9), name
 
@@ -359,3 +434,73 @@ def test_model_swing_and_park(known_run):
         running = known_run[f"v({phase}_point)"][late]
         assert running.max() > 1.55 and running.min() < 0.05
         assert np.abs(known_run[f"v({phase}_off)"]).max() < 1e-3
+
+
+# ==============================================================================
+# Compiled model on a rising supply
+# ==============================================================================
+
+SUPPLY_CARD = KNOWN_CARD.replace("+ tau = 2e-9 )", "+ tau = 2e-9 t_supply = 30e-9 vdd_nom = 1.6 )")
+
+# instance: supply source, en edge at 1 ns or tied to the supply
+SUPPLY_INSTANCES = {
+    "rising": ("pwl(0 0 20n 1.6)", False),
+    "low": ("pwl(0 0 20n 1.44)", False),
+    "steady": ("1.6", True),
+}
+
+SUPPLY_DECK = """model test: rising supply
+{card}
+{instances}
+.control
+pre_osdi {osdi}
+tran 5p 80n 0 5p
+set wr_singlescale
+set wr_vecnames
+wrdata model_supply.dat {vectors}
+.endc
+.end
+"""
+
+
+def supply_deck(osdi):
+    lines, vectors = [], []
+    for name, (supply, edge) in SUPPLY_INSTANCES.items():
+        enable = f"ven_{name} en_{name} 0 pwl(0 0 1n 0 1.1n 1.6)" if edge else \
+                 f"ren_{name} vdd_{name} en_{name} 1k"
+        outputs = [f"{phase}_{name}" for phase in ("ip", "qp", "in", "qn")]
+        lines += [f"vsup_{name} vdd_{name} 0 {supply}", enable,
+                  f"vc_{name} vc_{name} 0 0.8", f"vb1_{name} b1_{name} 0 1.6", f"vb0_{name} b0_{name} 0 0",
+                  f"n{name} {' '.join(outputs)} vc_{name} b1_{name} b0_{name} en_{name} vdd_{name} 0 qvco_known"]
+        lines += [f"c{output} {output} 0 20f" for output in outputs]
+        vectors += [f"v(ip_{name})", f"v(vdd_{name})"]
+    return SUPPLY_DECK.format(card=SUPPLY_CARD, instances="\n".join(lines), osdi=osdi,
+                              vectors=" ".join(vectors))
+
+
+@pytest.fixture(scope="module")
+def supply_run(tmp_path_factory, known_run):
+    osdi = os.path.join(ROOT, "build", "qvco.osdi")
+    folder = tmp_path_factory.mktemp("model_supply")
+    (folder / "supply.sp").write_text(supply_deck(osdi))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "error" not in (result.stdout + result.stderr).lower()
+    from measure.waves import read_table
+    return read_table(str(folder / "model_supply.dat"))
+
+
+def first_toggle(table, name):
+    high = np.nonzero(table[f"v(ip_{name})"] > 0.8)[0]
+    return None if len(high) == 0 else table["time"][high[0]]
+
+
+def test_model_waits_for_supply(supply_run):
+    # vdd passes 95% at 19 ns, so the outputs start 30 ns later
+    assert first_toggle(supply_run, "rising") == pytest.approx(49 * NS, abs=1 * NS)
+    assert first_toggle(supply_run, "steady") < 3 * NS
+    assert first_toggle(supply_run, "low") is None
+    early = supply_run["time"] < 48 * NS
+    assert np.abs(supply_run["v(ip_rising)"][early]).max() < 1e-3
