@@ -14,6 +14,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -33,6 +34,8 @@ EDGE_NS = 0.1
 RESET_NS = 50.0
 
 SETTLED_NS = 20.0
+RAMP_NS = 500.0
+WORKERS = 2
 
 COLUMNS = ("refclk", "rst_n", "manual", "en", "b1_pin", "b0_pin",
            "b1", "b0", "en_core", "prun", "pdone", "pdiv")
@@ -49,6 +52,7 @@ class Case:
     pins: tuple = (0, 0)
     refclk_stop_ns: float = None
     restart_ns: float = RESET_NS
+    ramp_ns: float = None
 
 
 def cases():
@@ -70,6 +74,11 @@ def cases():
                       en=[(0.0, 0), (3200.0, 1)], pins=(1, 1),
                       manual=[(0.0, 0), (1000.0, 1), (1400.0, 0)],
                       restart_ns=1400.0, tstop_ns=3300.0))
+
+    # The supply rises from 0 as rst_n is released, with en tied to it. Code 1
+    # misses 2.40 GHz at tt, so a search that clears the MSB fails here.
+    found.append(Case("supply_ramp", "tt", 2.40, en=[(0.0, 1)], ramp_ns=RAMP_NS,
+                      tstop_ns=2800.0))
     return found
 
 
@@ -137,11 +146,22 @@ def pwl_source(name, node, points):
     return "\n".join(lines)
 
 
+def supply_pwl(case, vdd):
+    """PWL points of a supply that rises from 0 over ramp_ns as rst_n is released."""
+    return [(0.0, 0.0), (RESET_NS, 0.0), (RESET_NS + case.ramp_ns, vdd)]
+
+
 def case_include(case, card_path, model_name):
     vdd = SUPPLY[case.corner]
     period = REFCLK_DIVIDE / case.target_ghz
     stop = case.tstop_ns if case.refclk_stop_ns is None else case.refclk_stop_ns
     b1_pin, b0_pin = case.pins
+    if case.ramp_ns is None:
+        supply = f"vsup vsupply 0 {vdd}"
+        enable = steps_pwl(case.en, vdd)
+    else:
+        supply = pwl_source("vsup", "vsupply", supply_pwl(case, vdd))
+        enable = supply_pwl(case, vdd)
     lines = [
         f"* case {case.name}: {case.corner}, target {case.target_ghz:.2f} GHz",
         f".param vdd   = {vdd}",
@@ -149,9 +169,10 @@ def case_include(case, card_path, model_name):
         ".csparam tstop = {tstop}",
         f".include {card_path}",
         f"nvco out_ip out_qp out_in out_qn vctrl b1 b0 en_core vdd 0 {model_name}",
+        supply,
         pwl_source("vrefclk", "refclk_src", clock_pwl(period, stop, vdd)),
         pwl_source("vrst", "rst_src", steps_pwl([(0.0, 0), (RESET_NS, 1)], vdd)),
-        pwl_source("ven", "en_src", steps_pwl(case.en, vdd)),
+        pwl_source("ven", "en_src", enable),
         pwl_source("vmanual", "manual_src", steps_pwl(case.manual, vdd)),
         f"vb1pin b1_pin_src 0 {b1_pin * vdd}",
         f"vb0pin b0_pin_src 0 {b0_pin * vdd}",
@@ -328,15 +349,16 @@ def main(argv=None):
           f"{os.path.relpath(options.cards, ROOT)}/<corner>.inc, no transistors")
 
     failures = 0
+    chosen = [case for case in cases() if not options.only or case.name in options.only]
     try:
         compile_sources(folder, options.model)
-        for case in cases():
-            if options.only and case.name not in options.only:
-                continue
-            found, summary = run_case(case, folder, options.cards)
-            failures += len(found)
-            verdict = "pass" if not found else "FAIL: " + "; ".join(found)
-            print(f"case {case.name}: {summary}, {verdict}", flush=True)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            jobs = [pool.submit(run_case, case, folder, options.cards) for case in chosen]
+            for case, job in zip(chosen, jobs):
+                found, summary = job.result()
+                failures += len(found)
+                verdict = "pass" if not found else "FAIL: " + "; ".join(found)
+                print(f"case {case.name}: {summary}, {verdict}", flush=True)
     except (BenchError, OSError) as error:
         print(f"bandsel_bench: {error}", file=sys.stderr)
         return 1

@@ -3,15 +3,14 @@ rumba-quad band-select logic around the macro model
 * bandsel_bench.sp    bandsel in Icarus driving the Verilog-A model
 * ==============================================================================
 * bandsel_bench.py runs this deck once for each case, in the case's own folder.
-* case.inc there sets the parameters, the sources of the user's pins, the
-* model card and the model instance (nvco).
+* case.inc there sets the parameters, the supply and the sources of the
+* user's pins, the model card and the model instance (nvco).
 
 .include case.inc
 
 * ------------------------------------------------------------------------------
 * Supply and control voltage
 * ------------------------------------------------------------------------------
-vsup      vsupply   0         {vdd}
 rsup      vsupply   vdd       1
 vvctrl    vctrl_src 0         {vdd/2}
 rfilter   vctrl_src vctrl     10k

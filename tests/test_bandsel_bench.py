@@ -121,6 +121,23 @@ def test_refclk_is_a_25th_of_the_target():
     assert "nvco out_ip out_qp out_in out_qn vctrl b1 b0 en_core vdd 0 qvco_tt" in text
 
 
+def test_supply_ramp_case():
+    case = bench.Case("ramp", "tt", 2.4, en=[(0.0, 1)], ramp_ns=500.0, tstop_ns=2800.0)
+    text = " ".join(bench.case_include(case, "/cards/tt.inc", "qvco_tt").split())
+    ramp = "0.0000n 0 50.0000n 0 550.0000n 1.6 + )"
+    assert f"vsup vsupply 0 pwl( + {ramp}" in text
+    assert f"ven en_src 0 pwl( + {ramp}" in text
+    assert "vrst rst_src 0 pwl( + 0.0000n 0 50.0000n 0 50.1000n 1.6 + )" in text
+    steady = bench.Case("steady", "tt", 2.4, en=[(0.0, 1)], tstop_ns=2800.0)
+    assert "vsup vsupply 0 1.6" in bench.case_include(steady, "/cards/tt.inc", "qvco_tt")
+
+
+def test_cases_keep_their_names():
+    names = [case.name for case in bench.cases()]
+    assert len(names) == len(set(names)) == 24
+    assert names[-1] == "supply_ramp"
+
+
 # ==============================================================================
 # Search checks
 # ==============================================================================
