@@ -10,7 +10,6 @@ module bandsel #(
     parameter int TARGET  = 100,  // pdiv cycles in a window at the wanted frequency
     parameter int OFFSET  = 4,    // half an array step plus the range centre's rise above vdd/2
     parameter int TIMEOUT = 64,   // pdiv cycles without refclk before the search is given up
-    parameter int RUNNING = 2,    // pdiv cycles that show the cores running
     parameter int STARTUP = 4096  // refclk cycles allowed for the cores to start
 ) (
     input  logic refclk,
@@ -142,12 +141,11 @@ module bandsel #(
     logic [TIMER_BITS-1:0] timer;
     logic [COUNT_BITS-1:0] start_count;
     logic [COUNT_BITS-1:0] window_count;
-    logic                  keep;
     logic                  running;
+    logic                  keep;
 
     assign window_count = sampled_count - start_count;
     assign keep         = window_count >= COUNT_BITS'(TARGET - OFFSET);
-    assign running      = window_count >= COUNT_BITS'(RUNNING);
 
     always_ff @(posedge refclk or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -215,6 +213,14 @@ module bandsel #(
                 default: ;
             endcase
         end
+
+    // Any new count means that the cores run. After reset the count first
+    // moves on the third pdiv edge, so a lone edge from the prescaler's
+    // power-up is ignored. The flag is cleared outside START, so a restart
+    // never sees an old count.
+    always_ff @(posedge refclk or negedge ref_rst_n)
+        if (!ref_rst_n) running <= 1'b0;
+        else            running <= state == START && sampled_count != start_count;
 
     // =========================================================================
     // Outputs

@@ -7,6 +7,6 @@ The logic testbench could not show this, because the model oscillated as soon as
 With the model's envelope held until vdd had been above 95% for the delay measured on the qcore block, the case at tt with a 2.40 GHz target ended at code 1 (2.411 to 2.616 GHz) instead of code 2.
 
 The search now starts by waiting for the prescaler.
-It counts pdiv cycles through the same synchronised Gray count as its windows, and the settling wait of the MSB trial begins once two cycles have arrived.
+It watches the same synchronised Gray count as its windows, and the settling wait of the MSB trial begins once that count moves, which after reset takes three pdiv edges.
 Cores that give no pdiv cycle within 4096 refclk cycles (about 41 us) end the search with the pin code applied, done low and the cores returned to en.
 The case now ends at code 2.
