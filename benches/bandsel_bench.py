@@ -6,7 +6,7 @@
 drive the Verilog-A model of the macro (model/qvco.va) in ngspice. The model
 parameters come from the committed cards model/cards/<corner>.inc, which the
 model bench writes from block runs of qcore at each corner. Every case is one
-deck run in its own folder."""
+deck run in its own folder, two at a time."""
 
 import argparse
 import os

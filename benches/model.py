@@ -8,7 +8,10 @@ buffer's input load depends on its self-bias state, which a fixed resistor and
 capacitor from an AC run cannot follow through start-up.
 
 tau is the time constant of a first-order envelope that reaches 90% of its
-final amplitude when the block's tank I does, so tau = t90 / ln(10)."""
+final amplitude when the block's tank I does, so tau = t90 / ln(10).
+t_supply is the delay after vdd passes 95% on a 20 ns supply ramp, with en
+tied high, at which that envelope must start to reach 90% when the block's
+tank I does."""
 
 import math
 import os
@@ -38,7 +41,7 @@ BLOCK_STOP = 80 * NS
 BLOCK_WINDOW = (70 * NS, 80 * NS)
 START_STOP = 200 * NS
 RAMP_RISE = 20 * NS
-RAMP_STOP = 400 * NS
+RAMP_STOP = 300 * NS
 RAMP_FINAL = 20 * NS
 SUPPLY_SHARE = 0.95
 FINAL = (180 * NS, 200 * NS)
@@ -203,7 +206,7 @@ def card_parameters(grid, frequencies, tau, t_supply, vdd):
             raise MeasureError(f"code {code} has {len(values)} points, not {POINTS}")
         parameters += [(f"f{code}_{k}", values[k]) for k in range(POINTS)]
     if t_supply < 0 or vdd <= 0:
-        raise MeasureError(f"t_supply {t_supply} s and vdd {vdd} V must not be negative")
+        raise MeasureError(f"t_supply {t_supply} s must not be negative and vdd {vdd} V must be positive")
     parameters += [("tau", tau), ("t_supply", t_supply), ("vdd_nom", vdd)]
     return parameters
 
