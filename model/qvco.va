@@ -57,7 +57,7 @@ parameter real f3_6  = 2.36268e+09  from (0:inf);
 parameter real tau   = 2.51738e-09  from (0:inf);
 
 // delay of the envelope's start after vdd passes 95% of vdd_nom (s)
-parameter real t_supply = 4.67204e-08  from [0:inf);
+parameter real t_supply = 4.67303e-08  from [0:inf);
 parameter real vdd_nom  = 1.6          from (0:inf);
 
 // output tanh gain and source resistance (ohm)
