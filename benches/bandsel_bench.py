@@ -104,6 +104,17 @@ def parse_card(text):
     return name, kind, parameters
 
 
+def check_supply(parameters, corner):
+    """The card's supply entries, without which the model would wait for a
+    supply level that a 1.5 V corner never reaches."""
+    for key in ("t_supply", "vdd_nom"):
+        if key not in parameters:
+            raise BenchError(f"card of {corner} has no {key}, regenerate it with scripts/model_cards.py")
+    if abs(parameters["vdd_nom"] - SUPPLY[corner]) > 1e-6:
+        raise BenchError(f"card of {corner} has vdd_nom = {parameters['vdd_nom']} V, "
+                         f"not the corner's {SUPPLY[corner]} V")
+
+
 def code_range(parameters, code):
     """Lowest and highest frequency (Hz) of a code over the control range."""
     try:
@@ -320,6 +331,7 @@ def run_case(case, folder, cards):
         raise BenchError(f"no model card {card_path}")
     with open(card_path) as handle:
         model_name, _, parameters = parse_card(handle.read())
+    check_supply(parameters, case.corner)
 
     run_folder = os.path.join(folder, case.name)
     os.makedirs(run_folder, exist_ok=True)

@@ -132,6 +132,16 @@ def test_supply_ramp_case():
     assert "vsup vsupply 0 1.6" in bench.case_include(steady, "/cards/tt.inc", "qvco_tt")
 
 
+def test_card_supply_entries():
+    parameters = card_parameters()
+    bench.check_supply(parameters, "tt")
+    with pytest.raises(BenchError, match="not the corner's 1.5 V"):
+        bench.check_supply(parameters, "ss_cold")
+    for key in ("t_supply", "vdd_nom"):
+        with pytest.raises(BenchError, match=f"no {key}"):
+            bench.check_supply({name: value for name, value in parameters.items() if name != key}, "tt")
+
+
 def test_cases_keep_their_names():
     names = [case.name for case in bench.cases()]
     assert len(names) == len(set(names)) == 24
