@@ -87,25 +87,25 @@ The macro's pins are listed below. Digital inputs and outputs are CMOS levels of
 | vddd | supply | vdd | prescaler and band-select logic |
 | en | in | 0 / vdd | enables cores and buffers; low parks the outputs low. A running search holds them on whatever en does |
 | vctrl | in | 0.2 V to vdd - 0.2 V | varactor control; must be held at vdd/2 while a search runs (from the release of rst_n with manual low until done rises) |
-| b1, b0 | in | 0 / vdd | pin code, b1 the MSB; a set bit switches its capacitor in. It drives the array while manual is high, before the first search and after a refclk timeout |
-| manual | in | 0 / vddd | high: the pin code drives the array and en alone enables the cores. Raised during a search or after done, it stops the search or releases the found code, and when it falls the search starts again from the MSB. After a refclk timeout the pin code stays until the next reset |
-| rst_n | in | 0 / vddd | power-up reset, active low, asynchronous; the search starts on the first refclk edges after it rises |
+| b1, b0 | in | 0 / vdd | pin code, b1 the MSB; a set bit switches its capacitor in. It drives the array while manual is high, before the first search and after a refclk or start timeout |
+| manual | in | 0 / vddd | high: the pin code drives the array and en alone enables the cores. Raised during a search or after done, it stops the search or releases the found code, and when it falls the search starts again from the MSB. After a refclk timeout the pin code stays until the next reset; after a start timeout a manual pulse starts a new search |
+| rst_n | in | 0 / vddd | power-up reset, active low, asynchronous; the search starts on the first refclk edges after it rises and waits for the prescaler's count to move before its first settling wait |
 | refclk | in | 96 to 104 MHz | the wanted output frequency divided by 25 |
 | done | out | 0 / vddd | high once both bits are decided; the code then holds until the next reset or manual rises |
 | out_ip, out_qp, out_in, out_qn | out | 0 to vdd | buffered phases, Q lagging I; 20 fF load each |
 
-The search forces the cores and the prescaler on, tries the MSB and then the LSB, and for each waits 16 refclk cycles, counts the prescaler's output over 64 refclk cycles and keeps the bit when the count reaches 100 less an offset of 4 counts. At the wanted frequency the count is exactly 100, so one count is 1%. If refclk stops during a search, a timeout of 64 prescaler cycles hands the cores back to en and applies the pin code, and done stays low.
+The search forces the cores and the prescaler on with the MSB's trial code on the array, and waits until the prescaler's count moves (its third pdiv edge after reset), so its first window never counts a core that is not yet running. If no prescaler cycle arrives within 4096 refclk cycles, the pin code applies, en alone enables the cores and done stays low. It then tries the MSB and the LSB, and for each waits 16 refclk cycles, counts the prescaler's output over 64 refclk cycles and keeps the bit when the count reaches 100 less an offset of 4 counts. At the wanted frequency the count is exactly 100, so one count is 1%. If refclk stops during a search, a timeout of 64 prescaler cycles hands the cores back to en and applies the pin code, and done stays low.
 
 ## 3 Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the bias-settling budget and the MSB gate fault; qcore ends in SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the bias-settling budget and the MSB gate fault; qcore ends in SIGNOFF PASS.
 
 ## 4 Use
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells into build/ |
-| `make sim` | the main job: start-up at tt for codes 0, 2 and 3, printing its figures |
+| `make sim` | the main job: builds the netlists, the drawn core's layout and extraction and the model, then runs the start-up bench at tt (codes 0, 2 and 3, and codes 0 and 3 at both ends of the control range) and prints its figures |
 | `make test` | pytest, then `signoff run` on every configuration (the CI command) |
 | `make model` | compiles the Verilog-A model into build/qvco.osdi with OpenVAF |
 | `make bandsel` | the band-select testbench, reset test and OpenROAD flow, through signoff |
