@@ -1,5 +1,5 @@
 # ==============================================================================
-# pbias.tcl    Layout of the core bias generator with its enable kick
+# pbias.tcl    Layout of the core bias generator with its starter
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
@@ -12,6 +12,9 @@ set pbias_row {
     mki1 pfet 1    0.15 1   vdd   kb    kd
     mk2  nfet 4    0.15 1   vss   kx    kb
     mk1  nfet 4    0.15 1   kx    vbias en
+    mkh  nfet 2    0.15 1   vss   kd    sg
+    mpu  pfet 0.42 5    1   en    sg    vss
+    mdet nfet 0.5  1    1   vss   sg    nb
     mst  nfet 0.42 4    1   ns    vbias en
     men  nfet 4    0.15 2   vss   ns    en
     md   nfet 4    1    2   ns    nb    nb
@@ -38,7 +41,8 @@ proc build_pbias {} {
     load pbias
     set top  0.0
     set gap  2.0
-    set nets {vss kd kb kx en ns nb xs vdd vbias}
+    set gap_near 1.0
+    set nets {vss kd sg kb kx en ns nb xs vdd vbias}
     set y0   [expr {$top + 1.5}]
     set pitch 1.4
     set ck [dict get $pbias_cap ck]
@@ -47,17 +51,24 @@ proc build_pbias {} {
     # --------------------------------------------------------------------------
     # Devices
     # --------------------------------------------------------------------------
+    # the footer columns of the level above leave no room for a wider row, so
+    # neighbours stand 1 um apart, and 2 um where two n-wells would face
     set x [expr {[dict get $ck w] + 16.0}]
     set x_first $x
     set cols {}
+    set last {}
     foreach {name kind w l nf even odd gate} $pbias_row {
+        if {$last ne ""} {
+            set x [expr {$x + ($kind eq "pfet" && $last eq "pfet" ? $gap : $gap_near)}]
+        }
         if {$kind eq "res"} {
             set r [rowres $name $x $top $w $even $odd]
         } else {
             set r [rowdev $name sky130_fd_pr__${kind}_01v8 $x $top $w $l $nf $even $odd $gate]
         }
         lappend cols {*}[dict get $r cols]
-        set x [expr {[dict get $r x2] + $gap}]
+        set x [dict get $r x2]
+        set last $kind
     }
 
     # --------------------------------------------------------------------------
@@ -72,7 +83,7 @@ proc build_pbias {} {
     set capk [mim ck $ckx $cky [dict get $ck w] [dict get $ck l] 1 1 h]
     lassign [mim_tab $capk e 3.0 0.6] kx ky
     # Cd: top plate (vdd) west on a tab, bottom plate (vbias) met by its track
-    set cdx [expr {$x + 5.0 + ([dict get $cd w] + 1.86) / 2.0}]
+    set cdx [expr {$x + 3.0 + ([dict get $cd w] + 1.86) / 2.0}]
     set cdy [dict get $ytrack vdd]
     set capd [mim cd $cdx $cdy [dict get $cd w] [dict get $cd l] 1 1 0]
     lassign [mim_tab $capd w 3.0 0.6] dx dy

@@ -218,3 +218,61 @@ C {lab_pin.sym} 730 80 0 0 {name=lmk20 lab=kb}
 C {lab_pin.sym} 770 50 0 1 {name=lmk21 lab=kx}
 C {lab_pin.sym} 770 110 0 1 {name=lmk22 lab=vss}
 C {lab_pin.sym} 770 80 0 1 {name=lmk23 lab=vss}
+T {Starter: while the reference carries less than about half its current, Mdet cannot hold sg low against Mpu, so Mkh holds kd low and the kick stays on. Once it runs, kd rises through Rk and the kick ends about 3 ns later. No edge is needed, so a supply ramp with en tied high starts the reference too} -900 -220 0 0 0.2 0.2 {}
+T {0.42/5 pull-up, 0.9 to 2 uA: 40 to 57% of what Mdet sinks at the final current. Its source is en, so sg stays low while disabled and an enable edge gets the plain 3 ns kick} -900 -160 0 0 0.2 0.2 {}
+T {0.5/1 sense, Md's current over 16} -900 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -300 0 0 {name=Mpu
+W=0.42
+L=5
+nf=1
+mult=1
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.69 nrs=0.69
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 -330 0 1 {name=lmpu0 lab=en}
+C {lab_pin.sym} -680 -270 0 1 {name=lmpu1 lab=sg}
+C {lab_pin.sym} -720 -300 0 0 {name=lmpu2 lab=vss}
+C {lab_pin.sym} -680 -300 0 1 {name=lmpu3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -700 0 0 0 {name=Mdet
+W=0.5
+L=1
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} -680 -30 0 1 {name=lmdet0 lab=sg}
+C {lab_pin.sym} -680 30 0 1 {name=lmdet1 lab=vss}
+C {lab_pin.sym} -720 0 0 0 {name=lmdet2 lab=nb}
+C {lab_pin.sym} -680 0 0 1 {name=lmdet3 lab=vss}
+T {2/0.15 holds kd under the inverter's threshold against Rk} 330 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 220 0 0 {name=Mkh
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 470 190 0 1 {name=lmkh0 lab=kd}
+C {lab_pin.sym} 470 250 0 1 {name=lmkh1 lab=vss}
+C {lab_pin.sym} 430 220 0 0 {name=lmkh2 lab=sg}
+C {lab_pin.sym} 470 220 0 1 {name=lmkh3 lab=vss}
