@@ -25,7 +25,7 @@ set pbias_row {
 }
 set pbias_cap {
     ck {w 12 l 12 top kd   bottom vss}
-    cd {w 22 l 22 top vdd  bottom vbias}
+    cd {w 22 l 22 top vss  bottom vbias}
 }
 
 # ------------------------------------------------------------------------------
@@ -82,12 +82,12 @@ proc build_pbias {} {
     set cky [dict get $ytrack kd]
     set capk [mim ck $ckx $cky [dict get $ck w] [dict get $ck l] 1 1 h]
     lassign [mim_tab $capk e 3.0 0.6] kx ky
-    # Cd: top plate (vdd) west on a tab, bottom plate (vbias) met by its track
+    # Cd: top plate (vss) west on a tab, bottom plate (vbias) met by its track
     set cdx [expr {$x + 3.0 + ([dict get $cd w] + 1.86) / 2.0}]
     set cdy [dict get $ytrack vdd]
     set capd [mim cd $cdx $cdy [dict get $cd w] [dict get $cd l] 1 1 0]
     lassign [mim_tab $capd w 3.0 0.6] dx dy
-    lappend cols [list kd $kx $ky] [list vdd $dx $dy]
+    lappend cols [list kd $kx $ky] [list vss $dx $dy]
     # the ports also reach a free strip left of the devices, where the level
     # above picks them up
     set xp [expr {$x_first + 0.5}]

@@ -131,9 +131,9 @@ C {lab_pin.sym} -280 30 0 0 {name=l25 lab=ns}
 C {lab_pin.sym} -320 0 0 0 {name=l26 lab=en}
 C {lab_pin.sym} -280 0 0 0 {name=l27 lab=vss}
 T {Enable kick: for about 3 ns after en rises, Mk1 and Mk2 pull vbias down, so the core PMOS gates reach their bias within 10 ns instead of the 40 to 80 ns the starter alone needs} 400 -160 0 0 0.2 0.2 {}
-T {1 pF from vdd keeps the tank swing on the gate lines out of vbias, which otherwise rectifies it and squegs} 400 -220 0 0 0.2 0.2 {}
+T {1 pF keeps the tank swing on the gate lines out of vbias, which otherwise rectifies it and squegs. It goes to vss, so a fast supply ramp leaves vbias low and the reference settles from above its final current, not through the slow tail from below} 400 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=Cd model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 -330 0 0 {name=lcd0 lab=vdd}
+C {lab_pin.sym} 600 -330 0 0 {name=lcd0 lab=vss}
 C {lab_pin.sym} 600 -270 0 0 {name=lcd1 lab=vbias}
 C {sky130_fd_pr/res_high_po_0p35.sym} 450 0 0 0 {name=Rk
 L=10
