@@ -6,3 +6,4 @@ vbias rose, the cores lost current, the amplitude at tt code 3 fell from 0.93 V 
 
 The fix is 1 pF (22 x 22 MIM) from vdd to vbias, which keeps the gate swing off the diode.
 The amplitude at every locked corner now settles monotonically after its first rise (startup bench, schematic).
+The capacitor later moved from vdd to vss, where it filters the gate swing as well (Reference settling through its slow tail).
