@@ -3,8 +3,8 @@ rumba-quad start-up on a rising supply
 * supply_ramp.sp    Supply and en rise together over 1 us
 * ==============================================================================
 * With en tied to the supply, the enable edge is a 1 us ramp, which the
-* kick's RC (about 3 ns) passes only as about 5 mV: the bias must start
-* through its starter alone. The tank seed of the start-up bench repeats
+* kick's RC (about 3 ns) passes only as about 5 mV, so the kick fires only
+* through pbias's state starter. The tank seed of the start-up bench repeats
 * every 50 ns, standing for the noise that is always there. measure.startup
 * is given the edge at 1000 ns, where the supply reaches vdd.
 

@@ -234,7 +234,9 @@ vddd together at ff_hot.
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The search runs in the refclk domain after rst_n rises, unless manual is high. It
-forces the cores, buffers and prescaler on, sets a trial bit, waits, counts the
+forces the cores, buffers and prescaler on and waits until the prescaler runs, so a
+search released with a rising supply never counts a core that has not started. It
+then sets a trial bit, waits, counts the
 prescaler's output over a window and keeps or clears the bit. The MSB is tried first,
 then the LSB. The count is compared with the target less an offset, and a bit is kept
 when the count reaches it. The numbers are listed below.
@@ -261,12 +263,15 @@ when the count reaches it. The numbers are listed below.
    * - Offset
      - 4 counts
      - half an array step (about 2.4%) plus the rise of the range centre above the frequency at vdd/2
+   * - Start wait
+     - until the prescaler's count moves
+     - the third pdiv edge after reset, with the MSB's trial code on the array; at most 4096 refclk cycles, after which the pin code applies, en alone enables the cores and done stays low
    * - Timeout
      - 64 prescaler cycles without refclk
      - about 0.4 us; then the pin code applies, en alone enables the cores and done stays low
    * - Search time
-     - about 168 refclk cycles
-     - two trials of 80 cycles after the reset's release, 1.61 to 1.75 us from rst_n at 104 to 96 MHz (bandsel_bench)
+     - about 168 refclk cycles after the cores start
+     - two trials of 80 cycles after the start wait, 1.62 to 1.76 us from rst_n at 104 to 96 MHz (bandsel_bench)
 
 vctrl must be held at vdd/2 during the search. With vctrl there the chosen code's
 range holds the wanted frequency for targets of 2.40 to 2.60 GHz at every locked corner
@@ -292,7 +297,8 @@ the code while running must allow the same time.
 model/qvco.va is a phase-domain model for OpenVAF. Its phase is the voltage of an
 internal node, whose time derivative is the frequency, its frequency is a
 piecewise-linear curve of vctrl through seven points for each code, its envelope
-settles with the measured constant tau after en rises, and its four outputs swing
+settles with the measured constant tau after en rises, once vdd has stayed above 95%
+of its nominal level for the measured delay t_supply, and its four outputs swing
 between vss and vdd like the buffered phases. The parameters of each corner come from
 block runs of qcore with both coils and the four buffers as load, never from the whole
 macro, and are kept in model/cards/. Its frequency at code 2 and vctrl = vdd/2 is
@@ -349,13 +355,17 @@ The figures of the model bench are listed below.
      - 2.3364
      - 0.0055
 
+The delay t_supply comes from one more block run at each corner: vdd and vddd rise
+from 0 in 20 ns with en tied high, and the block settles 5.9 ns (tt), 8.0 ns
+(ss_cold), 7.6 ns (ss_hot) and 4.7 ns (ff_hot) after vdd reaches 95%. Less the
+envelope's own time to 90% (tau ln 10), this leaves 0.10 ns, 0, 0 and 0.30 ns. Before
+the state starter in pbias it was 47 to 103 ns (model bench runs of each card).
+
 The code frequencies are at vctrl = vdd/2. The oscillation runs 2.7 to 4.0% above the
 LC frequency of the loaded tank, as the transformer coupling sets it off resonance, so
 a model built from the tank capacitance alone would miss by that much. The cards
 committed in model/cards/, which the band-select testbench reads, were generated from
-model bench runs of the core before the prescaler and the present buffer were added
-(each card names its run); their code frequencies at vdd/2 agree with the table above
-within 0.03%.
+model bench runs of the committed core (each card names its run).
 
 8. Changes from the published design
 ------------------------------------
@@ -390,6 +400,10 @@ reasons.
      - the drawn core's wiring lowered the band by 3.8% and the swing at ss_cold by 10 points
    * - Prescaler and band-select search on vddd
      - the array code is chosen at power-up against refclk, so the four bands need no trim
+   * - A starter in pbias that holds the enable kick on while the reference carries less than about half its current, and vbias's 1 pF returned to vss
+     - with en tied to a rising supply the kick got no edge, and the reference left its zero-current state through a weak starter alone, so the tanks started 120 to 250 ns after the supply (failure note "Bias start on a supply ramp with en tied high")
+   * - The band search waits for the prescaler's first cycles before its first settling wait
+     - a search released with the supply counted its first window before the cores ran and cleared the MSB whatever the frequency
 
 9. Rows not met
 ---------------

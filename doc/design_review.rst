@@ -332,3 +332,102 @@ below. Each was found by a run and is covered as the table says.
      - None yet; the power rows read tt, where the macro draws 7.94 mW at vdd/2 and 8.22 mW at the top of the control range.
      - make crossings.
      - listed in the pending list (crossing_power_ff_cold)
+
+5. Review of the release and of the power-up and amplitude plan
+---------------------------------------------------------------
+
+The released macro was cloned fresh and run as a new user would run it, and the plan
+for the steps beyond the specification was then read against it. The findings RR1 to
+RR8 came from runs, BR1 to BR5 from reading the netlists, the logic and the recorded
+figures by hand. The table below gives each with its cover and result. Results name
+their run: the CI sign-off run on the extracted core (`bash .ci/run` in a clean clone)
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - RR1
+     - With en tied high and the supply ramped over 500 ns, the enable kick gets no edge and the reference leaves its zero-current state through the weak starter alone, 120 to 150 ns after vdd at the slow corners, and the tanks start about 250 ns after vdd settles. A search released with the supply counts its first window on a core that is not running.
+     - serious
+     - A state starter in pbias (Mdet senses the reference through its NMOS mirror against the 0.42/5 pull-up Mpu fed from en, and Mkh holds the enable kick on while the reference carries less than about half its current), and vbias's 1 pF returned to vss, so a fast ramp leaves vbias low. The search waits for the prescaler (BR4).
+     - Project row supply_ramp_settle (20 ns and 500 ns ramps, every locked corner, code 3); make review (10 us ramp); logic_bench case supply_ramp.
+     - supply_ramp_settle met on the extracted core: settle_ns 25.6 and 17.3 ns (tt), 22.0 and 30.6 ns (ss_cold), 22.2 and 30.5 ns (ss_hot), 20.1 and 0.0 ns (ff_hot) for the 20 ns and 500 ns ramps; logic_bench supply_ramp holds the target
+   * - RR2
+     - The constant-gm bias lets the current and the tank amplitude follow process and temperature: 0.207 V at ss_cold, code 3, against 0.855 V at ff_hot, code 0, and 3.9 to 12.1 mW of supply power.
+     - serious
+     - Chosen by measurement: an amplitude loop (Amplitude decision). No fixed or process-shaped current serves, because the current that a corner needs depends on the code too.
+     - Project rows tank_amplitude and power_corners at every locked corner, codes 0 and 3, both vctrl ends; make mismatch; make loop-gain.
+     - not met: tank_amplitude and power_corners stay in the pending list with their figures
+   * - RR3
+     - `make sim` fails on a fresh clone, because nothing builds the extracted core that signoff/qvco.toml lists.
+     - serious
+     - make sim depends on the extraction (layout, Magic extraction, finger merging) and the model; .ci/run runs make sim before make test.
+     - .ci/run in a clean clone.
+     - make sim builds the extracted core and the model in .ci/run
+   * - RR4
+     - .ci/run installed numpy and pytest with pip into the system's python3, which a distribution's externally managed python3 refuses.
+     - minor
+     - .ci/run makes a virtual environment of its own (.venv), installing python3-venv with apt where venv is missing, and runs every Python step from it.
+     - .ci/run in a clean clone with an empty HOME and a PATH whose python3 is the distribution's /usr/bin/python3.
+     - .ci/run runs every Python step from .venv
+   * - RR5
+     - The startup runs at vctrl = vdd/2 of settle_time repeated the default runs of the function rows at codes 0 and 3, eight runs twice.
+     - minor
+     - settle_time reads the ends of the control range, and settle_time_mid reads the default runs of the function rows (codes 0, 2 and 3).
+     - Bench table of the README.
+     - the duplicate runs are gone; bench times in the README
+   * - RR6
+     - fault_msb_gate is caught at ff_hot only; at the slow corners codes 2 and 3 stop under it and tuning gives no value.
+     - minor
+     - A second entry of the same patch, fault_msb_gate_array, aimed at a short array bench (capbank) whose project row capbank_binary asks the MSB step to be 1.8 to 2.2 times the LSB step. The tuning entry stays as it was.
+     - The faults check of the sign-off run.
+     - fault_msb_gate_array fails capbank_binary at every locked corner; the tuning entry stays in the pending list
+   * - RR7
+     - The datasheet gives no supply pushing or temperature drift, which are the reason for an LC oscillator over the ring.
+     - minor
+     - None in this step; the pushing and drift rows and a varactor bias that does not follow vdd are the next step (BR1).
+     - Not yet built.
+     - open
+   * - RR8
+     - The phase noise is a Leeson estimate only.
+     - minor
+     - None in this step; a phase-noise bench from the impulse sensitivity is the next step.
+     - Not yet built.
+     - open
+   * - BR1
+     - The planned pushing bench would read half of the varactor's supply sensitivity, because vctrl followed vdd in every bench; a loop that holds vctrl sees -151 MHz/V at tt, code 2, and -206 MHz/V at code 0.
+     - serious
+     - None in this step (next step: vctrl held from a vss-referred source, and a varactor bias that does not follow vdd).
+     - Not yet built.
+     - open
+   * - BR2
+     - The steps beyond the specification add 46 to 100 CPU minutes against a 150 CPU-minute budget.
+     - serious
+     - Duplicate runs removed (RR5), tank_amplitude and power_corners read the settle_time runs, supply_ramp_settle records only the last 202 ns and uses a 10 ps step, bandsel_bench runs two cases at a time.
+     - Bench table of the README from the CI run.
+     - see the CPU minutes of the README's bench table
+   * - BR3
+     - A start-up path timed from the supply's slope cannot serve every rise time: an RC that fires at the end of a 500 ns ramp holds the bias off for about 200 ns after a 20 ns ramp.
+     - serious
+     - The starter of RR1 responds to the reference's current, not to a slope.
+     - supply_ramp_settle at 20 ns and 500 ns in CI; a 10 us ramp in make review.
+     - met at 20 ns and 500 ns (RR1); the 10 us ramp of make review is given in Runs outside CI
+   * - BR4
+     - A search that only gives the cores an enable edge still counts its first window too early on a 500 ns ramp: at most 79 of the 96 counts, so the MSB is cleared whatever the frequency.
+     - serious
+     - bandsel holds the MSB trial code with the cores forced on and starts its settling wait only when the synchronised prescaler count moves (the third pdiv edge after reset); a start timeout of 4096 refclk cycles applies the pin code if no prescaler cycle comes. The model's envelope starts t_supply after vdd passes 95%, with t_supply measured by the model bench at the corner.
+     - logic_bench case supply_ramp (rst_n released at the start of a 500 ns ramp); bandsel_reset; an Icarus test of a late and a silent prescaler (tests).
+     - logic_bench supply_ramp and the late and silent prescaler tests pass
+   * - BR5
+     - Once the joining level is drawn, the model's block runs would take qcore's schematic, about 4% above the drawn core.
+     - serious
+     - None in this step; the joining level is not drawn yet.
+     - Not yet built.
+     - open
