@@ -35,7 +35,7 @@ netlists: $(NETLISTS)
 # The Magic script always reruns, so a patched script is never hidden by an
 # older GDS. Magic's log goes to build/layout/magic.log.
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-QCORE_LEAFS := crcore varactor capbank pbias enable
+QCORE_LEAFS := crcore varactor capbank pbias enable amploop
 PYTHON_EXE  ?= $(PYTHON)
 
 .PHONY: layout layout-plot

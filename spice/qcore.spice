@@ -24,6 +24,7 @@ xbankq    qp qn b1 b0 vdd vss             capbank
 * Bias and enable
 * ------------------------------------------------------------------------------
 xbias     vbias ena vdd vss               pbias
+xamp      ip in qp qn vbias ena vdd vss   amploop
 xenable   en ena footi footq vdd vss      enable
 
 .ends qcore

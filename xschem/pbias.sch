@@ -6,7 +6,7 @@ S {}
 E {}
 T {pbias.sch    Constant-gm bias of the core PMOS} -400 -520 0 0 0.4 0.4 {}
 T {5/0.2 in 2 fingers: replica of the core PMOS at 1:30, about 45 uA so vbias recovers within 10 ns} 80 -360 0 0 0.2 0.2 {}
-T {24/0.2, about 5x the replica, with 2.2 kohm in its source: gm of the replica is set by the resistor, so the core gm holds within 15% over corners} 280 -360 0 0 0.2 0.2 {}
+T {24/0.2, about 5x the replica, with 7.8 kohm in its source: the constant-gm current is the floor under which the amplitude loop (amploop) cannot cut, so it stays below what ff_hot needs} 280 -360 0 0 0.2 0.2 {}
 T {NMOS mirror at L = 1 closes the loop} 80 40 0 0 0.2 0.2 {}
 T {0.42/4 starter: a few uA into the replica so the zero-current state is left} -300 -60 0 0 0.2 0.2 {}
 T {8/0.15: cuts every path while disabled, vbias rises to vdd} 80 240 0 0 0.2 0.2 {}
@@ -33,7 +33,7 @@ C {lab_pin.sym} 20 -270 0 0 {name=l2 lab=vbias}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vbias}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -400 0 0 {name=Rs
-L=2
+L=7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
