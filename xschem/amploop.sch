@@ -47,7 +47,7 @@ C {lab_pin.sym} 800 -270 0 0 {name=l13 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Cg1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l14 lab=ip}
 C {lab_pin.sym} 1000 -270 0 0 {name=l15 lab=gi1}
-T {50 fF into a 1 fF gate: about 8 fF of load on each tank node, and the tank common mode drops out} 960 -380 0 0 0.2 0.2 {}
+T {50 fF into a gate of about 10 fF: 8 fF of load on each tank node, 83% of the swing at the gate, and the tank common mode drops out} 960 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -300 0 0 {name=Rg1
 L=45
 model=res_high_po_0p35
@@ -237,7 +237,7 @@ C {lab_pin.sym} 820 100 0 1 {name=l65 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=Ci model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 70 0 0 {name=l66 lab=vc}
 C {lab_pin.sym} 1000 130 0 0 {name=l67 lab=vz}
-T {0.8 pF integrator: loop crossover near 1 MHz, far below the 32 MHz envelope} 960 20 0 0 0.2 0.2 {}
+T {0.8 pF: vc comes down from vdd to within 20 mV of its final level 70 to 100 ns after the full-current start} 960 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 100 0 0 {name=Rz
 L=17.0
 model=res_high_po_0p35
