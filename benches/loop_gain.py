@@ -251,6 +251,9 @@ xcore     ip in spi sni vbias vdd 0        {core}
 xvar      ip in vctrl vdd 0                varactor
 xbank     ip in b1 b0 vdd 0                capbank
 xbias     vbias ena vdd 0                  pbias
+* With no swing the amplitude loop holds vc at vdd, the full current the start
+* sees. Core Q is absent, so its detector inputs sit on tank I.
+xamp      ip in ip in vbias ena vdd 0      amploop
 xenable   en ena footi footq vdd 0         enable
 
 * ------------------------------------------------------------------------------

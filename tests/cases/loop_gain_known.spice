@@ -38,6 +38,10 @@ Rout out vss 1meg
 Rbias vbias vss 1k
 .ends
 
+.subckt amploop ip in qp qn vbias en vdd vss
+Rloop vbias vss 1g
+.ends
+
 .subckt enable en ena footi footq vdd vss
 Rena ena vdd 1
 Rfi footi vss 1
