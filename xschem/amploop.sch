@@ -196,58 +196,215 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 70 0 1 {name=l54 lab=ts}
 C {lab_pin.sym} 380 100 0 0 {name=l55 lab=tb}
-C {lab_pin.sym} 420 130 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 420 130 0 1 {name=l56 lab=tl}
 C {lab_pin.sym} 420 100 0 1 {name=l57 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=Mpr
-W=4
-L=0.5
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=Mbk
+W=2
+L=0.15
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.58
+pd=4.58
+as=0.58
+ps=4.58
+nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 70 0 1 {name=l58 lab=vdd}
-C {lab_pin.sym} 580 100 0 0 {name=l59 lab=dr}
-C {lab_pin.sym} 620 130 0 1 {name=l60 lab=dr}
-C {lab_pin.sym} 620 100 0 1 {name=l61 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mpt
-W=4
-L=0.5
+C {lab_pin.sym} 620 70 0 1 {name=l58 lab=tl}
+C {lab_pin.sym} 580 100 0 0 {name=l59 lab=ed}
+C {lab_pin.sym} 620 130 0 1 {name=l60 lab=vss}
+C {lab_pin.sym} 620 100 0 1 {name=l61 lab=vss}
+T {detector blanked for about 15 ns after en rises, so the enable kick's burst does not reach vc} 560 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=Mi0p
+W=1
+L=0.15
 nf=1
 mult=1
-ad=1.16
-pd=8.58
-as=1.16
-ps=8.58
-nrd=0.0725 nrs=0.0725
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 820 70 0 1 {name=l62 lab=vdd}
-C {lab_pin.sym} 780 100 0 0 {name=l63 lab=dr}
-C {lab_pin.sym} 820 130 0 1 {name=l64 lab=vc}
+C {lab_pin.sym} 780 100 0 0 {name=l63 lab=en}
+C {lab_pin.sym} 820 130 0 1 {name=l64 lab=enb}
 C {lab_pin.sym} 820 100 0 1 {name=l65 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 100 0 0 {name=Ci model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 0 {name=l66 lab=vc}
-C {lab_pin.sym} 1000 130 0 0 {name=l67 lab=vz}
-T {0.8 pF: vc comes down from vdd to within 20 mV of its final level 70 to 100 ns after the full-current start} 960 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 100 0 0 {name=Rz
+C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=Mi0n
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 70 0 1 {name=l66 lab=enb}
+C {lab_pin.sym} 980 100 0 0 {name=l67 lab=en}
+C {lab_pin.sym} 1020 130 0 1 {name=l68 lab=vss}
+C {lab_pin.sym} 1020 100 0 1 {name=l69 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1200 100 0 0 {name=Rbk
+L=90.0
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1200 70 0 0 {name=l70 lab=en}
+C {lab_pin.sym} 1200 130 0 0 {name=l71 lab=bd}
+C {lab_pin.sym} 1180 100 0 0 {name=l72 lab=vss}
+T {RC of about 20 ns, emptied at once by Mdis while en is low} 1160 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 100 0 0 {name=Cbk model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 70 0 0 {name=l73 lab=bd}
+C {lab_pin.sym} 1400 130 0 0 {name=l74 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mdis
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 270 0 1 {name=l75 lab=bd}
+C {lab_pin.sym} -20 300 0 0 {name=l76 lab=enb}
+C {lab_pin.sym} 20 330 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l78 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 300 0 0 {name=Mi1p
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 270 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 180 300 0 0 {name=l80 lab=bd}
+C {lab_pin.sym} 220 330 0 1 {name=l81 lab=bdb}
+C {lab_pin.sym} 220 300 0 1 {name=l82 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Mi1n
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 270 0 1 {name=l83 lab=bdb}
+C {lab_pin.sym} 380 300 0 0 {name=l84 lab=bd}
+C {lab_pin.sym} 420 330 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 420 300 0 1 {name=l86 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mi2p
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 270 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 580 300 0 0 {name=l88 lab=bdb}
+C {lab_pin.sym} 620 330 0 1 {name=l89 lab=ed}
+C {lab_pin.sym} 620 300 0 1 {name=l90 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=Mi2n
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad=0.145
+pd=1.58
+as=0.145
+ps=1.58
+nrd=0.58 nrs=0.58
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 270 0 1 {name=l91 lab=ed}
+C {lab_pin.sym} 780 300 0 0 {name=l92 lab=bdb}
+C {lab_pin.sym} 820 330 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 820 300 0 1 {name=l94 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=Mpr
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 270 0 1 {name=l95 lab=vdd}
+C {lab_pin.sym} 980 300 0 0 {name=l96 lab=dr}
+C {lab_pin.sym} 1020 330 0 1 {name=l97 lab=dr}
+C {lab_pin.sym} 1020 300 0 1 {name=l98 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=Mpt
+W=4
+L=0.5
+nf=1
+mult=1
+ad=1.16
+pd=8.58
+as=1.16
+ps=8.58
+nrd=0.0725 nrs=0.0725
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 270 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 1180 300 0 0 {name=l100 lab=dr}
+C {lab_pin.sym} 1220 330 0 1 {name=l101 lab=vc}
+C {lab_pin.sym} 1220 300 0 1 {name=l102 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=Ci model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 270 0 0 {name=l103 lab=vc}
+C {lab_pin.sym} 1400 330 0 0 {name=l104 lab=vz}
+T {0.8 pF: vc comes down from vdd to within 20 mV of its final level 70 to 100 ns after the full-current start} 1360 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=Rz
 L=17.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 1200 70 0 0 {name=l68 lab=vz}
-C {lab_pin.sym} 1200 130 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1180 100 0 0 {name=l70 lab=vss}
-T {zero of the integrator: the loop turns back at once when the amplitude falls through its target} 1160 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=Mpb
+C {lab_pin.sym} 0 470 0 0 {name=l105 lab=vz}
+C {lab_pin.sym} 0 530 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} -20 500 0 0 {name=l107 lab=vss}
+T {zero of the integrator: the loop turns back at once when the amplitude falls through its target} -40 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=Mpb
 W=1
 L=0.2
 nf=1
@@ -261,12 +418,12 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 70 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 1380 100 0 0 {name=l72 lab=vbias}
-C {lab_pin.sym} 1420 130 0 1 {name=l73 lab=tb}
-C {lab_pin.sym} 1420 100 0 1 {name=l74 lab=vdd}
-T {a fifth of the replica current, so the loop slews fastest at the full-current start; off while vbias sits at vdd} 1360 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=Mtb
+C {lab_pin.sym} 220 470 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 180 500 0 0 {name=l109 lab=vbias}
+C {lab_pin.sym} 220 530 0 1 {name=l110 lab=tb}
+C {lab_pin.sym} 220 500 0 1 {name=l111 lab=vdd}
+T {a fifth of the replica current, so the loop slews fastest at the full-current start; off while vbias sits at vdd} 160 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=Mtb
 W=1.6
 L=1
 nf=1
@@ -280,11 +437,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 270 0 1 {name=l75 lab=tb}
-C {lab_pin.sym} -20 300 0 0 {name=l76 lab=tb}
-C {lab_pin.sym} 20 330 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 20 300 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=Mx
+C {lab_pin.sym} 420 470 0 1 {name=l112 lab=tb}
+C {lab_pin.sym} 380 500 0 0 {name=l113 lab=tb}
+C {lab_pin.sym} 420 530 0 1 {name=l114 lab=vss}
+C {lab_pin.sym} 420 500 0 1 {name=l115 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=Mx
 W=2
 L=2
 nf=1
@@ -298,12 +455,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 270 0 1 {name=l79 lab=vbias}
-C {lab_pin.sym} 180 300 0 0 {name=l80 lab=vc}
-C {lab_pin.sym} 220 330 0 1 {name=l81 lab=xs}
-C {lab_pin.sym} 220 300 0 1 {name=l82 lab=vss}
-T {2/2: with vc at vdd it adds more replica current than ss_cold needs, so every start is at full current} 160 220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=Men
+C {lab_pin.sym} 620 470 0 1 {name=l116 lab=vbias}
+C {lab_pin.sym} 580 500 0 0 {name=l117 lab=vc}
+C {lab_pin.sym} 620 530 0 1 {name=l118 lab=xs}
+C {lab_pin.sym} 620 500 0 1 {name=l119 lab=vss}
+T {2/2: with vc at vdd it adds more replica current than ss_cold needs, so every start is at full current} 560 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=Men
 W=4
 L=0.15
 nf=1
@@ -317,11 +474,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 420 270 0 1 {name=l83 lab=xs}
-C {lab_pin.sym} 380 300 0 0 {name=l84 lab=en}
-C {lab_pin.sym} 420 330 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 420 300 0 1 {name=l86 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=Mh
+C {lab_pin.sym} 820 470 0 1 {name=l120 lab=xs}
+C {lab_pin.sym} 780 500 0 0 {name=l121 lab=en}
+C {lab_pin.sym} 820 530 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 820 500 0 1 {name=l123 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=Mh
 W=0.42
 L=20
 nf=1
@@ -335,8 +492,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 620 270 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 580 300 0 0 {name=l88 lab=en}
-C {lab_pin.sym} 620 330 0 1 {name=l89 lab=vc}
-C {lab_pin.sym} 620 300 0 1 {name=l90 lab=vdd}
-T {0.42/20: returns vc to vdd over microseconds while disabled, so a 20 ns gap keeps the loop's state} 560 220 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 470 0 1 {name=l124 lab=vdd}
+C {lab_pin.sym} 980 500 0 0 {name=l125 lab=en}
+C {lab_pin.sym} 1020 530 0 1 {name=l126 lab=vc}
+C {lab_pin.sym} 1020 500 0 1 {name=l127 lab=vdd}
+T {0.42/20: returns vc to vdd over microseconds while disabled, so a 20 ns gap keeps the loop's state} 960 420 0 0 0.2 0.2 {}
