@@ -33,31 +33,32 @@ The loop has four parts.
   not pull vc down.
 
 The table below gives the tank amplitude (the lesser of tanks I and Q, final) and the
-supply power of the chosen circuit. The first two columns are the whole macro on the
+supply power of the chosen circuit. The first three columns are the whole macro on the
 schematic netlists (`signoff sim` of a scratch configuration that runs the startup
 deck and prints the final amplitude); the last two are scratch runs of the extracted
-core with the amplitude loop's netlist added, at vctrl = vdd - 0.2 V.
+core with the amplitude loop's netlist added, before the blanking (option 7 of
+section 3), at vctrl = vdd - 0.2 V. The blanking moves no final figure.
 
 =========  ====  ======  =============  ==========  ===========  =============  ==========
 Corner     Code  vctrl   Amplitude (V)  Power (mW)  Settle (ns)  Amplitude (V)  Power (mW)
                          schematic      schematic   schematic    extracted      extracted
 =========  ====  ======  =============  ==========  ===========  =============  ==========
-tt         0     low     0.439          5.99        15.9
-tt         0     high    0.439          6.12        5.4
-tt         3     low     0.437          6.46        11.3
-tt         3     high    0.439          6.39        9.3
-ss_cold    0     low     0.399          4.56        13.3
-ss_cold    0     high    0.399          4.55        8.3          0.399          4.79
-ss_cold    3     low     0.397          5.21        10.7
-ss_cold    3     high    0.399          5.09        9.6          0.397          5.37
-ss_hot     0     low     0.428          5.24        11.8
-ss_hot     0     high    0.428          5.25        11.6
-ss_hot     3     low     0.423          6.00        15.7
-ss_hot     3     high    0.426          5.90        14.6
-ff_hot     0     low     0.498          8.10        9.2
-ff_hot     0     high    0.499          8.31        3.8          0.494          8.47
-ff_hot     3     low     0.492          8.53        13.1
-ff_hot     3     high    0.494          8.48        8.8          0.491          8.85
+tt         0     low     0.438          5.98        27.9
+tt         0     high    0.439          6.11        5.8
+tt         3     low     0.436          6.46        21.1
+tt         3     high    0.438          6.38        18.1
+ss_cold    0     low     0.400          4.57        24.7
+ss_cold    0     high    0.400          4.56        8.3          0.399          4.79
+ss_cold    3     low     0.398          5.22        11.6
+ss_cold    3     high    0.400          5.10        10.5         0.397          5.37
+ss_hot     0     low     0.429          5.24        11.8
+ss_hot     0     high    0.429          5.26        11.6
+ss_hot     3     low     0.425          6.01        15.6
+ss_hot     3     high    0.427          5.91        14.6
+ff_hot     0     low     0.498          8.11        19.0
+ff_hot     0     high    0.499          8.31        4.2          0.494          8.47
+ff_hot     3     low     0.491          8.50        22.9
+ff_hot     3     high    0.493          8.47        14.0         0.491          8.85
 =========  ====  ======  =============  ==========  ===========  =============  ==========
 
 2. Measurements
@@ -176,13 +177,15 @@ The amplitude loop (option 9) was chosen. Section 2 shows that the current a row
 depends on the code as well as on the corner, so no reference, however its current
 moves with process, can meet the amplitude at ss_cold and the power at ff_hot at once.
 The loop measures what the rows ask for. On the schematic the final amplitude stays
-within 0.397 to 0.499 V over the four locked corners, both codes and both ends of the
-control range, against 0.35 V, and the power is 8.53 mW at most (ff_hot, code 3)
+within 0.398 to 0.499 V over the four locked corners, both codes and both ends of the
+control range, against 0.35 V, and the power is 8.50 mW at most (ff_hot, code 3)
 against 9 mW. The spread that remains (1.25 times from ss_cold to ff_hot) comes from
 the supply (1.13 times) and from the detector's own corner dependence.
 
 The loop starts at full current, since vc sits at vdd while en is low, and every
-settle_ns on the schematic is 15.9 ns or less. After the start it takes about 100 ns
+settle_ns on the schematic is 27.9 ns or less (tt, code 0, vctrl low), against 70 ns.
+The blanking lengthened the slowest from 15.9 ns, since the tanks run at full current
+15 ns longer and their frequency moves with the amplitude. After the start it takes about 100 ns
 to bring the amplitude down to its target (section 1's runs), from above, so the
 settling rows, which ask for 90% of the final amplitude, are not held back.
 
@@ -220,7 +223,7 @@ divider, tail and Mx return through Men and its blanking gates are static CMOS.
 
 Two points remain open. After 20 ns off, the enable kick still drives the amplitude
 well above its target, and the re-enable at ss_cold, code 0, settles in 49.9 ns
-against 15.9 ns or less for the first start (failure note "Amplitude loop thrown off
+against 24.7 ns for the first start there (failure note "Amplitude loop thrown off
 by the enable kick at a re-enable"). And the first enable now moves vbias for 70 to
 100 ns while the loop comes down from full current, so the bias_settle row, which
 asks every bias node to settle within 15 ns, will read the loop's settling on the
