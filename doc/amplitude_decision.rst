@@ -192,28 +192,32 @@ settling rows, which ask for 90% of the final amplitude, are not held back.
 The phase margin is read from the overshoot of the tank amplitude after a step of
 about 8% in the target at 250 ns (benches/amp_loop.sp, measure.amp_loop), with the
 whole macro around the loop. The table below gives it on the schematic at vctrl =
-vdd - 0.2 V.
+vdd - 0.2 V, for the chosen circuit at code 0 and for option 7 at both codes.
 
-=========  ====  ================  =============  ===============
-Corner     Code  Amplitude (V)     Overshoot (%)  Phase margin
-                 before and after                 (deg)
-=========  ====  ================  =============  ===============
-tt         0     0.438, 0.472      1.03           70.8
-tt         3     0.439, 0.472      0.08           74.0
-ss_cold    0     0.398, 0.434      2.62           68.0
-ss_cold    3     0.398, 0.434      0.24           73.1
-ss_hot     0     0.426, 0.464      0.17           73.4
-ss_hot     3     0.424, 0.462      0.26           73.0
-ff_hot     0     0.498, 0.526      0.25           73.0
-ff_hot     3     0.494, 0.524      0.08           74.0
-=========  ====  ================  =============  ===============
+=========  ====  ================  =============  ===============  ===============
+Corner     Code  Amplitude (V)     Overshoot (%)  Phase margin     Phase margin,
+                 before and after                 (deg)            option 7 (deg)
+=========  ====  ================  =============  ===============  ===============
+tt         0     0.438, 0.471      0.09           73.9             70.8
+tt         3                                                       74.0
+ss_cold    0     0.397, 0.433      0.49           72.2             68.0
+ss_cold    3                                                       73.1
+ss_hot     0     0.426, 0.463      0.18           73.4             73.4
+ss_hot     3                                                       73.0
+ff_hot     0     0.497, 0.525      0.30           72.9             73.0
+ff_hot     3                                                       74.0
+=========  ====  ================  =============  ===============  ===============
+
+The last column is the same bench on option 7, before the blanking, whose switch in
+series with the tail lowers the tail current a little and with it the loop gain.
 
 The margin follows from the overshoot as for an integrator with one pole, which is
 an estimate, since the envelope adds a faint ripple of about 20 ns period after the
 step that has died out by 80 ns. The amplitude rises to its new value within about
 20 ns, so the closed loop is about as fast as the envelope itself (1/(2 pi 5 ns)),
 not well below it as planned. No corner shows squegging, and the project row
-amp_loop_stability reads code 0 at vctrl = vdd - 0.2 V, the lowest margin found.
+amp_loop_stability reads code 0 at vctrl = vdd - 0.2 V, where option 7 had its lowest
+margins.
 
 Held for 1 us (long_run deck, code 0, vctrl high, schematic), the amplitude stays
 within 0.3% of its final value from 200 ns on at ss_cold and ff_hot, and settle_ns,
