@@ -226,8 +226,8 @@ disabled current at ff_hot is 0.55 uA (disabled deck, schematic), since the loop
 divider, tail and Mx return through Men and its blanking gates are static CMOS.
 
 Two points remain open. After 20 ns off, the enable kick still drives the amplitude
-well above its target, and the re-enable at ss_cold, code 0, settles in 49.9 ns
-against 24.7 ns for the first start there (failure note "Amplitude loop thrown off
+well above its target, and the re-enable at code 0 settles in 49.9 ns at ss_cold and
+58.8 ns at ss_hot (3.2 ns at ff_hot), against 24.7 ns for the first start at ss_cold (failure note "Amplitude loop thrown off
 by the enable kick at a re-enable"). And the first enable now moves vbias for 70 to
 100 ns while the loop comes down from full current, so the bias_settle row, which
 asks every bias node to settle within 15 ns, will read the loop's settling on the
