@@ -25,9 +25,9 @@ The loop has four parts.
   approaches its final value without undershoot after the full-current start.
 * Output and hold. Mx (nfet_01v8 2/2, gate vc) adds current into vbias. Its source
   and the divider return through Men, and the tail is a fifth of the replica current,
-  so en low stops the loop and vc stays on its capacitor. A 0.42/20 PMOS returns vc to
-  vdd over microseconds while en is low, so the first enable and every enable after
-  a long gap start at full current, and a 20 ns gap keeps the loop's state.
+  so en low stops the loop and vc stays on its capacitor. A weak 0.42/20 PMOS pulls vc
+  back to vdd while en is low, so the first enable starts at full current. How long a
+  gap keeps the loop's state has not been measured yet.
 * Blanking. An RC of about 20 ns on en, emptied while en is low, keeps the tail off
   for about 15 ns after en rises, so the burst that pbias's enable kick causes does
   not pull vc down.

@@ -496,4 +496,4 @@ C {lab_pin.sym} 1020 470 0 1 {name=l124 lab=vdd}
 C {lab_pin.sym} 980 500 0 0 {name=l125 lab=en}
 C {lab_pin.sym} 1020 530 0 1 {name=l126 lab=vc}
 C {lab_pin.sym} 1020 500 0 1 {name=l127 lab=vdd}
-T {0.42/20: returns vc to vdd over microseconds while disabled, so a 20 ns gap keeps the loop's state} 960 420 0 0 0.2 0.2 {}
+T {0.42/20: pulls vc slowly back to vdd while disabled, so the first enable starts at full current} 960 420 0 0 0.2 0.2 {}
