@@ -225,14 +225,28 @@ counted from 800 ns, reads -791.7 and -796.2 ns, so the loop does not squeg. The
 disabled current at ff_hot is 0.55 uA (disabled deck, schematic), since the loop's
 divider, tail and Mx return through Men and its blanking gates are static CMOS.
 
-Two points remain open. After 20 ns off, the enable kick still drives the amplitude
+The start-up loop gain (`make loop-gain` at code 3, vctrl 0.2 V, schematic cells, with
+amploop at its full-current state) is given below. It rises from 1.22 to 1.25 with the
+constant-gm bias to 1.63 at ss_cold, but ss_hot reads 1.48 against the 1.5 budget,
+which stays open with its figure. A wider Mx would raise the full current at ss_hot
+and was not tried.
+
+=========  ==========  ============  =========  ==============
+Corner     Loop gain   Core current  PMOS gm    Growth tau
+                       (mA)          (mS)       (ns)
+=========  ==========  ============  =========  ==============
+ss_cold    1.63        1.74          12.1       1.70
+ss_hot     1.48        1.81          10.9       2.21
+=========  ==========  ============  =========  ==============
+
+Three points remain open. After 20 ns off, the enable kick still drives the amplitude
 well above its target, and the re-enable at code 0 settles in 49.9 ns at ss_cold and
 58.8 ns at ss_hot (3.2 ns at ff_hot), against 24.7 ns for the first start at ss_cold (failure note "Amplitude loop thrown off
 by the enable kick at a re-enable"). And the first enable now moves vbias for 70 to
 100 ns while the loop comes down from full current, so the bias_settle row, which
 asks every bias node to settle within 15 ns, will read the loop's settling on the
 drawn core. Both need a decision on what the kick and that row should cover once the
-loop holds the state.
+loop holds the state. The third is the start-up loop gain at ss_hot above.
 
 The tt power budget of 8.3 mW is now met with room (6.46 mW at most on the
 schematic), because tt runs at 0.44 V. The constant-gm bias gave 0.52 V at tt,
