@@ -11,7 +11,7 @@ constant-gm floor plus what the loop asks for. The constant-gm reference keeps i
 topology, and its source resistor Rs grows from L = 2 to L = 7, which makes it a floor
 below what any corner needs.
 
-The loop has four parts.
+The loop has five parts.
 
 * Detector. Four nfet_01v8_lvt 2/0.5 gates are AC-coupled through 50 fF from ip, in,
   qp and qn and biased at tb0, and they share a tail with one 8/0.5 reference gate at
@@ -168,7 +168,7 @@ and 9 are the schematic netlists.
        15.6 ns, and final amplitude and power unchanged
 
 A digital amplitude code searched by bandsel was not built, since the loop met the
-budgets and the code would make every row's bench search for its own setting.
+amplitude and power budgets and the code would make every row's bench search for its own setting.
 
 4. Decision
 -----------
@@ -184,10 +184,10 @@ the supply (1.13 times) and from the detector's own corner dependence.
 
 The loop starts at full current, since vc sits at vdd while en is low, and every
 settle_ns on the schematic is 27.9 ns or less (tt, code 0, vctrl low), against 70 ns.
-The blanking lengthened the slowest from 15.9 ns, since the tanks run at full current
-15 ns longer and their frequency moves with the amplitude. After the start it takes about 100 ns
-to bring the amplitude down to its target (section 1's runs), from above, so the
-settling rows, which ask for 90% of the final amplitude, are not held back.
+The blanking lengthened the slowest from 15.9 ns, since the tanks run at full
+current 15 ns longer and their frequency moves with the amplitude. After the start
+the loop takes 70 to 100 ns to bring the amplitude down to its target, from above,
+so the settling rows, which ask for 90% of the final amplitude, are not held back.
 
 The phase margin is read from the overshoot of the tank amplitude after a step of
 about 8% in the target at 250 ns (benches/amp_loop.sp, measure.amp_loop), with the
@@ -226,8 +226,8 @@ disabled current at ff_hot is 0.55 uA (disabled deck, schematic), since the loop
 divider, tail and Mx return through Men and its blanking gates are static CMOS.
 
 The start-up loop gain (`make loop-gain` at code 3, vctrl 0.2 V, schematic cells, with
-amploop at its full-current state) is given below. It rises from 1.22 to 1.25 with the
-constant-gm bias to 1.63 at ss_cold, but ss_hot reads 1.48 against the 1.5 budget,
+amploop at its full-current state) is given below. It was 1.22 to 1.25 with the
+constant-gm bias and is now 1.63 at ss_cold, but ss_hot reads 1.48 against the 1.5 budget,
 which stays open with its figure. A wider Mx would raise the full current at ss_hot
 and was not tried.
 
@@ -241,8 +241,8 @@ ss_hot     1.48        1.81          10.9       2.21
 
 Three points remain open. After 20 ns off, the enable kick still drives the amplitude
 well above its target, and the re-enable at code 0 settles in 49.9 ns at ss_cold and
-58.8 ns at ss_hot (3.2 ns at ff_hot), against 24.7 ns for the first start at ss_cold (failure note "Amplitude loop thrown off
-by the enable kick at a re-enable"). And the first enable now moves vbias for 70 to
+58.8 ns at ss_hot (3.2 ns at ff_hot), against 24.7 ns for the first start at ss_cold
+(failure note "Amplitude loop thrown off by the enable kick at a re-enable"). And the first enable now moves vbias for 70 to
 100 ns while the loop comes down from full current, so the bias_settle row, which
 asks every bias node to settle within 15 ns, will read the loop's settling on the
 drawn core. Both need a decision on what the kick and that row should cover once the
