@@ -401,7 +401,7 @@ model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 470 0 0 {name=l105 lab=vz}
-C {lab_pin.sym} 0 530 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 0 530 0 0 {name=l106 lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l107 lab=vss}
 T {zero of the integrator: the loop turns back at once when the amplitude falls through its target} -40 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=Mpb
