@@ -19,7 +19,7 @@ set pbias_row {
     men  nfet 4    0.15 2   vss   ns    en
     md   nfet 4    1    2   ns    nb    nb
     mc   nfet 4    1    2   ns    vbias nb
-    rs   res   2   {}   {}  vdd   xs    {}
+    rs   res   7   {}   {}  vdd   xs    {}
     mb   pfet 3    0.2  8   xs    nb    vbias
     ma   pfet 2.5  0.2  2   vdd   vbias vbias
 }
