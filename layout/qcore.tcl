@@ -5,7 +5,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/qcore.tcl
 
 set here [file dirname [file normalize [info script]]]
-foreach part {lib crcore varactor capbank pbias enable} {
+foreach part {lib crcore varactor capbank pbias enable amploop} {
     source [file join $here $part.tcl]
 }
 
@@ -19,9 +19,10 @@ file mkdir build/layout
 # ------------------------------------------------------------------------------
 # Tank I on the left, tank Q its mirror image about xmid. The decoupling array
 # of the enable cell lies along the bottom edge, the bias generator above its
-# left half, then the cores, varactors and capacitor banks. Every lead to the
-# coils leaves on the top edge. Top-level wiring runs horizontally in metal5
-# and vertically in metal4, apart from short metal3 stubs.
+# left half, the amplitude loop above that and centred on xmid, then the
+# cores, varactors and capacitor banks. Every lead to the coils leaves on the
+# top edge. Top-level wiring runs horizontally in metal5 and vertically in
+# metal4, apart from short metal3 stubs.
 set xmid   180.0
 set xl     22.0
 set xvss   2.0
@@ -31,13 +32,15 @@ set xp     13.0
 set xn     17.0
 set ye     223.0
 set yp     250.2
-set ycr    291.0
-set yv     394.0
+set ycr    378.0
+set yv     481.0
 set yc     [expr {$yv + 71.7}]
 set yj     [expr {$ye + 16.0}]
 set xe     [expr {$xmid - 36.4}]
 set xpb    10.9
 set enable_left [expr {12.0 - $xe}]
+set xam    [expr {$xmid - $amploop_width / 2.0}]
+set yam    334.4
 
 # leads at the top edge, as offsets from xmid (coil A left, coil B right)
 set lead {spq -18 vdd -14 snq -10 footq -6 footi 6 sni 10 spi 18}
@@ -52,6 +55,7 @@ foreach {cell names} {
     capbank  {op on b0 b1 vdd vss}
     pbias    {}
     enable   {}
+    amploop  {}
 } {
     build_$cell
     foreach name $names {
@@ -95,6 +99,7 @@ foreach side {i q} {
 }
 place xbias   pbias  $xpb $yp
 place xenable enable $xe  $ye
+place xamp    amploop $xam $yam
 
 # top edge
 set ytop [expr {$yc + [lindex [leafpin capbank op] 1] + 4.0}]
@@ -113,6 +118,18 @@ foreach side {i q} {
         h5 $side $y [expr {$xl + $x + 0.1}] $xt
         via $side 4 5 $xt $y
         v4 $side $xt $y $ytop 1.5
+    }
+
+    # detector taps of the amplitude loop, equal on both halves
+    foreach name {ip in} xt [list $xp $xn] {
+        set net [expr {$side eq "i" ? $name : [string map {i q} $name]}]
+        lassign [dict get $amploop_io $net] x y
+        set x [expr {$xam + $x}]
+        set y [expr {$yam + $y}]
+        set port [expr {$ycr + [lindex [leafpin crcore [string map {i o} $name]] 1]}]
+        v4 $side $xt $y $port 1.5
+        via $side 4 5 $xt $y
+        wire m5 1.6 [mx $side $xt] $y $x $y
     }
 
     # varactor ears, reached from above
@@ -263,6 +280,29 @@ dict for {net xy} $pbias_io {
         }
     }
 }
+
+# ------------------------------------------------------------------------------
+# Amplitude loop
+# ------------------------------------------------------------------------------
+# supplies and bias up to the rails
+foreach net {vss vdd vbias} yr [list [expr {$ycr - 9.6}] [expr {$ycr - 6.0}] [expr {$ycr - 13.2}]] {
+    lassign [dict get $amploop_io $net] x y
+    set x [expr {$xam + $x}]
+    set y [expr {$yam + $y}]
+    vpoint 3 4 $x $y 0.5
+    wire m4 0.5 $x $y $x $yr
+    vpoint 4 5 $x $yr 1.2
+}
+
+# en from the bias generator's en column, which rises past its own tracks
+lassign [dict get $pbias_io en] x y
+set x [expr {$xpb + $x}]
+set y [expr {$yp + $y}]
+lassign [dict get $amploop_io en] xa ya
+set ya [expr {$yam + $ya}]
+wire m4 0.5 $x $y $x $ya
+vpoint 3 4 $x $ya 0.5
+wire m3 0.6 $x $ya [expr {$xam + $xa + 0.3}] $ya
 
 # enable supplies to the spines
 foreach net {vdd vss} xs [list $xvdd $xvss] {
