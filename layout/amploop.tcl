@@ -111,6 +111,8 @@ proc rowcap {name xl top w l topnet botnet {mirror 0} {drop 0}} {
 # 1.6 um apart. Each top plate leaves west on a tab to its own metal4 riser,
 # each bottom plate east from its contact strip, the lower capacitors' risers
 # outside the upper ones'. Returns x2 and cols.
+# Risers stand 0.9 um apart, not 0.8, because the via3 pads where they meet
+# their tracks are wider than the risers themselves.
 proc capstack {xl top stack} {
     set n [expr {[llength $stack] / 5}]
     set wmax 0.0
