@@ -8,7 +8,8 @@
 # w is per finger. MOS entries: generator, w, l, nf, even, odd and gate net.
 # Resistors: l, upper and lower end. Capacitors: w, l, top and bottom plate.
 # The detector groups stand at both ends of the row, I on the left and Q on
-# the right as its mirror image.
+# the right as its mirror image. The coupling capacitors' gate ears face the
+# devices, so the gate tracks stay short.
 set amploop_det_i {
     cg1  cap  5    5    ip    gi1
     cg2  cap  5    5    in    gi2
@@ -70,9 +71,10 @@ set amploop_keepout {135.2 148.8}
 # Capacitor in the row
 # ------------------------------------------------------------------------------
 # rowcap NAME XL TOP W L TOPNET BOTNET ?MIRROR? ?DROP?: a cap_mim_m3_1 whose
-# plate stands just under TOP. The bottom plate rises on a metal3 ear at the
-# outer side; the top plate rises on a metal4 tab, or with DROP > 0 falls
-# DROP um below the plate to a metal5 pad instead. Returns x2, cols and pad.
+# plate stands just under TOP. The bottom plate rises on a metal3 ear on the
+# west side, or the east side when MIRROR is set; the top plate rises on a
+# metal4 tab, or with DROP > 0 falls DROP um below the plate to a metal5 pad
+# instead. Returns x2, cols and pad.
 proc rowcap {name xl top w l topnet botnet {mirror 0} {drop 0}} {
     set pw [expr {$w + 1.86}]
     set ph [expr {$l + 0.4}]
@@ -142,10 +144,11 @@ proc capstack {xl top stack} {
 # Cell
 # ------------------------------------------------------------------------------
 # One row of devices, each MOS in its own ring, under a channel of metal3
-# tracks. The detector gates take the two lowest tracks, gi and gq sharing a
-# height since they never overlap, so their metal4 risers stay short. tb0,
-# held by Ctb, runs next above them as a quiet neighbour. The ports take the
-# top tracks, from which the level above rises to its rails.
+# tracks. The detector gates keep short risers on the lowest tracks, gi and
+# gq sharing a height since they never overlap. The two gates of a pair are
+# kept apart by tb0, which Ctb holds at AC ground, so that they do not couple
+# in antiphase, and vss runs above the upper one. The bias and supply ports
+# take the top tracks, from which the level above rises to its rails.
 proc amploop_item {entry x top mirror pads} {
     upvar $pads padd
     lassign $entry name kind
@@ -215,7 +218,7 @@ proc build_amploop {} {
     foreach entry [amploop_entries $amploop_det_i] {
         set kind [lindex $entry 1]
         set x [expr {$x + [amploop_gap $kind $last]}]
-        set r [amploop_item $entry $x $top 0 pads]
+        set r [amploop_item $entry $x $top 1 pads]
         lappend cols_i {*}[dict get $r cols]
         set x [dict get $r x2]
         set last $kind
@@ -236,7 +239,7 @@ proc build_amploop {} {
     set x_right [lindex $starts 0]
     set cols_q {}
     foreach entry $entries xs $starts {
-        set r [amploop_item $entry $xs $top 1 pads]
+        set r [amploop_item $entry $xs $top 0 pads]
         lappend cols_q {*}[dict get $r cols]
     }
 
@@ -274,15 +277,14 @@ proc build_amploop {} {
     foreach c [concat $cols_i $cols_q] {
         if {[lindex $c 0] in {gi1 gi2 gq1 gq2}} {lappend gates $c} else {lappend cols $c}
     }
-    set ys_i [channel [lsearch -all -inline -regexp $gates {^gi}] $y0 $pitch {gi1 gi2}]
-    set ys_q [channel [lsearch -all -inline -regexp $gates {^gq}] $y0 $pitch {gq1 gq2}]
-    set nets {tb0 ts vc dr tr tl tb xs vz ed enb bd bdb bkm en vss vdd vbias}
-    set y1 [expr {$y0 + 2 * $pitch}]
+    channel [lsearch -all -inline -regexp $gates {^gi}] $y0 $pitch {gi1 - gi2}
+    channel [lsearch -all -inline -regexp $gates {^gq}] $y0 $pitch {gq1 - gq2}
+    set nets {- tb0 - vss ts vc dr tr tl tb xs vz ed enb bd bdb bkm en vdd vbias}
     # supply and bias pickups over the capacitor stack, where no riser stands
     set pick [dict create vss [expr {$xci + 3.0}] vdd [expr {$xci + 5.0}] vbias [expr {$xci + 7.0}] en 0.0]
     set reach [dict create]
     dict for {net px} $pick {dict set reach $net [list $px]}
-    set ys [channel $cols $y1 $pitch $nets $reach]
+    set ys [channel $cols $y0 $pitch $nets $reach]
     set ::amploop_io [dict create]
     dict for {net px} $pick {
         dict set ::amploop_io $net [list $px [dict get $ys $net]]
