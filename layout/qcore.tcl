@@ -40,7 +40,7 @@ set xe     [expr {$xmid - 36.4}]
 set xpb    10.9
 set enable_left [expr {12.0 - $xe}]
 # the amplitude loop's lowest plate stands 1.5 um above pbias, and its
-# channel ends 1.5 um under the bias rail at ycr - 13.2
+# channel ends 1.2 um under the bias rail at ycr - 13.2
 set xam    [expr {$xmid - $amploop_width / 2.0}]
 set yam    334.4
 
