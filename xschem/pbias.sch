@@ -240,15 +240,15 @@ C {lab_pin.sym} -680 -270 0 1 {name=lmpu1 lab=sg}
 C {lab_pin.sym} -720 -300 0 0 {name=lmpu2 lab=vss}
 C {lab_pin.sym} -680 -300 0 1 {name=lmpu3 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} -700 0 0 0 {name=Mdet
-W=0.5
+W=1.5
 L=1
 nf=1
 mult=1
-ad=0.145
-pd=1.58
-as=0.145
-ps=1.58
-nrd=0.58 nrs=0.58
+ad=0.435
+pd=3.58
+as=0.435
+ps=3.58
+nrd=0.193 nrs=0.193
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
