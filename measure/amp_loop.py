@@ -28,6 +28,12 @@ SMOOTHING = 8
 # the loop is then open or stuck and the overshoot would be noise.
 LEAST_STEP = 0.01
 
+# share of the step by which the amplitude may move in the window before it
+UNSTEADY = 0.25
+
+# end of that window before the step, clear of the running mean's reach
+GUARD = 5 * NS
+
 
 def damping_of(overshoot):
     """Damping ratio of a second-order step response with this overshoot share."""
@@ -71,12 +77,23 @@ def step_figures(table, step):
         raise MeasureError(f"amplitude moved {100 * change / start:.2f}% after the step, "
                            f"less than {100 * LEAST_STEP:.0f}%")
 
+    # A loop that rings or cycles before the step has no margin to read.
+    steady = before & (centres < step - GUARD)
+    if not steady.any():
+        raise MeasureError("no whole tank cycle in the steady window before the step")
+    drift = float(np.ptp(amplitudes[steady]))
+    if drift > UNSTEADY * abs(change):
+        raise MeasureError(f"amplitude moved {1e3 * drift:.1f} mV before the step, "
+                           f"more than {100 * UNSTEADY:.0f}% of the step")
+
     # the extreme beyond the final value, on the side the step went
     if change > 0:
         beyond = float(amplitudes[after].max()) - settled
     else:
         beyond = settled - float(amplitudes[after].min())
     overshoot = max(beyond, 0.0) / abs(change)
+    if overshoot >= 1.0:
+        raise MeasureError(f"overshoot of {100 * overshoot:.0f}%: the loop rings or cycles")
     damping = damping_of(overshoot)
 
     return {

@@ -80,3 +80,22 @@ def test_missing_record_fails(tmp_path):
 
 def test_garbled_record_fails():
     assert amp_loop.main(["tests/cases/garbled.dat", "--step-ns", "150"]) != 0
+
+
+# ------------------------------------------------------------------------------
+# Loops with no margin to read
+# ------------------------------------------------------------------------------
+def limit_cycle(t):
+    """0.38 to 0.52 V at 39 MHz throughout, as a loop that cycles."""
+    return 0.45 + 0.07 * np.sin(2 * np.pi * 39e6 * t)
+
+
+def test_limit_cycle_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        figures_of(tmp_path, limit_cycle)
+
+
+def test_cycle_after_the_step_fails(tmp_path):
+    cycling = lambda t: np.where(t < STEP, 0.45, 0.50 + 0.06 * np.sin(2 * np.pi * 39e6 * (t - STEP)))
+    with pytest.raises(MeasureError, match="overshoot"):
+        figures_of(tmp_path, cycling)
