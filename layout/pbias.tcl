@@ -14,7 +14,7 @@ set pbias_row {
     mk1  nfet 4    0.15 1   kx    vbias en
     mkh  nfet 2    0.15 1   vss   kd    sg
     mpu  pfet 0.42 5    1   en    sg    vss
-    mdet nfet 0.5  1    1   vss   sg    nb
+    mdet nfet 1.5  1    1   vss   sg    nb
     mst  nfet 0.42 4    1   ns    vbias en
     men  nfet 4    0.15 2   vss   ns    en
     md   nfet 4    1    2   ns    nb    nb
