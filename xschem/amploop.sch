@@ -21,9 +21,9 @@ mult=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=tr}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vss}
-T {Rt2 holds the reference gate 7.3% of vdd above the detector gates' bias, so the amplitude target scales with vdd} -40 -380 0 0 0.2 0.2 {}
+T {Rt2 holds the reference gate about 4% of vdd above the detector gates' bias, so the amplitude target scales with vdd. Trimmed on the extracted core} -40 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=Rt2
-L=6.0
+L=3.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -44,10 +44,10 @@ C {lab_pin.sym} 600 -270 0 0 {name=l11 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=Ctb model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -330 0 0 {name=l12 lab=tb0}
 C {lab_pin.sym} 800 -270 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Cg1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -300 0 0 {name=Cg1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -330 0 0 {name=l14 lab=ip}
 C {lab_pin.sym} 1000 -270 0 0 {name=l15 lab=gi1}
-T {50 fF into a gate of about 10 fF: 8 fF of load on each tank node, 83% of the swing at the gate, and the tank common mode drops out} 960 -380 0 0 0.2 0.2 {}
+T {200 fF into a gate of about 10 fF, so 10 fF of gate wiring moves the amplitude by about 4%. The gate stays on the bottom plate, whose 4 fF to the substrate is trimmed out by Rt2} 960 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 -300 0 0 {name=Rg1
 L=45
 model=res_high_po_0p35
@@ -56,7 +56,7 @@ mult=1}
 C {lab_pin.sym} 1200 -330 0 0 {name=l16 lab=tb0}
 C {lab_pin.sym} 1200 -270 0 0 {name=l17 lab=gi1}
 C {lab_pin.sym} 1180 -300 0 0 {name=l18 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -300 0 0 {name=Cg2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -300 0 0 {name=Cg2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -330 0 0 {name=l19 lab=in}
 C {lab_pin.sym} 1400 -270 0 0 {name=l20 lab=gi2}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -100 0 0 {name=Rg2
@@ -67,7 +67,7 @@ mult=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l21 lab=tb0}
 C {lab_pin.sym} 0 -70 0 0 {name=l22 lab=gi2}
 C {lab_pin.sym} -20 -100 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=Cg3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -100 0 0 {name=Cg3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -130 0 0 {name=l24 lab=qp}
 C {lab_pin.sym} 200 -70 0 0 {name=l25 lab=gq1}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=Rg3
@@ -78,7 +78,7 @@ mult=1}
 C {lab_pin.sym} 400 -130 0 0 {name=l26 lab=tb0}
 C {lab_pin.sym} 400 -70 0 0 {name=l27 lab=gq1}
 C {lab_pin.sym} 380 -100 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=Cg4 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=Cg4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -130 0 0 {name=l29 lab=qn}
 C {lab_pin.sym} 600 -70 0 0 {name=l30 lab=gq2}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 -100 0 0 {name=Rg4
@@ -90,15 +90,15 @@ C {lab_pin.sym} 800 -130 0 0 {name=l31 lab=tb0}
 C {lab_pin.sym} 800 -70 0 0 {name=l32 lab=gq2}
 C {lab_pin.sym} 780 -100 0 0 {name=l33 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -100 0 0 {name=Mdi1
-W=2
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -107,17 +107,17 @@ C {lab_pin.sym} 1020 -130 0 1 {name=l34 lab=vc}
 C {lab_pin.sym} 980 -100 0 0 {name=l35 lab=gi1}
 C {lab_pin.sym} 1020 -70 0 1 {name=l36 lab=ts}
 C {lab_pin.sym} 1020 -100 0 1 {name=l37 lab=vss}
-T {four tank gates against one reference gate of the same total width, so the tank side takes the tail only near the peaks} 960 -180 0 0 0.2 0.2 {}
+T {four tank gates against one reference gate of the same total width, so the tank side takes the tail only near the peaks. The gates are long and narrow to run in strong inversion, which keeps the loop 3 to 4 times slower than the envelope without slowing its slew} 960 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -100 0 0 {name=Mdi2
-W=2
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -127,15 +127,15 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l39 lab=gi2}
 C {lab_pin.sym} 1220 -70 0 1 {name=l40 lab=ts}
 C {lab_pin.sym} 1220 -100 0 1 {name=l41 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -100 0 0 {name=Mdq1
-W=2
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -145,15 +145,15 @@ C {lab_pin.sym} 1380 -100 0 0 {name=l43 lab=gq1}
 C {lab_pin.sym} 1420 -70 0 1 {name=l44 lab=ts}
 C {lab_pin.sym} 1420 -100 0 1 {name=l45 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=Mdq2
-W=2
-L=0.5
+W=0.42
+L=1
 nf=1
 mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
+ad=0.1218
+pd=1.42
+as=0.1218
+ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
@@ -163,15 +163,15 @@ C {lab_pin.sym} -20 100 0 0 {name=l47 lab=gq2}
 C {lab_pin.sym} 20 130 0 1 {name=l48 lab=ts}
 C {lab_pin.sym} 20 100 0 1 {name=l49 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=Mdr
-W=8
-L=0.5
-nf=4
+W=1.68
+L=1
+nf=1
 mult=1
-ad=1.16
-pd=9.16
-as=1.74
-ps=13.74
-nrd=0.0362 nrs=0.0362
+ad=0.4872
+pd=3.94
+as=0.4872
+ps=3.94
+nrd=0.1726 nrs=0.1726
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
