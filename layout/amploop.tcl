@@ -11,43 +11,45 @@
 # the right as its mirror image. The coupling capacitors' gate ears face the
 # devices, so the gate tracks stay short.
 set amploop_det_i {
-    cg1  cap  5    5    ip    gi1
-    cg2  cap  5    5    in    gi2
+    cg1  cap  10   10   ip    gi1
+    cg2  cap  10   10   in    gi2
     rg1  res  45   gi1  tb0
     rg2  res  45   gi2  tb0
-    mdi1 lvt  2    0.5  1     ts    vc    gi1
-    mdi2 lvt  2    0.5  1     ts    vc    gi2
+    mdi1 lvt  0.42 1    1     ts    vc    gi1
+    mdi2 lvt  0.42 1    1     ts    vc    gi2
 }
 set amploop_det_q {
-    mdq2 lvt  2    0.5  1     ts    vc    gq2
-    mdq1 lvt  2    0.5  1     ts    vc    gq1
+    mdq2 lvt  0.42 1    1     ts    vc    gq2
+    mdq1 lvt  0.42 1    1     ts    vc    gq1
     rg4  res  45   gq2  tb0
     rg3  res  45   gq1  tb0
-    cg4  cap  5    5    qn    gq2
-    cg3  cap  5    5    qp    gq1
+    cg4  cap  10   10   qn    gq2
+    cg3  cap  10   10   qp    gq1
 }
 # Rbk (L = 90) is drawn as two halves in series to keep the row shallow.
 # Ci, Ctr, Ctb and Cbk stand in one stack, top to bottom.
+# Rz and one half of Rbk stand before Mh, and Mx between two PMOS, since the
+# part of the row after Mh has the least room to the Q group.
 set amploop_row {
-    mdr  lvt  2    0.5  4     ts    dr    tr
+    mdr  lvt  1.68 1    1     ts    dr    tr
     mtl  nfet 1.6  1    1     tl    ts    tb
     mtb  nfet 1.6  1    1     vss   tb    tb
     mbk  nfet 2    0.15 1     vss   tl    ed
     rt1  res  46   tr   vdd
-    rt2  res  6    tr   tb0
+    rt2  res  3.3  tr   tb0
     rt3  res  36   tb0  xs
     caps stack
+    rz   res  17   vz   vdd
+    rbkb res  45   en   bkm
     mpr  pfet 4    0.5  1     vdd   dr    dr
     mh   pfet 0.42 20   1     vdd   vc    en
     mpt  pfet 4    0.5  1     vdd   vc    dr
-    mpb  pfet 1    0.2  1     vdd   tb    vbias
-    rz   res  17   vz   vdd
     mx   nfet 2    2    1     xs    vbias vc
+    mpb  pfet 1    0.2  1     vdd   tb    vbias
     men  nfet 4    0.15 1     vss   xs    en
     mi0p pfet 1    0.15 1     vdd   enb   en
     mi0n nfet 0.5  0.15 1     vss   enb   en
     rbka res  45   bd   bkm
-    rbkb res  45   en   bkm
     mdis nfet 1    0.15 1     vss   bd    enb
     mi1p pfet 1    0.15 1     vdd   bdb   bd
     mi1n nfet 0.5  0.15 1     vss   bdb   bd
