@@ -4,16 +4,16 @@ rumba-quad amplitude loop step
 * ==============================================================================
 * The loop settles from its full-current start, then a current across the
 * target resistor Rt2 raises the target by about a tenth at 250 ns. The nodes
-* are the schematic's, so the bench runs on the schematic until the loop is
-* drawn.
+* are the extracted core's flat names, so the deck runs on the extracted
+* core only.
 
 .include benches/startup_stimulus.inc
 
 * ------------------------------------------------------------------------------
 * Target step
 * ------------------------------------------------------------------------------
-.param istep = 2u
-istep     xdut.xcore.xamp.tb0 xdut.xcore.xamp.tr  pulse(0 {istep} 250n 1n 1n 1 2)
+.param istep = 4u
+istep     xdut.xcore.xamp_tb0 xdut.xcore.xamp_tr  pulse(0 {istep} 250n 1n 1n 1 2)
 
 * ------------------------------------------------------------------------------
 * Control
