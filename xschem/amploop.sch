@@ -394,7 +394,7 @@ C {lab_pin.sym} 1220 300 0 1 {name=l102 lab=vdd}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=Ci model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=l103 lab=vc}
 C {lab_pin.sym} 1400 330 0 0 {name=l104 lab=vz}
-T {0.8 pF: vc comes down from vdd to within 20 mV of its final level 70 to 100 ns after the full-current start} 1360 220 0 0 0.2 0.2 {}
+T {0.8 pF: the tank amplitude comes within 1% of its final value about 300 ns after the full-current start} 1360 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=Rz
 L=17.0
 model=res_high_po_0p35
