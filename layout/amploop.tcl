@@ -36,7 +36,7 @@ set amploop_row {
     mtb  nfet 1.6  1    1     vss   tb    tb
     mbk  nfet 2    0.15 1     vss   tl    ed
     rt1  res  46   tr   vdd
-    rt2  res  3.3  tr   tb0
+    rt2  res  3.7  tr   tb0
     rt3  res  36   tb0  xs
     caps stack
     rz   res  17   vz   vdd
@@ -57,7 +57,7 @@ set amploop_row {
     mi2n nfet 0.5  0.15 1     vss   ed    bdb
 }
 set amploop_stack {
-    ci   20   20   vc    vz
+    ci   14   14   vc    vz
     ctr  10   10   tr    vss
     ctb  10   10   tb0   vss
     cbk  10   10   bd    vss

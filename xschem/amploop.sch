@@ -23,7 +23,7 @@ C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=tr}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=vss}
 T {Rt2 holds the reference gate about 4% of vdd above the detector gates' bias, so the amplitude target scales with vdd. Trimmed on the extracted core} -40 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 -300 0 0 {name=Rt2
-L=3.3
+L=3.7
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -391,10 +391,10 @@ C {lab_pin.sym} 1220 270 0 1 {name=l99 lab=vdd}
 C {lab_pin.sym} 1180 300 0 0 {name=l100 lab=dr}
 C {lab_pin.sym} 1220 330 0 1 {name=l101 lab=vc}
 C {lab_pin.sym} 1220 300 0 1 {name=l102 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=Ci model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 300 0 0 {name=Ci model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 270 0 0 {name=l103 lab=vc}
 C {lab_pin.sym} 1400 330 0 0 {name=l104 lab=vz}
-T {0.8 pF: the tank amplitude comes within 1% of its final value about 300 ns after the full-current start} 1360 220 0 0 0.2 0.2 {}
+T {0.4 pF: vc slews down from the full-current start at the tail current over this, so the descent ends 80 to 100 ns after enable and the amplitude is within 1% of final by 130 to 160 ns} 1360 220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 500 0 0 {name=Rz
 L=17.0
 model=res_high_po_0p35
