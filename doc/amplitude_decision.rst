@@ -4,62 +4,75 @@ Amplitude decision
 1. Design after the change
 --------------------------
 
-The core current now follows the tank amplitude instead of a fixed gm. A new leaf
-cell, amploop (xschem/amploop.sch), sits beside pbias in qcore and adds current to
-the replica through Mx, so both cores, which mirror the replica at 1:30, carry the
+The core current follows the tank amplitude instead of a fixed gm. A leaf cell,
+amploop (xschem/amploop.sch), stands above pbias in qcore and adds current to the
+replica through Mx, so both cores, which mirror the replica at 1:30, carry the
 constant-gm floor plus what the loop asks for. The constant-gm reference keeps its
-topology, and its source resistor Rs grows from L = 2 to L = 7, which makes it a floor
+topology, and its source resistor Rs is L = 7 (L = 2 before), which makes it a floor
 below what any corner needs.
 
 The loop has five parts.
 
-* Detector. Four nfet_01v8_lvt 2/0.5 gates are AC-coupled through 50 fF from ip, in,
-  qp and qn and biased at tb0, and they share a tail with one 8/0.5 reference gate at
-  tr. The tank side takes the tail current only near the peaks of the four phases, so
-  the two sides balance at one amplitude. The tank's common mode does not enter, and
-  each tank node sees about 8 fF.
-* Target. A res_high_po divider holds tr 7.3% of vdd above tb0, so the target scales
-  with vdd.
-* Integrator. A PMOS mirror on the reference side drives vc, which carries 0.8 pF in
-  series with 19 kohm (Rz) to vss. Rz gives the loop a zero, so the amplitude
-  approaches its final value without undershoot after the full-current start.
+* Detector. Four nfet_01v8_lvt 0.42/1 gates are AC-coupled through 200 fF (10 x 10
+  MIM) from ip, in, qp and qn and biased at tb0, and they share a tail with one 1.68/1
+  reference gate at tr. The tank side takes the tail current only near the peaks of
+  the four phases, so the two sides balance at one amplitude. The tank's common mode
+  does not enter. The gates run in strong inversion, which keeps the loop's gain low
+  without cutting the tail current that sets its slew, and each 10 fF of wiring on a
+  gate moves the amplitude by about 4%.
+* Target. A res_high_po divider (Rt1 L = 46, Rt2 L = 3.7, Rt3 L = 36) holds tr about
+  4% of vdd above tb0, so the target scales with vdd. Rt2 is trimmed on the extracted
+  core.
+* Integrator. A PMOS mirror on the reference side drives vc, which carries 0.4 pF
+  (14 x 14) in series with about 19 kohm (Rz, L = 17) to vdd. Rz gives the loop a zero,
+  so the amplitude approaches its final value without undershoot after the
+  full-current start, and returning it to vdd keeps vc high while the supply rises.
 * Output and hold. Mx (nfet_01v8 2/2, gate vc) adds current into vbias. Its source
   and the divider return through Men, and the tail is a fifth of the replica current,
-  so en low stops the loop and vc stays on its capacitor. A weak 0.42/20 PMOS pulls vc
-  back to vdd while en is low, so the first enable starts at full current. How long a
-  gap keeps the loop's state has not been measured yet.
+  so en low stops the loop and vc stays on its capacitor. A weak 0.42/20 PMOS (Mh)
+  pulls vc slowly back to vdd while en is low, so the first enable starts at full
+  current and a short gap keeps most of the loop's state.
 * Blanking. An RC of about 20 ns on en, emptied while en is low, keeps the tail off
   for about 15 ns after en rises, so the burst that pbias's enable kick causes does
   not pull vc down.
 
-The table below gives the tank amplitude (the lesser of tanks I and Q, final) and the
-supply power of the chosen circuit. The first three columns are the whole macro on the
-schematic netlists (`signoff sim` of a scratch configuration that runs the startup
-deck and prints the final amplitude); the last two are scratch runs of the extracted
-core with the amplitude loop's netlist added, before the blanking (option 7 of
-section 3), at vctrl = vdd - 0.2 V. The blanking moves no final figure.
+The table below gives the tank amplitude (differential peak, final, the lesser of
+tanks I and Q), the supply power and settle_ns of the drawn core, from the startup
+runs of the sign-off run of the macro on the extracted core (`signoff run
+signoff/qvco.toml`), vctrl 0.2 V (low), vdd/2 (mid) and vdd - 0.2 V (high).
 
-=========  ====  ======  =============  ==========  ===========  =============  ==========
-Corner     Code  vctrl   Amplitude (V)  Power (mW)  Settle (ns)  Amplitude (V)  Power (mW)
-                         schematic      schematic   schematic    extracted      extracted
-=========  ====  ======  =============  ==========  ===========  =============  ==========
-tt         0     low     0.438          5.98        27.9
-tt         0     high    0.439          6.11        5.8
-tt         3     low     0.436          6.46        21.1
-tt         3     high    0.438          6.38        18.1
-ss_cold    0     low     0.400          4.57        24.7
-ss_cold    0     high    0.400          4.56        8.3          0.399          4.79
-ss_cold    3     low     0.398          5.22        11.6
-ss_cold    3     high    0.400          5.10        10.5         0.397          5.37
-ss_hot     0     low     0.429          5.24        11.8
-ss_hot     0     high    0.429          5.26        11.6
-ss_hot     3     low     0.425          6.01        15.6
-ss_hot     3     high    0.427          5.91        14.6
-ff_hot     0     low     0.498          8.11        19.0
-ff_hot     0     high    0.499          8.31        4.2          0.494          8.47
-ff_hot     3     low     0.491          8.50        22.9
-ff_hot     3     high    0.493          8.47        14.0         0.491          8.85
-=========  ====  ======  =============  ==========  ===========  =============  ==========
+=========  ====  ======  =============  ==========  ===========
+Corner     Code  vctrl   Amplitude (V)  Power (mW)  Settle (ns)
+=========  ====  ======  =============  ==========  ===========
+tt         0     low     0.401          6.03        39.7
+tt         0     mid     0.403          6.02        53.9
+tt         0     high    0.402          6.05        24.9
+tt         3     low     0.402          6.60        29.1
+tt         3     mid     0.403          6.56        39.8
+tt         3     high    0.402          6.46        29.4
+ss_cold    0     low     0.376          4.71        32.1
+ss_cold    0     mid     0.380          4.68        56.6
+ss_cold    0     high    0.376          4.63        10.4
+ss_cold    3     low     0.381          5.43        12.4
+ss_cold    3     mid     0.383          5.37        29.2
+ss_cold    3     high    0.381          5.26        11.7
+ss_hot     0     low     0.404          5.41        13.7
+ss_hot     0     mid     0.406          5.38        36.2
+ss_hot     0     high    0.404          5.34        13.0
+ss_hot     3     low     0.395          6.18        17.5
+ss_hot     3     mid     0.397          6.14        21.2
+ss_hot     3     high    0.400          6.04        16.5
+ff_hot     0     low     0.434          8.04        37.0
+ff_hot     0     mid     0.435          8.03        45.3
+ff_hot     0     high    0.434          8.09        13.8
+ff_hot     3     low     0.433          8.58        31.9
+ff_hot     3     mid     0.433          8.56        37.8
+ff_hot     3     high    0.433          8.46        28.8
+=========  ====  ======  =============  ==========  ===========
+
+The amplitude stays within 0.376 to 0.435 V against 0.35 V, and the power is 8.58 mW
+at most against 9 mW; with the constant-gm bias alone the same runs read 0.207 to
+0.855 V and 3.9 to 12.1 mW.
 
 2. Measurements
 ---------------
@@ -166,108 +179,97 @@ and 9 are the schematic netlists.
        after en rises (schematic; 15 ns chosen)
      - re-enable at ss_cold 49.9 and 52.9 ns; first start at ss_hot, code 3,
        15.6 ns, and final amplitude and power unchanged
+   * - 10
+     - 9 drawn in qcore, detector gates as in 9 (2/0.5, coupled through 50 fF),
+       tail cut to a twentieth of the replica current to slow the loop
+     - the drawn gate wiring (10.4 to 12.5 fF a gate) raised the amplitude by 14 to
+       19% a 10 fF (failure note "Amplitude target moved by the detector gates'
+       wiring"); with the smaller tail the amplitude was still falling at 200 ns,
+       and ff_hot, code 3, vctrl high read 9.54 mW (failure note "Amplitude loop
+       too slow to leave its full-current start")
+   * - 11
+     - 9 with 200 fF coupling (10 x 10), tank gates 0.42/1 and reference 1.68/1 in
+       strong inversion, tail back at a fifth, Rt2 L = 3.3 (extracted core)
+     - the limit cycle that 9 showed at ff_cold_caphigh on the schematic (failure
+       note "Amplitude loop cycling at a fast, high-capacitance crossing") is gone:
+       0.369 V and 7.30 mW over 1 us there; but vc slews down from full current
+       over about 150 ns, so settle_time_mid read 74.0 ns at tt, code 0, and at
+       ss_hot the amp_loop bench gave no value (sign-off run of the macro)
+   * - 12
+     - 11 with the integrator halved to 14 x 14 (about 0.4 pF) and Rt2 L = 3.7
+       (extracted core)
+     - descent ends 80 to 100 ns after enable; the amplitude, power and settling
+       rows met (section 1); failure note "Amplitude loop too slow to come down
+       from its full-current start"
+
 
 A digital amplitude code searched by bandsel was not built, since the loop met the
-amplitude and power budgets and the code would make every row's bench search for its own setting.
+amplitude and power budgets and the code would make every row's bench search for its
+own setting.
 
 4. Decision
 -----------
 
-The amplitude loop (option 9) was chosen. Section 2 shows that the current a row needs
-depends on the code as well as on the corner, so no reference, however its current
-moves with process, can meet the amplitude at ss_cold and the power at ff_hot at once.
-The loop measures what the rows ask for. On the schematic the final amplitude stays
-within 0.398 to 0.499 V over the four locked corners, both codes and both ends of the
-control range, against 0.35 V, and the power is 8.50 mW at most (ff_hot, code 3)
-against 9 mW. The spread that remains (1.25 times from ss_cold to ff_hot) comes from
-the supply (1.13 times) and from the detector's own corner dependence.
+The amplitude loop (option 12) was chosen. Section 2 shows that the current a row
+needs depends on the code as well as on the corner, so no reference, however its
+current moves with process, can meet the amplitude at ss_cold and the power at ff_hot
+at once. The loop measures what the rows ask for. The spread that remains (1.16 times
+from ss_cold to ff_hot) comes from the supply (1.13 times) and from the detector's own
+corner dependence.
 
-The loop starts at full current, since vc sits at vdd while en is low, and every
-settle_ns on the schematic is 27.9 ns or less (tt, code 0, vctrl low), against 70 ns.
-The blanking lengthened the slowest from 15.9 ns, since the tanks run at full
-current 15 ns longer and their frequency moves with the amplitude. After the start
-the loop takes 70 to 100 ns to bring the amplitude down to its target, from above,
-so the settling rows, which ask for 90% of the final amplitude, are not held back.
+The loop starts at full current, since vc sits at vdd while en is low. The tanks
+therefore start as fast as before, and the loop then slews vc down at the detector's
+tail current into its 0.4 pF, so the amplitude comes down to its target from above in
+80 to 100 ns and is within 1% of its final value 130 to 160 ns after enable. The
+frequency follows the amplitude down by up to 2% (tt, code 0, vctrl mid, 30 ns after
+enable), which sets settle_ns; the slowest is 56.6 ns (ss_cold, code 0, vctrl mid)
+against 70 ns, and the frequency error at 100 ns is 0.07% at most.
 
-The phase margin is read from the overshoot of the tank amplitude after a step of
-about 8% in the target at 250 ns (benches/amp_loop.sp, measure.amp_loop), with the
-whole macro around the loop. The table below gives it on the schematic at vctrl =
-vdd - 0.2 V, for the chosen circuit at code 0 and for option 7 at both codes.
+The phase margin is read from the overshoot of the tank amplitude after a target step
+of about 15% at 250 ns (benches/amp_loop.sp, measure.amp_loop), with the whole macro
+around the loop, at code 0, vctrl = vdd - 0.2 V (project row amp_loop_stability, in
+the same sign-off run).
 
-=========  ====  ================  =============  ===============  ===============
-Corner     Code  Amplitude (V)     Overshoot (%)  Phase margin     Phase margin,
-                 before and after                 (deg)            option 7 (deg)
-=========  ====  ================  =============  ===============  ===============
-tt         0     0.438, 0.471      0.09           73.9             70.8
-tt         3                                                       74.0
-ss_cold    0     0.397, 0.433      0.49           72.2             68.0
-ss_cold    3                                                       73.1
-ss_hot     0     0.426, 0.463      0.18           73.4             73.4
-ss_hot     3                                                       73.0
-ff_hot     0     0.497, 0.525      0.30           72.9             73.0
-ff_hot     3                                                       74.0
-=========  ====  ================  =============  ===============  ===============
+=========  ================  =============  ============
+Corner     Amplitude (V)     Overshoot (%)  Phase margin
+           before and after                 (deg)
+=========  ================  =============  ============
+tt         0.404, 0.464      0.68           71.7
+ss_cold    0.379, 0.446      0.05           74.2
+ss_hot     0.409, 0.484      0.36           72.6
+ff_hot     0.434, 0.489      0.11           73.8
+=========  ================  =============  ============
 
-The last column is the same bench on option 7, before the blanking, whose switch in
-series with the tail lowers the tail current a little and with it the loop gain.
-
-The margin follows from the overshoot as for an integrator with one pole, which is
-an estimate, since the envelope adds a faint ripple of about 20 ns period after the
-step that has died out by 80 ns. The amplitude rises to its new value within about
-20 ns, so the closed loop is about as fast as the envelope itself (1/(2 pi 5 ns)),
-not well below it as planned. No corner shows squegging, and the project row
-amp_loop_stability reads code 0 at vctrl = vdd - 0.2 V, where option 7 had its lowest
-margins.
-
-Held for 1 us (long_run deck, code 0, vctrl high, schematic), the amplitude stays
-within 0.3% of its final value from 200 ns on at ss_cold and ff_hot, and settle_ns,
-counted from 800 ns, reads -791.7 and -796.2 ns, so the loop does not squeg. The
-disabled current at ff_hot is 0.55 uA (disabled deck, schematic), since the loop's
-divider, tail and Mx return through Men and its blanking gates are static CMOS.
+The margin follows from the overshoot as for an integrator with one pole, which is an
+estimate. Held for 1 us (long_run deck on the extracted core, code 0,
+vctrl = vdd - 0.2 V, `signoff sim` of benches/review.toml with the crossing
+corners), the peak of tank I stays within 0.1% of its last value from 300 ns to the
+end at ff_cold_caphigh (ff, 1.7 V, 0 C, resistors and capacitors high), where option
+9 cycled, and at tt. settle_ns counted from 800 ns reads -775.0 and -775.1 ns there,
+with final amplitudes of 0.393 V (7.46 mW) and 0.405 V (6.08 mW), so the loop does
+not squeg.
 
 The start-up loop gain (`make loop-gain` at code 3, vctrl 0.2 V, schematic cells, with
-amploop at its full-current state) is given below. It was 1.22 to 1.25 with the
-constant-gm bias and is now 1.63 at ss_cold, but ss_hot reads 1.48 against the 1.5 budget,
-which stays open with its figure. A wider Mx would raise the full current at ss_hot
-and was not tried.
+amploop at its full-current state) reads 1.89 at tt, 1.62 at ss_cold, 1.47 at ss_hot
+and 2.02 at ff_hot. It was 1.22 to 1.25 at the slow corners with the constant-gm bias;
+ss_hot still reads below the 1.5 budget, which stays open with its figure. A wider Mx
+would raise the full current at ss_hot, and with it the descent that every start must
+make, and was not tried.
 
-=========  ==========  ============  =========  ==============
-Corner     Loop gain   Core current  PMOS gm    Growth tau
-                       (mA)          (mS)       (ns)
-=========  ==========  ============  =========  ==============
-ss_cold    1.63        1.74          12.1       1.70
-ss_hot     1.48        1.81          10.9       2.21
-=========  ==========  ============  =========  ==============
-
-Three points remain open. After 20 ns off, the enable kick still drives the amplitude
-well above its target, and the re-enable at code 0 settles in 49.9 ns at ss_cold and
-58.8 ns at ss_hot (3.2 ns at ff_hot), against 24.7 ns for the first start at ss_cold
-(failure note "Amplitude loop thrown off by the enable kick at a re-enable"). And the first enable now moves vbias for 70 to
-100 ns while the loop comes down from full current, so the bias_settle row, which
-asks every bias node to settle within 15 ns, will read the loop's settling on the
-drawn core. Both need a decision on what the kick and that row should cover once the
-loop holds the state. The third is the start-up loop gain at ss_hot above.
-
-The tt power budget of 8.3 mW is now met with room (6.46 mW at most on the
-schematic), because tt runs at 0.44 V. The constant-gm bias gave 0.52 V at tt,
-code 2, on the extracted core.
+Two points remain open. After 20 ns off, the enable kick still drives the amplitude
+above its target, and the re-enable takes longer than the first start (failure note
+"Amplitude loop thrown off by the enable kick at a re-enable", and the review in the
+Design review, section 6). And the first enable moves vbias while the loop comes down
+from full current, so the bias_settle row, which asks every bias node to settle within
+15 ns, reads the loop's descent; it stays open with its figure.
 
 5. On the extracted core
 ------------------------
 
-The loop is drawn neither in qcore's layout nor in its extraction yet, so the
-sign-off rows still run the constant-gm bias on the extracted core. The last two
-columns of the table in section 1 are scratch runs of the extracted core with the
-loop's netlist added unwired, and they read within 1.5% of the schematic in
-amplitude, since the target does not depend on the frequency or on the tank's load.
-The drawn core's wiring lowers the band by about 4%, which eases the buffers (the
-least swing at ss_cold, code 0, vctrl high, is 68.3% there against 57.1% on the
-schematic, where the buffers run at 2.9 GHz), and raises the power at ff_hot by 0.2
-to 0.4 mW, which leaves 0.15 mW of margin at code 3.
-
-The drawn loop adds wiring of its own. Each detector gate sees its 50 fF coupling
-capacitor against about 10 fF of gate, so every 10 fF of wiring on gi1, gi2, gq1 or
-gq2 lowers the swing that reaches the detector by about 14% and raises the amplitude
-by as much. These four nodes must therefore be short and equal, or Rt2 retrimmed on
-the extracted loop. Wiring on vc, tr and tb0 only adds to capacitors of 0.2 pF or
-more.
+The loop is drawn in qcore (layout/amploop.tcl), above pbias and centred between the
+cores, with the four detector taps equal on both halves. The drawn gates carry 10.4
+to 12.5 fF of wiring each, against 200 fF of coupling, and Rt2 was trimmed on the
+extracted core, so the figures of section 1 are the drawn loop's. Options 1 to 9 and
+the tables of section 2 came from scratch runs on the schematic or on an extracted
+core with the loop's netlist added, before the loop was drawn; options 10 to 12 are
+the drawn loop.
