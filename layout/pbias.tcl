@@ -14,12 +14,12 @@ set pbias_row {
     mk1  nfet 4    0.15 1   kx    vbias en
     mkh  nfet 2    0.15 1   vss   kd    sg
     mpu  pfet 0.42 5    1   en    sg    vss
-    mdet nfet 0.5  1    1   vss   sg    nb
+    mdet nfet 1.5  1    1   vss   sg    nb
     mst  nfet 0.42 4    1   ns    vbias en
     men  nfet 4    0.15 2   vss   ns    en
     md   nfet 4    1    2   ns    nb    nb
     mc   nfet 4    1    2   ns    vbias nb
-    rs   res   2   {}   {}  vdd   xs    {}
+    rs   res   7   {}   {}  vdd   xs    {}
     mb   pfet 3    0.2  8   xs    nb    vbias
     ma   pfet 2.5  0.2  2   vdd   vbias vbias
 }
