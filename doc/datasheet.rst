@@ -15,7 +15,11 @@ delays the injected current, so Q always lags I.
 
 Each tank is tuned by a pair of nfet_01v8 varactors on vctrl and a 2-bit binary
 switched MIM array on b1 and b0. Four AC-coupled, self-biased inverter buffers drive
-the four phases. One nfet_01v8 footer per core and one per buffer power the macro down
+the four phases. The cores' bias is a constant-gm floor plus what an amplitude loop
+asks for: it compares the peaks of the four tank phases with a target that scales with
+vdd, so the tank amplitude and the supply power hold over process and temperature. A
+state starter in the bias reference brings the cores up on a rising supply with en
+tied high. One nfet_01v8 footer per core and one per buffer power the macro down
 when en is low, and the outputs are then parked low. A transistor-level divide-by-16
 prescaler on vddd and a synthesised band-select search pick the array code at power-up
 against a reference clock and keep it while en gates the oscillator between bursts.
@@ -162,9 +166,11 @@ below it, so vdd/2 sits in the lower third of each code's range.
 
 .. image:: plots/tuning.png
 
-The whole macro's tuning points (crosses) lie on the block curves. Every corner covers
-2.4 to 2.6 GHz with no gap, with at least 3.3% of margin at the bottom (2.320 GHz at
-ff_hot) and 3.2% at the top (2.682 GHz at ss_hot). The gain at vdd/2 is given in
+The whole macro's tuning points (crosses) lie up to about 0.5% below the block
+curves, since the block runs read the frequency before the amplitude loop has settled
+(section 7). Every corner covers 2.4 to 2.6 GHz with no gap, with at least 3.7% of
+margin at the bottom (2.311 GHz at ff_hot) and 2.6% at the top (2.669 GHz at
+ss_hot). The gain at vdd/2 is given in
 section 7.
 
 5.2 Start-up
@@ -177,8 +183,11 @@ seed on tank I at the enable edge, is shown below, with the four outputs over th
 .. image:: plots/startup_tt.png
 
 In this run the frequency and both tank amplitudes stay within 1% and 90% of their
-final values from 20.6 ns after enable, and the outputs swing 94.7% of vdd with a
-duty cycle of 47%.
+final values from 44.1 ns after enable, and the outputs swing 92.0% of vdd with a
+duty cycle of 47%. The tanks start at full current, since the amplitude loop's
+integrator waits at vdd while en is low, and the loop then brings the amplitude down
+to its target over the first 80 to 100 ns; the frequency, which follows the
+amplitude by up to 2%, settles with it.
 
 5.3 Quadrature over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -222,13 +231,20 @@ KLayout and Magic and LVS (`signoff run signoff/qcore.toml`).
 6.1 Enable
 ~~~~~~~~~~
 
-From the rising edge of en the oscillation settles within 27.8 ns at the worst
-corner, code and control voltage of the sign-off run (settle_time row), against the
-100 ns of the specification. At enable the tank common mode falls and the AC-coupled
-bias nodes recover through their resistors within 18.8 ns, which misses the
-project's 15 ns budget (section 9) without delaying the settling past the figure above.
-With en low the outputs are parked low and the macro draws 0.55 uA from vdd and
-vddd together at ff_hot.
+From the rising edge of en the oscillation settles within 56.6 ns at the worst
+corner, code and control voltage of the sign-off run (settle_time_mid row, ss_cold,
+code 0, vctrl = vdd/2; 39.7 ns at the ends of the control range), against the 100 ns
+of the specification. The bias follows the amplitude loop's descent from full current
+and settles within 49.1 ns, which misses the project's 15 ns budget for the bias
+nodes (section 9) without delaying the oscillation past the figure above. A
+re-enable after 5 to 20 ns with en low settles later than a first start, 60 to
+83 ns at tt and ss_hot, code 3 (make review, section 9). With en low the outputs are
+parked low and the macro draws 0.58 uA from vdd and vddd together at ff_hot.
+
+With en tied high and vdd and vddd rising from 0, the macro settles within 49.1 ns of
+vdd reaching 95% on a 20 ns ramp and within 31.5 ns on a 500 ns ramp at every locked
+corner (supply_ramp_settle row, code 3, vctrl held at the nominal vdd/2), and before
+vdd reaches 95% on a 10 us ramp (make review).
 
 6.2 Band-select search
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -287,7 +303,7 @@ vss by their clamps within a nanosecond, and until the switch itself is on, the 
 capacitor loads the tank through the clamp. The oscillation then dips to a few
 millivolts and grows again. With the code stepped from 1 to 2 at vctrl = vdd/2 the
 frequency and amplitude are back within 1% and 90% of their final values after
-11.8 ns at tt, 26.5 ns at ss_cold, 23.2 ns at ss_hot and 5.8 ns at ff_hot (make
+13.5 ns at tt, 16.4 ns at ss_cold, 14.4 ns at ss_hot and 10.6 ns at ff_hot (make
 code-step, extracted core), inside the search's 16-cycle wait. A user who changes
 the code while running must allow the same time.
 
@@ -319,47 +335,54 @@ The figures of the model bench are listed below.
      - LC frequency, code 2 (GHz)
      - Model against macro (%)
    * - tt
-     - 2.5843
-     - 2.4521
-     - 2.3364
-     - 2.2397
-     - 242
-     - 2.52
-     - 2.2698
-     - 0.0025
+     - 2.5655
+     - 2.4399
+     - 2.3290
+     - 2.2355
+     - 235
+     - 2.31
+     - 2.2554
+     - 0.475
    * - ss_cold
-     - 2.5084
-     - 2.3716
-     - 2.2549
-     - 2.1568
-     - 308
-     - 3.66
-     - 2.2108
-     - 0.0102
+     - 2.5131
+     - 2.3761
+     - 2.2590
+     - 2.1605
+     - 285
+     - 3.83
+     - 2.1913
+     - 0.462
    * - ss_hot
-     - 2.5014
-     - 2.3668
-     - 2.2518
-     - 2.1547
-     - 228
-     - 7.17
-     - 2.2120
-     - 0.0075
+     - 2.4967
+     - 2.3635
+     - 2.2491
+     - 2.1524
+     - 222
+     - 6.45
+     - 2.2026
+     - 0.277
    * - ff_hot
-     - 2.6690
-     - 2.5465
-     - 2.4346
-     - 2.3405
-     - 168
-     - 1.91
-     - 2.3364
-     - 0.0055
+     - 2.6365
+     - 2.5190
+     - 2.4127
+     - 2.3230
+     - 164
+     - 1.62
+     - 2.3468
+     - 0.446
 
 The delay t_supply comes from one more block run at each corner: vdd and vddd rise
-from 0 in 20 ns with en tied high, and the block settles 5.9 ns (tt), 8.0 ns
-(ss_cold), 7.6 ns (ss_hot) and 4.7 ns (ff_hot) after vdd reaches 95%. Less the
-envelope's own time to 90% (tau ln 10), this leaves 0.10 ns, 0, 0 and 0.30 ns. Before
-the state starter in pbias it was 47 to 103 ns (model bench runs of each card).
+from 0 in 20 ns with en tied high, and the block settles 5.7 ns (tt), 8.8 ns
+(ss_cold), 8.3 ns (ss_hot) and 5.2 ns (ff_hot) after vdd reaches 95%. Less the
+envelope's own time to 90% (tau ln 10), this leaves 0.39 ns, 0.01 ns, 0 and 1.42 ns.
+Before the state starter in pbias it was 47 to 103 ns (model bench runs of each card).
+
+The model runs 0.28 to 0.48% above the macro (last column, sign-off run). Its block
+runs read the frequency 70 to 80 ns after enable, while the amplitude loop is still
+bringing the amplitude down from full current and the frequency is still a few tenths
+of a percent high; the macro is read at 180 to 200 ns. With the constant-gm bias the
+difference was 0.003 to 0.010%. Longer block runs would cost about 2.5 times the
+model bench's CPU time and were not made.
 
 The code frequencies are at vctrl = vdd/2. The oscillation runs 2.7 to 4.0% above the
 LC frequency of the loaded tank, as the transformer coupling sets it off resonance, so
@@ -404,6 +427,8 @@ reasons.
      - with en tied to a rising supply the kick got no edge, and the reference left its zero-current state through a weak starter alone, so the tanks started 120 to 250 ns after the supply (failure note "Bias start on a supply ramp with en tied high")
    * - The band search waits for the prescaler's first cycles before its first settling wait
      - a search released with the supply counted its first window before the cores ran and cleared the MSB whatever the frequency
+   * - An amplitude loop (amploop) adds current to the bias replica over a constant-gm floor; its detector compares the peaks of the four tank phases, AC-coupled, with a target that scales with vdd
+     - the constant-gm bias alone let the tank amplitude run from 0.207 V at ss_cold to 0.855 V at ff_hot and the power from 3.9 to 12.1 mW, and no fixed or process-shaped current served every code (Amplitude decision)
 
 9. Rows not met
 ---------------
@@ -420,17 +445,17 @@ reason. They stand in the pending list of the sign-off.
      - Figure
      - Reason
    * - Bias-node settling after enable (project row, 15 ns)
-     - 18.8 ns at ss_cold, code 0
-     - At ss_cold, code 0, the switch nodes of the off MSB, the PMOS gates and the varactor gates recover through their bias resistors from the fall of the tank common mode at enable. Stiffer resistors cost swing at ss_cold (Start-up decision, section 4). The oscillation settles within 27.8 ns all the same.
+     - 49.1 ns at ff_hot, code 0
+     - The amplitude loop starts every enable at full current and brings vbias, and with it the PMOS gates of both cores, down to its operating point over 40 to 50 ns. The oscillation settles within 56.6 ns all the same (section 6.1).
    * - Start-up loop gain (budget 1.5, code 3, vctrl 0.2 V)
-     - 1.25 at ss_cold, 1.22 at ss_hot
-     - More gm costs more tt power than the 8.3 mW budget leaves (Start-up decision, section 6). The worst settling time is still 27.8 ns.
-   * - Output swing under mismatch at ss_hot (60% of vdd, which the swing row asks of the nominal circuit)
-     - 45.1% least over 30 samples, code 3
-     - The nominal swing is 74.4% there (make mismatch, Runs outside CI, section 2). The cause has not been analysed, and it is not mended.
-   * - Supply power at the range crossing ff, 1.7 V, 0 C (9 mW, which the specification asks at tt)
-     - 9.35 mW at code 0, vctrl 0.2 V
-     - The fast cold crossing draws the most current (make crossings, Runs outside CI, section 4). At tt the macro draws 7.94 mW at vdd/2 and 8.22 mW at the top of the control range. Not mended.
-   * - Planted fault with the MSB switch gate on vss
-     - caught at ff_hot only
-     - The clamps that the b1 pin turns on still tie the MSB capacitors to vss, and the loss stops codes 2 and 3 at ss_cold and ss_hot, so the tuning bench gives no value there and the fault is no clean catch.
+     - 1.47 at ss_hot (1.62 at ss_cold)
+     - With the amplitude loop at its full-current start (make loop-gain, Runs outside CI, section 3); 1.22 to 1.25 at the slow corners with the constant-gm bias alone. A wider loop output device would raise it and lengthen every start's descent; not tried.
+   * - Re-enable after 5 to 20 ns with en low (make review)
+     - 82.6 ns at tt, 69.1 ns at ss_hot, code 3, after 20 ns off
+     - Inside the 100 ns of the specification, but later than a first start: the enable kick drives the amplitude above the target, the loop cuts the current, and the amplitude recovers from below (Runs outside CI, section 1). Not mended.
+   * - Tank amplitude under mismatch at ss_hot (0.35 V, which the tank_amplitude row asks of the nominal circuit)
+     - 0.342 V least over 30 samples, code 3
+     - The nominal amplitude is 0.397 V there (make mismatch, Runs outside CI, section 2). The cause has not been analysed, and it is not mended.
+   * - Tank amplitude at the range crossings sf and ff_hot_low (0.35 V, which the tank_amplitude row asks at the locked corners)
+     - 0.313 V at sf_cold, code 0, vctrl 0.2 V
+     - make crossings, macro startup (Runs outside CI, section 4); 0.339 V at sf_hot and 0.348 V at ff_hot_low. The cause has not been analysed, and it is not mended.

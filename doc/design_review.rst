@@ -1,6 +1,10 @@
 Design review
 =============
 
+The results of sections 1 to 4 are those of the sign-off runs of the releases before
+the amplitude loop was built into qcore (constant-gm core bias); they were not run
+again. Sections 5 and 6 give the figures of the core with the amplitude loop.
+
 1. Findings and their cover
 ---------------------------
 
@@ -358,13 +362,13 @@ unless a row says otherwise.
      - serious
      - A state starter in pbias (Mdet senses the reference through its NMOS mirror against the 0.42/5 pull-up Mpu fed from en, and Mkh holds the enable kick on while the reference carries less than about half its current), and vbias's 1 pF returned to vss, so a fast ramp leaves vbias low. The search waits for the prescaler (BR4).
      - Project row supply_ramp_settle (20 ns and 500 ns ramps, every locked corner, code 3); make review (10 us ramp); logic_bench case supply_ramp.
-     - supply_ramp_settle met on the extracted core: settle_ns 25.6 and 17.3 ns (tt), 22.0 and 30.6 ns (ss_cold), 22.2 and 30.5 ns (ss_hot), 20.1 and 0.0 ns (ff_hot) for the 20 ns and 500 ns ramps; logic_bench supply_ramp holds the target
+     - supply_ramp_settle met on the extracted core with the amplitude loop: settle_ns 48.2 and 26.9 ns (tt), 31.2 and 31.5 ns (ss_cold), 24.1 and 20.6 ns (ss_hot), 49.1 and 14.8 ns (ff_hot) for the 20 ns and 500 ns ramps; the 10 us ramp of make review settles before vdd reaches 95% (Runs outside CI, section 1); logic_bench supply_ramp holds the target
    * - RR2
      - The constant-gm bias lets the current and the tank amplitude follow process and temperature: 0.207 V at ss_cold, code 3, against 0.855 V at ff_hot, code 0, and 3.9 to 12.1 mW of supply power.
      - serious
      - Chosen by measurement: an amplitude loop (Amplitude decision). No fixed or process-shaped current serves, because the current that a corner needs depends on the code too.
      - Project rows tank_amplitude and power_corners at every locked corner, codes 0 and 3, both vctrl ends; make mismatch; make loop-gain.
-     - not met: tank_amplitude and power_corners stay in the pending list with their figures
+     - tank_amplitude met (0.376 to 0.434 V) and power_corners met (8.58 mW at most, ff_hot, code 3) at every locked corner; tt power 6.60 mW at most; make mismatch: least swing 82.5% of vdd (the listed 45.1% is mended), but the tank amplitude under mismatch reaches down to 0.342 V, and at the sf crossings and ff_hot_low to 0.313 to 0.348 V (both listed); make loop-gain 1.47 at ss_hot (listed); crossing_power_ff_cold mended (7.40 mW); bias_settle now reads the loop's descent, 49.1 ns (listed)
    * - RR3
      - `make sim` fails on a fresh clone, because nothing builds the extracted core that signoff/qvco.toml lists.
      - serious
@@ -388,7 +392,7 @@ unless a row says otherwise.
      - minor
      - A second entry of the same patch, fault_msb_gate_array, aimed at a short array bench (capbank) whose project row capbank_binary asks the MSB step to be 1.8 to 2.2 times the LSB step. The tuning entry stays as it was.
      - The faults check of the sign-off run.
-     - fault_msb_gate_array fails capbank_binary at every locked corner; the tuning entry stays in the pending list
+     - fault_msb_gate_array fails capbank_binary at every locked corner (MSB step 0.78 to 1.30 times the LSB's, against 1.8 to 2.2). With the amplitude loop, codes 2 and 3 now run under the fault at ss_cold and ss_hot, so the tuning entry gives a value at every corner and is caught by coverage_low (2.444 GHz at ff_hot); it left the pending list
    * - RR7
      - The datasheet gives no supply pushing or temperature drift, which are the reason for an LC oscillator over the ring.
      - minor
@@ -418,7 +422,7 @@ unless a row says otherwise.
      - serious
      - The starter of RR1 responds to the reference's current, not to a slope.
      - supply_ramp_settle at 20 ns and 500 ns in CI; a 10 us ramp in make review.
-     - met at 20 ns and 500 ns (RR1); the 10 us ramp of make review is given in Runs outside CI
+     - met at 20 ns and 500 ns (RR1); the 10 us ramp of make review settles 1.4 to 1.5 ns before vdd reaches 95% at tt, ss_cold and ss_hot (Runs outside CI, section 1)
    * - BR4
      - A search that only gives the cores an enable edge still counts its first window too early on a 500 ns ramp: at most 79 of the 96 counts, so the MSB is cleared whatever the frequency.
      - serious
@@ -431,3 +435,78 @@ unless a row says otherwise.
      - None in this step; the joining level is not drawn yet.
      - Not yet built.
      - open
+
+6. Review of the amplitude loop
+-------------------------------
+
+Before the amplitude loop was built into qcore, its schematic (option 9 of the
+Amplitude decision) was read against the specification and the plan's section on the
+steps beyond it, and run to break it: start-up at the slow corners and at range
+crossings, on a rising supply, re-enable after short gaps, a code change and the band
+search while the amplitude settles, mismatch, and the loop's own measurement. The
+findings AR1 to AR7 are below. The failing cases are the schematic's unless a row
+says otherwise; results now are the extracted core with the drawn loop, from the
+sign-off run of the macro unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - AR1
+     - With the supply rising and en tied high, the integrator's zero resistor Rz, returned to vss, held vc near 0 V, so Mx stayed off and the cores started at the constant-gm floor current, the slowest start of all.
+     - blocker
+     - Rz returned to vdd, so vc rises with the supply and the first start is at full current.
+     - Project row supply_ramp_settle (20 ns and 500 ns ramps, every locked corner); make review (10 us ramp).
+     - supply_ramp_settle met: 48.2 and 26.9 ns (tt), 31.2 and 31.5 ns (ss_cold), 24.1 and 20.6 ns (ss_hot), 49.1 and 14.8 ns (ff_hot) for the 20 ns and 500 ns ramps; the 10 us ramp settles before vdd reaches 95% at tt, ss_cold and ss_hot
+   * - AR2
+     - At ff_cold_caphigh (ff, 1.7 V, 0 C, resistors and capacitors high), code 0, vctrl high, the loop cycled at about 39 MHz, the tank amplitude moving between 0.383 and 0.518 V over 1 us (long_run deck).
+     - blocker
+     - Detector gates in strong inversion (0.42/1 and 1.68/1 for 2/0.5 and 8/0.5), which lowers the loop's gain at the same tail current; failure note "Amplitude loop cycling at a fast, high-capacitance crossing".
+     - long_run at ff_cold_caphigh and tt, code 0, vctrl high (`signoff sim`, outside CI); project row amp_loop_stability.
+     - peak of tank I within 0.1% from 300 ns to 1 us at both, final 0.393 V and 7.46 mW at ff_cold_caphigh; phase margin 71.7 to 74.2 degrees at the four corners
+   * - AR3
+     - Each detector gate was driven through 50 fF against about 10 fF of gate, so 10 fF of wiring on a gate raised the regulated amplitude by about 19%; the drawn core would set the target by its wiring.
+     - serious
+     - 200 fF coupling (10 x 10 MIM) and smaller gates, about 4% for 10 fF; Rt2 trimmed on the extracted core; failure note "Amplitude target moved by the detector gates' wiring".
+     - Project row tank_amplitude at every locked corner, codes 0 and 3, both vctrl ends.
+     - tank_amplitude met: 0.376 V (ss_cold, code 0, vctrl high) to 0.434 V (ff_hot) over the four locked corners
+   * - AR4
+     - A re-enable after 20 ns off at ss_hot settled 58.0 ns after the edge, because the enable kick drives the amplitude above the target and the loop then cuts the current.
+     - minor
+     - None beyond the detector's blanking; the state of vc is kept over the gap, but the kick's burst is not. Failure note "Amplitude loop thrown off by the enable kick at a re-enable".
+     - make review (en_pulse, 1, 5 and 20 ns off, code 3, tt and ss_hot).
+     - open: after 20 ns off the re-enable settles in 82.6 ns at tt and 69.1 ns at ss_hot, after 5 ns off in 66.8 and 60.0 ns, after 1 ns off in 2.5 and 4.4 ns (make review, en_pulse, extracted core), inside the 100 ns of the specification but slower than a first start; listed in the pending list (reenable_settle)
+   * - AR5
+     - The array code stepped from 1 to 2 while running at ss_cold took 42.0 ns to settle, since the loop then moves the current to the new code's need.
+     - minor
+     - None; the specification asks no code-change time, and the search waits 16 refclk cycles after each trial code.
+     - make code-step at the four corners.
+     - array settles 13.5 ns (tt), 16.4 ns (ss_cold), 14.4 ns (ss_hot) and 10.6 ns (ff_hot) after the step (make code-step, extracted core)
+   * - AR6
+     - The rows read the amplitude and power at 200 ns while the loop was still coming down from full current, about 1.2% above its final amplitude.
+     - minor
+     - Integrator halved to 0.4 pF, so the descent ends by about 100 ns; failure note "Amplitude loop too slow to come down from its full-current start".
+     - startup runs of the sign-off run; long_run.
+     - tank amplitude within 1% of its final value by 130 to 160 ns after enable; at tt, code 0, vctrl high it reads 0.402 V at 200 ns and 0.405 V at 1 us
+   * - AR7
+     - measure.amp_loop returned a phase margin for a loop that was cycling, since it read the overshoot of whatever it was given.
+     - minor
+     - The measurement fails when the amplitude moves by more than 25% of the step before it, or overshoots by 100% or more; known-answer tests for both.
+     - tests/test_measure_amp_loop.py in pytest.
+     - in the sign-off run of the loop before the integrator was halved, the still-falling amplitude at ss_hot gave an error, not a figure
+
+The same review found no fault in these cases, all on the schematic: the first start
+at ss_cold and ss_hot at codes 0 and 3; the crossings fs_cold and sf_hot; en low for
+1 ns; five mismatch samples at ss_hot, code 3 (tank amplitude 0.402 to 0.442 V, swing
+83.7 to 85.7% of vdd); the disabled current at ff_hot (0.581 uA); and the detector's
+loading of the tanks, which was too small to move the frequency or the start-up. The
+band search counts its first window only after its 16-cycle settling wait (160 ns of
+refclk), later than the end of the loop's descent (about 100 ns), so the frequency
+that the loop moves during the descent is not counted; this was read, not simulated
+with the transistor macro and the logic together.

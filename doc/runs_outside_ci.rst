@@ -2,33 +2,46 @@ Runs outside CI
 ===============
 
 These runs are too long or too many for CI, which runs only the configurations in
-signoff/. Each was run once on the design as committed with this record (with the
-prescaler, the AC-coupled buffer output stage and the wider array drivers), and each
-section names its make target. The macro simulates the extracted qcore (wiring
-capacitance, fingers merged) with the coils, buffers and prescaler as netlists, as in
-the sign-off run; the block benches simulate the schematic cells. Failures are recorded
-as they came out.
+signoff/. The macro simulates the extracted qcore (wiring capacitance, fingers merged)
+with the coils, buffers and prescaler as netlists, as in the sign-off run; the block
+benches simulate the schematic cells. Sections 1 to 5 were run on the core with the
+amplitude loop, each with the `signoff sim` command that it names (the make targets'
+commands, or a part of them where a section says so); section 6 is the record of the
+release before the loop and was not run again. Failures are recorded as they came
+out.
 
 1. Start-up cases of the review (make review)
 ---------------------------------------------
 
-benches/review.toml, at tt and ss_hot, vctrl 0.2 V. settle_ns counts from the enable
-edge that each deck names, and a figure below zero says that the frequency and
-amplitude bounds held from before that edge.
+benches/review.toml. settle_ns counts from the edge that each case names, and a figure
+below zero says that the frequency and amplitude bounds held from before that edge.
 
-* supply_ramp: supply and en rise together over 1 us, so the enable kick passes only
-  about 5 mV and the bias starts through its starter; the edge is the end of the
-  ramp. The macro starts at every case: settle_ns -56.4 (tt, code 0), -49.2 (tt,
-  code 3), -24.8 (ss_hot, code 0) and 11.1 ns (ss_hot, code 3), with the same final
-  frequency, swing and power as from an enable edge.
-* en_pulse: en low for 1, 5 and 20 ns while running, code 3; the edge is the return
-  of en. settle_ns 2.7, 10.0 and 12.6 ns at tt and 4.3, 8.6 and 10.1 ns at ss_hot,
-  within the 20 ns that code 3 needs from a cold enable at ss_hot.
-* long_run: 1 us after enable, the edge given at 800 ns. settle_ns -792.7 and
-  -790.8 ns at tt (codes 0 and 3) and -786.1 and -779.9 ns at ss_hot, so frequency
-  within 1% and amplitude within 90% of the 980 to 1000 ns values held from 7 to
-  20 ns after enable to the end of the microsecond: the self-biased reference does
-  not squeg.
+* supply_ramp_long: vdd and vddd rise from 0 in 10 us with en tied to the supply
+  through the pins' 1 kohm, code 3, vctrl held at the corner's nominal vdd/2 from a
+  source referred to vss, a 100 uV seed when vdd reaches 95% (the supply_ramp_settle
+  row's deck), at tt, ss_cold and ss_hot (`signoff sim benches/review.toml
+  supply_ramp_long --corner tt,ss_cold,ss_hot --at code=3 --at ramp=10u`).
+  settle_ns -1.45 ns (tt), -1.39 ns (ss_cold) and -1.54 ns (ss_hot): the macro has
+  started and settled before vdd reaches 95%, at 5.05 to 6.15 mW. On the release
+  before the amplitude loop the same run read -1.35, 39.15 and -1.59 ns.
+* en_pulse: en low for 1, 5 and 20 ns while running, code 3, vctrl 0.2 V, at tt and
+  ss_hot; the edge is the return of en. settle_ns 2.5, 66.8 and 82.6 ns at tt and 4.4,
+  60.0 and 69.1 ns at ss_hot. After 1 ns off the loop's state and the oscillation
+  carry over. After 5 and 20 ns off the enable kick drives the amplitude above the
+  target when en returns, the loop cuts the current, and the amplitude recovers from
+  below over 60 to 80 ns: inside the 100 ns of the specification, but slower than the
+  first start (29.1 ns at tt, code 3, vctrl 0.2 V). This is listed in the pending
+  list (reenable_settle) and is not mended (failure note "Amplitude loop thrown off by
+  the enable kick at a re-enable").
+* long_run: 1 us after enable, code 0, vctrl = vdd - 0.2 V, at tt and at the crossing
+  ff_cold_caphigh (ff, 1.7 V, 0 C, resistors and capacitors high), where the loop's
+  first detector cycled (`signoff sim` of benches/review.toml with
+  benches/crossing_corners.toml, long_run only). settle_ns counted from 800 ns reads
+  -775.1 ns at tt and -775.0 ns at ff_cold_caphigh, and the peak of tank I stays
+  within 0.1% of its last value from 300 ns to the end, so the loop does not squeg.
+  Final amplitude 0.405 V (tt) and 0.393 V (ff_cold_caphigh), power 6.08 and
+  7.46 mW. The supply_ramp case (1 us ramp) and long_run at the other corners and
+  codes of the make target were not run again.
 
 2. Mismatch at the slowest corner (make mismatch)
 -------------------------------------------------
@@ -36,41 +49,51 @@ amplitude bounds held from before that edge.
 benches/mismatch.toml, startup at ss_hot, code 3, vctrl = vdd/2, 30 fixed-seed
 samples of device and MIM mismatch.
 
-* q_lag 87.9 to 91.9 degrees (sigma 0.88 degrees), every sample inside 85 to 95.
-  With the output stage biased from the first stage the same run gave 82.4 to 101.5
-  degrees (sigma 4.0) and six samples outside, while the tanks stayed within 0.3
-  degrees of quadrature. The three attempts that led to the AC-coupled, self-biased
-  output stage are recorded in the failure note "Buffer phase spread under mismatch
-  at ss_hot".
-* settle_ns 18.2 to 32.7 ns, within the 70 ns budget and the 100 ns of the
-  specification.
-* least swing over the samples 45.1% of vdd (sigma 9.4 points, nominal 74.4%),
-  power 4.1 to 5.9 mW. The swing row reads the nominal circuit (63.6% least, at
-  ss_cold) and is met, but 60% is not held under mismatch at ss_hot. The record
-  before the prescaler was added gave 61.1% here. This is listed in the pending list
-  (mismatch_ss_hot_swing) and is not mended.
+* q_lag 88.47 to 91.45 degrees, every sample inside 85 to 95.
+* settle_ns 19.7 to 23.7 ns, within the 70 ns budget.
+* least output swing 82.5% of vdd (most 88.0%), above the 60% that the swing row asks
+  of the nominal circuit. Before the amplitude loop the same run gave 45.1%, which was
+  listed; with the loop the buffers see the held amplitude, and the miss is mended.
+* tank amplitude 0.342 to 0.460 V, power 5.69 to 6.68 mW. The least sample lies
+  under the 0.35 V that the tank_amplitude row asks of the nominal circuit. This is listed in
+  the pending list (mismatch_ss_hot_amplitude) and is not mended.
 
 3. Start-up loop gain (make loop-gain)
 --------------------------------------
 
 benches/loop_gain.py on core I alone, schematic cells with the drawn core's largest
-tank wiring terms, code 3, vctrl 0.2 V. Loop gain 1.53 (tt), 1.25 (ss_cold), 1.22
-(ss_hot) and 1.75 (ff_hot); growth time constant 2.1, 4.6, 5.0 and 1.4 ns. The 1.5
-budget is missed at the slow corners and listed; the start-up decision, section 6,
-gives the reasons.
+tank wiring terms, code 3, vctrl 0.2 V, the amplitude loop at its full-current start
+(vc at vdd). Loop gain 1.89 (tt), 1.62 (ss_cold), 1.47 (ss_hot) and 2.02 (ff_hot);
+growth time constant 1.16, 1.72, 2.25 and 0.99 ns; core current 2.41, 1.72, 1.78 and
+3.01 mA. With the constant-gm bias alone it was 1.53, 1.25, 1.22 and 1.75. The 1.5
+budget is still missed at ss_hot and listed.
 
-4. Range crossings (make crossings)
------------------------------------
+4. Range crossings (make crossings, macro startup only)
+-------------------------------------------------------
 
 Seven corners that the locked four do not cross (benches/crossing_corners.toml): ss
 with res and cap low at 1.5 V and 0 C (ss_cold_caplow), ff at 1.5 V and 85 C with res
 and cap low (ff_hot_low), ff at 1.7 V and 0 C with res and cap high
-(ff_cold_caphigh), and sf and fs at 1.5 V at 0 C and at 85 C. The block benches run on
-the schematic cells (benches/crossings_blocks.toml), the macro's startup and
-bias_settle on the extracted core (benches/crossings.toml) at codes 0 and 3, vctrl
-0.2 V, and tuning there over every code and the control range.
+(ff_cold_caphigh), and sf and fs at 1.5 V at 0 C and at 85 C. Of the make target, only
+the macro's startup was run again, on the extracted core at codes 0 and 3, vctrl
+0.2 V (`signoff sim benches/crossings.toml startup --corner ... --at code=0,3 --at
+vend=0`); the block benches, bias_settle and tuning at the crossings were not run
+again, and their record below is of the release before the loop.
 
-Blocks:
+* startup: every case starts and settles in 11.7 to 43.5 ns (worst ff_cold_caphigh,
+  code 0); Q lags by 89.62 to 89.88 degrees; least buffer swing 68.5%
+  (ss_cold_caplow, code 0); frequency and amplitude within 0.032% and 98.7% of final
+  from 100 ns. Power is 4.29 to 7.94 mW (most at ff_cold_caphigh, code 3), so the
+  9.35 mW that ff_cold_caphigh drew at code 0 with the constant-gm bias, which was
+  listed, is mended (7.40 mW now).
+* The tank amplitude is 0.375 to 0.407 V at ss_cold_caplow, ff_cold_caphigh, fs_cold
+  and fs_hot, but 0.348 V at ff_hot_low, code 3, 0.339 V at sf_hot and 0.313 V at
+  sf_cold (code 0), under the 0.35 V that the tank_amplitude row asks at the locked
+  corners. The lowest are the slow-NMOS crossings; the cause has not been analysed.
+  The swing there is 79.5% of vdd or more. This is listed in the pending
+  list (crossing_tank_amplitude) and is not mended.
+
+Record of the release before the loop:
 
 * varactor_cv: monotonic at every crossing, swing 206 to 257 fF, transition at vctrl
   0.83 to 1.04 V.
@@ -81,24 +104,10 @@ Blocks:
   budget of 80% missed as on the locked corners; power 239 to 913 uW.
 * coupling: lag 26.6 to 35.1 degrees at code 2 for both coils, inside the 20 to 45
   degrees of the coupling rows.
-* loop_gain: 1.36 (fs_hot) to 1.62 (ss_cold_caplow); below the 1.5 budget at sf_cold,
-  sf_hot, fs_cold and fs_hot (1.36 to 1.44), as listed for the slow corners.
-
-Macro:
-
-* startup: every case starts and settles in 6.7 to 14.1 ns (worst fs_cold, code 0);
-  Q lags by 89.59 to 90.04 degrees; least buffer swing 84.5% (ss_cold_caplow, code
-  3); frequency and amplitude within 0.0016% and 99.95% of final from 100 ns. Power is
-  9.35 mW at ff_cold_caphigh, code 0 (1.7 V, 0 C), above 9 mW; the power row of the
-  specification reads tt only, where it is met. The crossing is listed in the pending
-  list (crossing_power_ff_cold) and is not mended.
 * tuning: every crossing covers 2.4 to 2.6 GHz with no gap; lowest frequency 2.119
   (ff_cold_caphigh) to 2.313 GHz (ff_hot_low), highest 2.703 (ff_cold_caphigh) to
-  2.867 GHz (ss_cold_caplow), so at least 3.6% of margin at the bottom and 4.0% at
-  the top.
-* bias_settle: 8.4 to 20.8 ns, above the 15 ns budget in 7 of 14 cases (worst
-  ff_cold_caphigh, code 3), as listed for the locked corners; lowest n+ node
-  -0.109 V, highest p+ node 0.035 V below vdd (fs_hot), inside both junction rows.
+  2.867 GHz (ss_cold_caplow).
+* bias_settle: 8.4 to 20.8 ns, above the 15 ns budget in 7 of 14 cases.
 
 5. Array settling after a code change (make code-step)
 ------------------------------------------------------
@@ -109,28 +118,18 @@ through 1 kohm), as the band-select search does between its trials.
 array_settle_ns counts from the step until tank I's frequency stays within 1% of its
 final value and both tank amplitudes at 90% of theirs or more.
 
-With the first array drivers the oscillation collapsed at the step and started again,
-and the array settled in 58.8 ns at ss_cold, 21.5 ns at tt, 49.9 ns at ss_hot and
-11.0 ns at ff_hot on the extracted core, against the 50 ns budget of the architecture.
-Three changes of the array were run on the schematic first. They are recorded, with
-the cause, in the failure note "Oscillation stopped by an array code change". The
-first of them, second driver inverters of 4/0.5 and 2/0.5 in both bits, is now drawn.
-The table below gives the run on the extracted core with it.
-
 =========  ==============  ==============  ==================
 Corner     Before (GHz)    After (GHz)     Array settling
 =========  ==============  ==============  ==================
-tt         2.4521          2.3363          11.8 ns
-ss_cold    2.3717          2.2549          26.5 ns
-ss_hot     2.3668          2.2518          23.2 ns
-ff_hot     2.5464          2.4344          5.8 ns
+tt         2.4287          2.3181          13.5 ns
+ss_cold    2.3670          2.2486          16.4 ns
+ss_hot     2.3598          2.2433          14.4 ns
+ff_hot     2.5103          2.4020          10.6 ns
 =========  ==============  ==============  ==================
 
-The step still forward-biases junctions in the array for a few nanoseconds on the
-schematic: the MSB switch gate falls to -0.61 V (below -0.2 V for 1.8 ns), the LSB
-switch nodes to -0.33 V for 0.3 ns, and the LSB switch gate rises 0.31 V above vdd
-for 3.7 ns. No row reads these, and the search's 16-cycle wait (154 ns at least)
-covers the settling.
+Before the amplitude loop the same run gave 11.8, 26.5, 23.2 and 5.8 ns; the first
+array drivers gave 58.8 ns at ss_cold (failure note "Oscillation stopped by an array
+code change"). The search's 16-cycle wait (154 ns at least) covers the settling.
 
 6. The MSB gate fault and the model
 -----------------------------------
@@ -142,4 +141,6 @@ at 2.585 instead of 2.435 GHz at ff_hot, and code 3 at 2.384 instead of 2.240 GH
 and 2.470 instead of 2.341 GHz (ff_hot), while codes 0 and 1 stay within 0.1%. The
 model follows the faulty macro, so model_freq still reads 0.047% (tt) and 0.004%
 (ff_hot). At ss_cold and ss_hot codes 2 and 3 do not oscillate under this fault (the
-sign-off's fault run), so the model bench was not run there.
+sign-off's fault run), so the model bench was not run there. With the amplitude loop they do, and the
+sign-off's fault run catches the fault by coverage_low (2.444 GHz at ff_hot); the
+model bench was not run again under the fault.

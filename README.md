@@ -1,6 +1,6 @@
 # rumba-quad
 
-rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A). It clocks a die-to-die link and gives a settled I/Q clock within 100 ns of enable, so the link can be gated off between bursts. Two complementary current-reuse LC cores each drive the primary of one transformer. Each transformer's two secondaries sit in the other core's source leads, which locks the pair in quadrature without a tail source, and transformer B couples with the opposite sense to A so that Q lags I. Nfet_01v8 varactors and a 2-bit switched MIM array tune each tank, and four AC-coupled, self-biased inverter buffers drive the four phases. One nfet_01v8 footer per core and one per buffer power the macro down when en is low. A transistor divide-by-16 prescaler on vddd and a band-select search in SystemVerilog pick the array code at power-up against a reference clock, and a Verilog-A phase-domain model stands for the macro in system simulation. The datasheet (doc/) gives the figures at every corner, the curves, the timing and the changes from the published design.
+rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A). It clocks a die-to-die link and gives a settled I/Q clock within 100 ns of enable, so the link can be gated off between bursts. Two complementary current-reuse LC cores each drive the primary of one transformer. Each transformer's two secondaries sit in the other core's source leads, which locks the pair in quadrature without a tail source, and transformer B couples with the opposite sense to A so that Q lags I. Nfet_01v8 varactors and a 2-bit switched MIM array tune each tank, and four AC-coupled, self-biased inverter buffers drive the four phases. An amplitude loop adds to the cores' bias the current that their tank amplitude asks for, so the amplitude and the supply power hold over process and temperature, and a state starter in the bias reference brings the cores up on a rising supply with en tied high. One nfet_01v8 footer per core and one per buffer power the macro down when en is low. A transistor divide-by-16 prescaler on vddd and a band-select search in SystemVerilog pick the array code at power-up against a reference clock, and a Verilog-A phase-domain model stands for the macro in system simulation. The datasheet (doc/) gives the figures at every corner, the curves, the timing and the changes from the published design.
 
 ```
       vctrl      en  b1 b0  manual rst_n refclk      done
@@ -11,7 +11,7 @@ rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky
         |        | en    | b1 b0  | prun   ^ pdiv
     +---+--------+-------+--------+---+    |
     |  qcore: crcore I and Q, varactors, |   |
-    |  capbanks, pbias, footers,         |   |
+    |  capbanks, pbias, amploop, footers,|   |
     |  101 pF vdd decoupling             |   |
     +--+--+--+--+------------+--+--+--+--+   |
        ip in qp qn    coils A and B          |
@@ -57,11 +57,11 @@ Every row of the specification is met on the extracted core at every locked corn
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
-Runs outside CI (the start-up on a supply ramp, after short en-low pulses and over 1 us; 30 mismatch samples at ss_hot; the start-up loop gain; the range crossings; a code change while running) are recorded in Runs outside CI (doc/). At ss_hot, code 3, the 30 mismatch samples put Q 87.9 to 91.9 degrees behind I, but the least output swing over them is 45.1% of vdd, and at the range crossing ff, 1.7 V, 0 C the macro draws 9.35 mW at code 0; both are listed.
+Runs outside CI (a 10 us supply ramp, short en-low pulses and 1 us runs; 30 mismatch samples at ss_hot; the start-up loop gain; the macro's start-up at seven range crossings; a code change while running) are recorded in Runs outside CI (doc/). On the 10 us ramp the macro settles before vdd reaches 95%, and the mismatch samples' least output swing is now 82.5% of vdd. Listed misses: a re-enable after 20 ns off settles in 82.6 ns at tt (inside the specification's 100 ns, slower than a first start), the tank amplitude falls to 0.342 V under mismatch at ss_hot and to 0.313 V at the sf_cold crossing, and the start-up loop gain is 1.47 at ss_hot against the 1.5 budget.
 
 ### The drawn core
 
-qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of vdd decoupling) is drawn by a Magic Tcl script (layout/qcore.tcl and one script per block), which `make layout` runs into build/layout/. The I and Q halves are mirror images, each tank's p and n sides are symmetric, the pins to the transformers leave on the top edge, wide devices are split into fingers with dummies at both ends, and guard rings surround the cores. `signoff run signoff/qcore.toml` gives SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, the capacitance extraction, one row on qcore alone (its supply current with en low), and the layout fault (one varactor gate strap left off) caught by LVS. The cell is 358 by 514.7 um (1.843e5 um2).
+qcore (both cores, varactors and arrays, pbias, the amplitude loop, the enable footers and 101 pF of vdd decoupling) is drawn by a Magic Tcl script (layout/qcore.tcl and one script per block), which `make layout` runs into build/layout/. The I and Q halves are mirror images, each tank's p and n sides are symmetric, the pins to the transformers leave on the top edge, wide devices are split into fingers with dummies at both ends, and guard rings surround the cores. `signoff run signoff/qcore.toml` gives SIGNOFF PASS: zero DRC errors in KLayout and Magic, an LVS match, the capacitance extraction, one row on qcore alone (its supply current with en low), and the layout fault (one varactor gate strap left off) caught by LVS. The cell is 358 by 601.7 um (2.154e5 um2); the amplitude loop stands in a row of its own above pbias.
 
 ![qcore layout](doc/plots/qcore_layout.png)
 
@@ -75,6 +75,8 @@ Changes from the published transformer-feedback, current-reuse design are listed
 | lvt inverters in the buffers, and an output stage that is AC-coupled and self-biased like the first | standard-Vt inverters gave about 20% swing at ss_cold, and with the output stage biased from the first stage, mismatch put up to 11.5 degrees of phase error on the outputs at ss_hot | failure notes "Buffer swing with standard-Vt inverters" and "Buffer phase spread under mismatch at ss_hot" |
 | enable kick and a faster reference in pbias, clamps gated by the bit pins | the bias nodes took 40 to 80 ns to settle after enable, so code 3 did not start within 180 ns at ss_hot | Start-up decision |
 | tank trim 10.1 x 10.1 and PMOS gate coupling 11 x 11 | the drawn core's wiring lowered the band by 3.8% and the swing at ss_cold by 10 points | failure note "Band and swing lost to the drawn core's wiring" |
+| an amplitude loop (amploop) adds to the replica current what the tank amplitude asks for, over a constant-gm floor | the constant-gm bias alone let the tank amplitude run from 0.207 V (ss_cold) to 0.855 V (ff_hot) and the power from 3.9 to 12.1 mW | Amplitude decision |
+| a state starter in pbias and vbias's capacitor returned to vss | with en tied high on a rising supply the enable kick got no edge, and the tanks settled 145 to 290 ns after vdd at ss_cold | failure note "Bias start on a supply ramp with en tied high" |
 | prescaler and band-select search on vddd | the array code is chosen at power-up against refclk, so the four bands need no trim | the datasheet, section 6 |
 
 ## 2 Pins
