@@ -100,7 +100,7 @@ The search forces the cores and the prescaler on with the MSB's trial code on th
 
 ## 3 Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the bias-settling budget and the MSB gate fault; qcore ends in SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the project's bias-settling budget, which the amplitude loop's descent from full current misses; qcore ends in SIGNOFF PASS.
 
 ## 4 Use
 
@@ -118,7 +118,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make loop-gain` | start-up loop gain of one core at the four corners, outside CI |
 | `make crossings` | block benches and the macro's start-up at the range crossings, outside CI |
 | `make mismatch` | start-up at ss_hot with 30 mismatch samples, outside CI |
-| `make review` | start-up on a supply ramp, after short en-low pulses and over 1 us, outside CI |
+| `make review` | start-up on a 1 us and a 10 us supply ramp, after short en-low pulses and over 1 us, outside CI |
 | `make code-step` | the array code stepped from 1 to 2 while running, at the four corners, outside CI |
 | `make plots` | the datasheet's plots in doc/plots and its table of values from the last sign-off run |
 
