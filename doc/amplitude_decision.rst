@@ -223,7 +223,7 @@ tail current into its 0.4 pF, so the amplitude comes down to its target from abo
 80 to 100 ns and is within 1% of its final value 130 to 160 ns after enable. The
 frequency follows the amplitude down by up to 2% (tt, code 0, vctrl mid, 30 ns after
 enable), which sets settle_ns; the slowest is 56.6 ns (ss_cold, code 0, vctrl mid)
-against 70 ns, and the frequency error at 100 ns is 0.07% at most.
+against 70 ns, and the frequency error at 100 ns is 0.08% at most.
 
 The phase margin is read from the overshoot of the tank amplitude after a target step
 of about 15% at 250 ns (benches/amp_loop.sp, measure.amp_loop), with the whole macro

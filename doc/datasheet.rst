@@ -287,7 +287,7 @@ when the count reaches it. The numbers are listed below.
      - about 0.4 us; then the pin code applies, en alone enables the cores and done stays low
    * - Search time
      - about 168 refclk cycles after the cores start
-     - two trials of 80 cycles after the start wait, 1.62 to 1.76 us from rst_n at 104 to 96 MHz (bandsel_bench)
+     - two trials of 80 cycles after the start wait, 1.67 to 1.81 us from rst_n at 104 to 96 MHz (bandsel_bench)
 
 vctrl must be held at vdd/2 during the search. With vctrl there the chosen code's
 range holds the wanted frequency for targets of 2.40 to 2.60 GHz at every locked corner
