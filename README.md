@@ -22,38 +22,44 @@ rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky
 
 ## 1 Results
 
-The table gives each transistor row of signoff/qvco.toml on the schematic and on the drawn core; the model row compares the model with each. The extracted column is from `signoff run signoff/qvco.toml` in the CI run (`bash .ci/run` in a clean clone), which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils, buffers and prescaler as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist. Both columns are of the same circuit. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
+The table gives each transistor row of signoff/qvco.toml on the schematic and on the drawn core; the model row compares the model with each. The extracted column is from `signoff run signoff/qvco.toml` in the CI run (`bash .ci/run` in a clean clone), which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils, buffers and prescaler as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist. Both columns are of the same circuit, the core with the amplitude loop. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|---|
-| Q lag at the outputs, codes 0, 2, 3 | 85 to 95 deg | 89.93, 89.82, 89.83 | 89.66 (ss_cold) | 89.89, 89.89, 89.89 | 89.76 (ff_hot) | startup |
-| Lowest frequency | 2.4 GHz or less | 2.315 | 2.438 (ff_hot) | 2.211 | 2.319 (ff_hot) | tuning |
-| Highest frequency | 2.6 GHz or more | 3.056 | 2.938 (ss_hot) | 2.779 | 2.682 (ss_hot) | tuning |
-| Part of 2.4 to 2.6 GHz no code reaches | 0 MHz | 0 | 37.76 (ff_hot) | 0 | 0 (tt) | tuning |
-| Frequency error from 100 ns | 1 % or less | 0.02111, 0.01127, 0.008305 | 0.02111 (tt) | 0.0117, 0.0059, 0.004797 | 0.0117 (tt) | startup |
-| Tank amplitude from 100 ns | 90 % of final or more | 99.97, 99.95, 99.97 | 99.95 (tt) | 99.95, 99.97, 99.98 | 99.95 (ss_cold) | startup |
-| Quadrature error, 30 samples at tt, mean -/+ 3 sigma | within +/- 5 deg | -2.858, 1.87 | -2.858 to 1.87 | -2.451, 2.147 | -2.451 to 2.147 | quadrature |
-| Supply power at tt, vctrl = vdd/2 | 9 mW or less | 9.111, 8.201, 7.839 | 9.111 (tt) | 7.943, 7.208, 6.957 | 7.943 (tt) | startup |
-| Supply power at tt, vctrl 0.2 V and vdd - 0.2 V (project row) | 9 mW or less | 9.004, 9.523, 7.73, 8.115 | 9.523 (tt) | 7.856, 8.219, 6.883, 7.15 | 8.219 (tt) | startup |
-| Disabled supply current at ff_hot, vdd and vddd | 2 uA or less | - | 0.5492 (ff_hot) | - | 0.5493 (ff_hot) | disabled |
-| Output swing from 100 ns | 60 % of vdd or more | 95.41, 96.1, 96.1 | 74.28 (ss_cold) | 95.1, 94.71, 94.21 | 63.64 (ss_cold) | startup |
+| Q lag at the outputs, codes 0, 2, 3 | 85 to 95 deg | 89.95, 89.91, 89.9 | 89.74 (ss_cold) | 89.79, 89.8, 89.8 | 89.58 (ss_cold) | startup |
+| Lowest frequency | 2.4 GHz or less | 2.32 | 2.431 (ff_hot) | 2.213 | 2.311 (ff_hot) | tuning |
+| Highest frequency | 2.6 GHz or more | 3.053 | 2.938 (ss_hot) | 2.763 | 2.669 (ss_hot) | tuning |
+| Part of 2.4 to 2.6 GHz no code reaches | 0 MHz | 0 | 30.91 (ff_hot) | 0 | 0 (tt) | tuning |
+| Frequency error from 100 ns | 1 % or less | 0.01931, 0.01519, 0.01423 | 0.02875 (ss_cold) | 0.009067, 0.008004, 0.007361 | 0.07818 (ss_cold) | startup |
+| Tank amplitude from 100 ns | 90 % of final or more | 98.14, 98.34, 98.33 | 97.49 (ss_hot) | 99.25, 99.24, 99.26 | 99.24 (tt) | startup |
+| Quadrature error, 30 samples, mean -/+ 3 sigma | within +/- 5 deg at tt | -3.652, 2.745 | -5.662 to 4.119 (ss_cold) | -2.329, 2.041 | tt only | quadrature |
+| Supply power at tt, vctrl = vdd/2 | 9 mW or less | 5.614, 5.879, 6.042 | 6.042 (tt) | 6.018, 6.374, 6.555 | 6.555 (tt) | startup |
+| Supply power at tt, vctrl 0.2 V and vdd - 0.2 V (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 6.063 (tt) | 6.034, 6.05, 6.595, 6.463 | 6.595 (tt) | startup |
+| Disabled supply current at ff_hot, vdd and vddd | 2 uA or less | - | 0.5812 (ff_hot) | - | 0.5813 (ff_hot) | disabled |
+| Output swing from 100 ns | 60 % of vdd or more | 86.38, 89.93, 91.11 | 63.11 (ss_cold) | 89.82, 91.99, 92.78 | 74.62 (ss_cold) | startup |
 | Buffer self-bias loop phase margin | 45 deg or more | 79.09 | 75.68 (ss_cold) | 79.09 | 75.68 (ss_cold) | buffer_loop |
 | Buffer output stage loop phase margin (project row) | 45 deg or more | 102.4 | 100.9 (ff_hot) | 102.4 | 100.9 (ff_hot) | buffer_loop |
-| Model frequency against the macro, code 2, vctrl = vdd/2 | 2 % or less | 0.008782 | 0.01013 (ss_cold) | 0.002462 | 0.01022 (ss_cold) | model |
-| I/Q amplitude imbalance (stretch) | 5 % or less | 0.5683, 0.9759, 1.104 | 1.104 (tt) | 0.996, 1.167, 1.125 | 1.167 (tt) | startup |
-| Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -109.4 | -106.6 (ss_hot) | -108.6 | -106.1 (ss_cold) | noise |
-| Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.93, 90.16, 89.85, 89.91 | 89.74 (ff_hot) | 89.92, 90.06, 89.89, 89.95 | 89.77 (ff_hot) | sequence |
-| Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.93, 90.16, 89.85, 89.91 | 89.74 (ff_hot) | 89.92, 90.06, 89.9, 89.95 | 89.77 (ff_hot) | sequence |
-| Settling time after enable, codes 0 and 3, vctrl 0.2 V, vdd/2 and vdd - 0.2 V (project row) | 70 ns or less | 5.455, 18.07, 5.395, 6.98, 17.87, 6.521 | 29.51 (ss_cold) | 7.326, 22.02, 6.383, 9.196, 19.32, 8.246 | 27.84 (ss_cold) | startup |
-| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 15.19, 16.05 | 18.84 (ss_cold) | bias_settle |
-| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7609, -0.1055 | -0.1055 (tt) | bias_settle |
-| Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1983, -0.1983 | -0.1267 (ff_hot) | bias_settle |
-| Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 31.63 | 26.34 to 41.6 | 33.19 | 27.98 to 43.21 | coupling |
-| Coupling lag through coil B, inverted, code 2 (project row) | 20 to 45 deg | 31.63 | 26.35 to 41.51 | 33.22 | 28.03 to 43.15 | coupling |
+| Model frequency against the macro, code 2, vctrl = vdd/2 | 2 % or less | 0.2036 | 0.4765 (ss_cold) | 0.4754 | 0.4754 (tt) | model |
+| I/Q amplitude imbalance (stretch) | 5 % or less | 1.061, 1.032, 1.025 | 1.061 (tt) | 1.296, 1.23, 1.206 | 1.296 (tt) | startup |
+| Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -104.8 | -104.1 (ff_hot) | -107.1 | -105.8 (ff_hot) | noise |
+| Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.95, 90.09, 89.9, 89.95 | 89.75 (ss_cold) | 89.8, 89.9, 89.8, 89.84 | 89.56 (ss_cold) | sequence |
+| Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.93, 90.03, 89.91, 89.95 | 89.78 (ss_cold) | 89.8, 89.88, 89.81, 89.85 | 89.62 (ss_cold) | sequence |
+| Settling time after enable, codes 0 and 3, vctrl 0.2 V and vdd - 0.2 V (project row) | 70 ns or less | 28.96, 5.751, 23.7, 20.45 | 28.96 (tt) | 39.72, 24.89, 29.09, 29.43 | 39.72 (tt) | startup |
+| Settling time after enable, codes 0, 2 and 3, vctrl = vdd/2 (project row) | 70 ns or less | 47.23, 39.39, 35.97 | 52.54 (ss_cold) | 53.86, 44.13, 39.82 | 56.58 (ss_cold) | startup |
+| Tank amplitude, final, codes 0 and 3, both vctrl ends (project row) | 0.35 V or more | 0.3815, 0.3815, 0.3831, 0.3832 | 0.36 (ss_cold) | 0.4013, 0.4017, 0.4021, 0.4024 | 0.3763 (ss_cold) | startup |
+| Supply power at every corner, codes 0 and 3, both vctrl ends (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 7.989 (ff_hot) | 6.034, 6.05, 6.595, 6.463 | 8.581 (ff_hot) | startup |
+| Settling after vdd reaches 95%, en tied high, code 3, 20 ns and 500 ns ramps (project row) | 100 ns or less | not run | not run | 48.23, 26.93 | 49.12 (ff_hot) | supply_settle |
+| Amplitude loop phase margin, code 0, vctrl = vdd - 0.2 V (project row) | 45 deg or more | not run | not run | 71.68 | 71.68 (tt) | amp_loop |
+| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 48.85, 46.63 | 49.13 (ff_hot) | bias_settle |
+| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7643, -0.09854 | -0.09854 (tt) | bias_settle |
+| Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1998, -0.1998 | -0.124 (ff_hot) | bias_settle |
+| Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 27.93 | 23.83 to 38.19 | 29.07 | 25.1 to 39.47 | coupling |
+| Coupling lag through coil B, inverted, code 2 (project row) | 20 to 45 deg | 27.87 | 23.81 to 38.03 | 29.07 | 25.13 to 39.35 | coupling |
+| MSB step over LSB step, array alone (project row) | 1.8 to 2.2 | not run | not run | 2.024 | 2.034 (ff_hot) | capbank |
 | Fewest input cycles per prescaler output cycle, code 0, vctrl = vdd - 0.2 V (project row) | 16 or more | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 | Most input cycles per prescaler output cycle (project row) | 16 or less | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 
-Every row of the specification is met on the extracted core at every locked corner. The bias nodes settle in 18.8 ns at worst against the project's 15 ns budget, which stays in the pending list with its figure, and the planted fault with the MSB switch gate on vss is caught at ff_hot only and listed (Design review, TR1). The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 38 MHz uncovered at the bottom at ff_hot, and tt power reads 9.11 mW at code 0 and 9.52 mW at code 0, vctrl = vdd - 0.2 V, over the 9 mW limit; all three are met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -2.86 to 1.87 degrees at tt, -4.46 to 3.01 at ss_cold, -3.76 to 2.70 at ss_hot and -2.01 to 1.21 at ff_hot. The bias_settle bench reads the extracted core's flat node names, so it has no schematic figures. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 23 cases, the reset test leaves no unknown output, and the routed block has 0.361 ns of setup slack, 0.240 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
+Every row of the specification is met on the extracted core at every locked corner, and so are the project rows that the amplitude loop and the start on a rising supply brought: the tank amplitude is 0.376 to 0.434 V, the power 8.58 mW at most (ff_hot, code 3) and 6.60 mW at tt, the settling 56.6 ns at worst after enable and 49.1 ns after vdd reaches 95%, and the loop's phase margin 71.7 degrees at least. The bias nodes follow the loop's descent from full current and settle in 49.1 ns against the project's 15 ns budget, which stays in the pending list with its figure. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 31 MHz uncovered at the bottom at ff_hot; it is met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -3.65 to 2.75 degrees at tt, -5.66 to 4.12 at ss_cold, -4.81 to 3.64 at ss_hot and -2.66 to 2.02 at ff_hot, so on the schematic ss_cold misses the 5 degrees that the specification asks at tt (the extracted sign-off run reads -2.33 to 2.04 at tt and does not run the other corners); the phase noise estimate reads -104.1 dBc/Hz at ff_hot on the schematic against the -105 of the stretch row, met on the extracted core. The bias_settle, supply_settle and amp_loop benches read the extracted core's flat node names, so they have no schematic figures, and the capbank row's array bench is the same netlist in both. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 24 cases, the reset test leaves no unknown output, and the routed block has 0.447 ns of setup slack, 0.210 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
