@@ -374,19 +374,19 @@ unless a row says otherwise.
      - serious
      - make sim depends on the extraction (layout, Magic extraction, finger merging) and the model; .ci/run runs make sim before make test.
      - .ci/run in a clean clone.
-     - make sim builds the extracted core and the model in .ci/run
+     - .ci/run in a clean clone with an empty HOME ran make sim (netlists, layout, extraction, model, seven startup runs at tt) and make test, and passed
    * - RR4
      - .ci/run installed numpy and pytest with pip into the system's python3, which a distribution's externally managed python3 refuses.
      - minor
      - .ci/run makes a virtual environment of its own (.venv), installing python3-venv with apt where venv is missing, and runs every Python step from it.
      - .ci/run in a clean clone with an empty HOME and a PATH whose python3 is the distribution's /usr/bin/python3.
-     - .ci/run runs every Python step from .venv
+     - the same clean-clone run made .venv and ran every Python step from it, with PATH's python3 the distribution's /usr/bin/python3
    * - RR5
      - The startup runs at vctrl = vdd/2 of settle_time repeated the default runs of the function rows at codes 0 and 3, eight runs twice.
      - minor
      - settle_time reads the ends of the control range, and settle_time_mid reads the default runs of the function rows (codes 0, 2 and 3).
      - Bench table of the README.
-     - the duplicate runs are gone; bench times in the README
+     - 28 startup runs in the sign-off run, no duplicate; bench times in the README
    * - RR6
      - fault_msb_gate is caught at ff_hot only; at the slow corners codes 2 and 3 stop under it and tuning gives no value.
      - minor
@@ -416,7 +416,7 @@ unless a row says otherwise.
      - serious
      - Duplicate runs removed (RR5), tank_amplitude and power_corners read the settle_time runs, supply_ramp_settle records only the last 202 ns and uses a 10 ps step, bandsel_bench runs two cases at a time.
      - Bench table of the README from the CI run.
-     - see the CPU minutes of the README's bench table
+     - not met: the clean-clone CI run took 231 CPU minutes against 150, since each macro run with the amplitude loop takes about 80 s on one thread (listed as ci_cpu_budget)
    * - BR3
      - A start-up path timed from the supply's slope cannot serve every rise time: an RC that fires at the end of a 500 ns ramp holds the bias off for about 200 ns after a 20 ns ramp.
      - serious

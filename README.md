@@ -132,24 +132,27 @@ The tools are xschem, ngspice, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts (s
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME). The whole CI run took 23 minutes 42 seconds of wall time and 112 CPU minutes: pytest 54 s, `signoff run signoff/qcore.toml` (Magic layout, extraction, DRC, LVS, its row and layout fault) about 1.5 minutes, and `signoff run signoff/qvco.toml` 780 s for its rows and 533 s for its four planted faults, every macro run on the extracted core. The planted faults rerun the band-select testbench and, after redrawing and extracting qcore, four tuning runs; during them a mismatch run outside CI shared the machine, so their time is on the high side.
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME, nothing else running). The whole CI run took 44 minutes 21 seconds of wall time and 231 CPU minutes (user and system time of `/usr/bin/time`): `make sim` about 3 minutes (netlists, layout, extraction, model and seven startup runs at tt), pytest 80 s, `signoff run signoff/qcore.toml` about 1.7 minutes, and `signoff run signoff/qvco.toml` 1506 s for its rows and 910 s for its five planted faults, which run one at a time. This is over the project's budget of 150 CPU minutes, and on a 2-core machine the run would come close to CI's 120-minute limit; it stays in the pending list (ci_cpu_budget). Each 200 ns run of the macro now takes about 80 s on one thread alone, 29% more than the same run on the core before the amplitude loop (62 s, both timed alone at tt, code 2); the earlier record of 40 s a run and 112 CPU minutes was not reproduced. A maximum step of 10 ps instead of 5 ps cut one startup run to 53% of its time, but moved the final frequency by -0.13% and the output swing by -0.1 points at tt, code 2, and was not adopted.
 
 | Bench | Runs | Mean wall time (s) | Longest (s) |
 |---|---|---|---|
-| startup | 36 | 40.1 | 47.6 |
-| tuning | 4 | 115.0 | 121.0 |
-| quadrature | 30 | 45.8 | 83.4 |
-| sequence | 16 | 54.1 | 87.1 |
-| bias_settle | 8 | 41.6 | 44.8 |
-| disabled | 1 | 1.5 | 1.5 |
-| noise | 4 | 26.7 | 30.3 |
-| buffer_loop | 4 | 0.7 | 0.7 |
-| coupling | 4 | 0.7 | 0.8 |
-| prescaler | 4 | 39.5 | 40.2 |
-| model | 4 | 211.6 | 218.5 |
-| bandsel_bench | 1 | 266.4 | 266.4 |
-| bandsel_reset | 1 | 0.6 | 0.6 |
-| bandsel_flow | 1 | 213.1 | 213.1 |
+| startup | 28 | 72.2 | 94.3 |
+| tuning | 4 | 215.5 | 224.1 |
+| quadrature | 30 | 79.0 | 140.3 |
+| sequence | 16 | 110.9 | 178.7 |
+| bias_settle | 8 | 93.2 | 96.5 |
+| supply_settle | 8 | 64.4 | 98.1 |
+| amp_loop | 4 | 139.6 | 145.3 |
+| disabled | 1 | 1.7 | 1.7 |
+| noise | 4 | 55.9 | 60.1 |
+| buffer_loop | 4 | 0.8 | 0.9 |
+| coupling | 4 | 0.9 | 1.0 |
+| capbank | 4 | 0.9 | 0.9 |
+| prescaler | 4 | 65.4 | 68.8 |
+| model | 4 | 454.7 | 466.4 |
+| bandsel_bench | 1 | 264.8 | 264.8 |
+| bandsel_reset | 1 | 0.3 | 0.3 |
+| bandsel_flow | 1 | 307.1 | 307.1 |
 
 ## 6 Layout of the repository
 
