@@ -3,7 +3,7 @@
 // ==============================================================================
 // The phase is the voltage of an internal node in cycles. Its time derivative
 // is the frequency, so no event or delay function is needed. Defaults are the
-// tt card (model/cards/tt.inc).
+// tt card (model/cards/tt.inc), written here by scripts/model_cards.py.
 
 `include "constants.vams"
 `include "disciplines.vams"

@@ -6,6 +6,7 @@
 import argparse
 import importlib.util
 import os
+import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -123,6 +124,59 @@ def write_card(out, bench, cards=CARDS):
     return path
 
 
+# ==============================================================================
+# Defaults of the model
+# ==============================================================================
+# qvco.va's parameter defaults are the tt card, so that an instance without a
+# card runs the typical corner. They are rewritten from the tt card here.
+
+MODEL = os.path.join(ROOT, "model", "qvco.va")
+DEFAULT_LINE = re.compile(r"^(parameter real (\w+)\s*=\s*)(\S+)(\s+from .*)$")
+
+
+def read_card(path):
+    """(name, value) pairs of a card written by card_file."""
+    if not os.path.isfile(path):
+        raise CardError(f"{path}: missing")
+    pairs = re.findall(r"^\+\s*(\w+)\s*=\s*(\S+)\s*$", open(path).read(), re.M)
+    if not pairs:
+        raise CardError(f"{path}: no parameters")
+    try:
+        return [(name, float(value)) for name, value in pairs]
+    except ValueError:
+        raise CardError(f"{path}: unparsed parameter value") from None
+
+
+def model_defaults(text, parameters):
+    """The model's source with each card parameter's default replaced; every
+    card parameter must have exactly one default line."""
+    values = dict(parameters)
+    seen = {}
+    lines = []
+    for line in text.split("\n"):
+        match = DEFAULT_LINE.match(line)
+        if match and match.group(2) in values:
+            name = match.group(2)
+            seen[name] = seen.get(name, 0) + 1
+            number = f"{values[name]:.6g}"
+            rest = match.group(4).lstrip()
+            width = len(match.group(4)) - len(rest) + len(match.group(3))
+            line = f"{match.group(1)}{number.ljust(width - 1)} {rest}"
+        lines.append(line)
+    wrong = [name for name in values if seen.get(name) != 1]
+    if wrong:
+        raise CardError(f"model source: no single default line for {', '.join(wrong)}")
+    return "\n".join(lines)
+
+
+def write_defaults(card, model=MODEL):
+    with open(model) as handle:
+        text = handle.read()
+    with open(model, "w") as handle:
+        handle.write(model_defaults(text, read_card(card)))
+    return model
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model cards from model bench runs")
     parser.add_argument("runs", nargs="+", help="--out folders of `signoff sim ... model` runs")
@@ -132,6 +186,9 @@ def main(argv=None):
         bench = bench_module()
         for out in arguments.runs:
             print(write_card(os.path.abspath(out), bench, arguments.cards))
+        tt = os.path.join(arguments.cards, "tt.inc")
+        if arguments.cards == CARDS and os.path.isfile(tt):
+            print(write_defaults(tt))
     except (CardError, OSError) as error:
         print(f"model_cards: {error}", file=sys.stderr)
         return 1
