@@ -19,8 +19,10 @@ istep     xdut.xcore.xamp_tb0 xdut.xcore.xamp_tr  pulse(0 {istep} 250n 1n 1n 1 2
 * Control
 * ------------------------------------------------------------------------------
 .save v(xdut.ip) v(xdut.in)
+* 10 ps steps with KLU, as in startup_run.inc
+.options klu
 .control
-tran 5p 450n 0 5p
+tran 10p 450n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata amp_loop.dat v(xdut.ip) v(xdut.in)

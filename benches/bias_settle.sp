@@ -22,8 +22,10 @@ rumba-quad bias nodes through the enable transient
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+* 10 ps steps with KLU, as in startup_run.inc
+.options klu
 .control
-tran 5p 200n 0 5p
+tran 10p 200n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata bias_settle.dat v(xdut.xcore.vbias) v(xdut.xcore.xcorei_pg) v(xdut.xcore.xcoreq_pg) v(xdut.xcore.xvari_gp) v(xdut.xcore.xvari_gn) v(xdut.xcore.xvarq_gp) v(xdut.xcore.xvarq_gn) v(xdut.xcore.xbanki_sw0p) v(xdut.xcore.xbanki_sw0n) v(xdut.xcore.xbanki_sw1p) v(xdut.xcore.xbanki_sw1n) v(xdut.xcore.xbankq_sw0p) v(xdut.xcore.xbankq_sw0n) v(xdut.xcore.xbankq_sw1p) v(xdut.xcore.xbankq_sw1n)

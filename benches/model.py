@@ -37,8 +37,10 @@ WORKERS = 3
 # ------------------------------------------------------------------------------
 # Windows
 # ------------------------------------------------------------------------------
-BLOCK_STOP = 80 * NS
-BLOCK_WINDOW = (70 * NS, 80 * NS)
+# the block runs start at the amplitude loop's full current, which it brings
+# down within about 90 ns; the window lies after that descent
+BLOCK_STOP = 100 * NS
+BLOCK_WINDOW = (90 * NS, 100 * NS)
 START_STOP = 200 * NS
 RAMP_RISE = 20 * NS
 RAMP_STOP = 300 * NS
@@ -224,6 +226,8 @@ def card_text(name, parameters):
 # ==============================================================================
 
 BLOCK = """\
+* 10 ps steps with KLU, as in benches/startup_run.inc
+.options klu
 .include {header}
 .include {netlist}
 .include {root}/spice/coil.spice
@@ -306,7 +310,7 @@ def block_deck(folder, environment, codes, vdd):
                           f"wrdata {impedance} zmag", "destroy all"]
                 outputs.append(impedance)
             record = f"block_c{code}_v{point}.dat"
-            lines += [f"tran 5p {BLOCK_STOP:.6g} 0 5p",
+            lines += [f"tran 10p {BLOCK_STOP:.6g} 0 10p",
                       f"wrdata {record} v(ip) v(in) v(vctrl)", "destroy all"]
             outputs.append(record)
     lines += [".endc", ".end", ""]
@@ -321,7 +325,7 @@ def start_deck(folder, environment, vdd):
                           vctrl=f"{vdd / 2:.6g}", seed_q="0.14f", seed_at="50p",
                           enable="pwl(0 0 100p {vdd})", supply="{vdd}", supply_digital="{vddd}"),
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 5p {START_STOP:.6g} 0 5p",
+             f"tran 10p {START_STOP:.6g} 0 10p",
              "wrdata block_start.dat v(ip) v(in)",
              ".endc", ".end", ""]
     return write(folder, "block_start.sp", "\n".join(lines)), ["block_start.dat"]
@@ -340,7 +344,7 @@ def ramp_deck(folder, environment, vdd):
                           enable=rise, supply=rise, supply_digital=rise_digital),
              ".save v(vdd)",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             f"tran 5p {RAMP_STOP:.6g} 0 5p",
+             f"tran 10p {RAMP_STOP:.6g} 0 10p",
              "wrdata block_ramp.dat v(vdd) v(ip) v(in)",
              ".endc", ".end", ""]
     return write(folder, "block_ramp.sp", "\n".join(lines)), ["block_ramp.dat"]
@@ -353,8 +357,9 @@ model bench: whole macro start-up, code 2, vctrl = vdd/2
 .param code = 2
 .include {root}/benches/startup_stimulus.inc
 .save v(xdut.ip) v(xdut.in)
+.options klu
 .control
-tran 5p {stop} 0 5p
+tran 10p {stop} 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata macro_start.dat v(xdut.ip) v(xdut.in)

@@ -33,6 +33,8 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+* KLU, as in startup_run.inc; 5 ps steps kept for the divider's edges
+.options klu
 .control
 tran 5p 200n 0 5p
 set wr_singlescale

@@ -36,8 +36,10 @@ iseedi2   xdut.in xdut.ip pulse(0 {seed_i} {restart+200p} 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+* 10 ps steps with KLU, as in startup_run.inc
+.options klu
 .control
-tran 5p 230n 0 5p
+tran 10p 230n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata sequence.dat v(out_ip) v(out_qp) v(out_in) v(out_qn)

@@ -39,6 +39,8 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} {t_seed} 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 * 10 ps steps, about 40 points a cycle, are as fine as the settling bounds
 * need, and only the last 202 ns are written.
+* KLU, as in startup_run.inc
+.options klu
 .control
 tran 10p $&t_stop $&t_start 10p
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)

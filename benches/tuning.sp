@@ -4,7 +4,10 @@ rumba-quad tuning coverage, every code at three control voltages
 * ==============================================================================
 * Each point starts from its own enabled operating point with code and vctrl
 * held, so the 200 ns loop filter never slews during a measurement. A 10 mV
-* seed starts it, and the last 10 ns of 50 ns are measured.
+* seed starts it at the amplitude loop's full current, and the last 10 ns of
+* 100 ns are measured, after the loop has brought the amplitude down (at 50 ns
+* the frequency still read 0.7 to 1% high). 10 ps steps with KLU, as in
+* startup_run.inc.
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -31,6 +34,7 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+.options klu
 .control
 op
 let vlo  = 0.2
@@ -71,7 +75,7 @@ foreach code 0 1 2 3
       alter vvc dc = $vhi
     end
 
-    tran 5p 50n 0 5p
+    tran 10p 100n 0 10p
     wrdata tuning_c{$code}_v{$point}.dat v(xdut.ip) v(xdut.in) v(vctrl)
     destroy all
   end

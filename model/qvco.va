@@ -24,40 +24,40 @@ parameter real vc_lo = 0.2          from (-inf:inf);
 parameter real vc_hi = 1.4          from (vc_lo:inf);
 
 // frequency of each code at 7 grid points (Hz)
-parameter real f0_0  = 2.50993e+09  from (0:inf);
-parameter real f0_1  = 2.51957e+09  from (0:inf);
-parameter real f0_2  = 2.52844e+09  from (0:inf);
-parameter real f0_3  = 2.56548e+09  from (0:inf);
-parameter real f0_4  = 2.65802e+09  from (0:inf);
-parameter real f0_5  = 2.73165e+09  from (0:inf);
-parameter real f0_6  = 2.75142e+09  from (0:inf);
-parameter real f1_0  = 2.39847e+09  from (0:inf);
-parameter real f1_1  = 2.40123e+09  from (0:inf);
-parameter real f1_2  = 2.40869e+09  from (0:inf);
-parameter real f1_3  = 2.43987e+09  from (0:inf);
-parameter real f1_4  = 2.51832e+09  from (0:inf);
-parameter real f1_5  = 2.58021e+09  from (0:inf);
-parameter real f1_6  = 2.59685e+09  from (0:inf);
-parameter real f2_0  = 2.28968e+09  from (0:inf);
-parameter real f2_1  = 2.29613e+09  from (0:inf);
-parameter real f2_2  = 2.30249e+09  from (0:inf);
-parameter real f2_3  = 2.32903e+09  from (0:inf);
-parameter real f2_4  = 2.39629e+09  from (0:inf);
-parameter real f2_5  = 2.44921e+09  from (0:inf);
-parameter real f2_6  = 2.46322e+09  from (0:inf);
-parameter real f3_0  = 2.20487e+09  from (0:inf);
-parameter real f3_1  = 2.20693e+09  from (0:inf);
-parameter real f3_2  = 2.21246e+09  from (0:inf);
-parameter real f3_3  = 2.2355e+09   from (0:inf);
-parameter real f3_4  = 2.29452e+09  from (0:inf);
-parameter real f3_5  = 2.34063e+09  from (0:inf);
-parameter real f3_6  = 2.35278e+09  from (0:inf);
+parameter real f0_0  = 2.50501e+09  from (0:inf);
+parameter real f0_1  = 2.50873e+09  from (0:inf);
+parameter real f0_2  = 2.51645e+09  from (0:inf);
+parameter real f0_3  = 2.54878e+09  from (0:inf);
+parameter real f0_4  = 2.64325e+09  from (0:inf);
+parameter real f0_5  = 2.72267e+09  from (0:inf);
+parameter real f0_6  = 2.74044e+09  from (0:inf);
+parameter real f1_0  = 2.38817e+09  from (0:inf);
+parameter real f1_1  = 2.39132e+09  from (0:inf);
+parameter real f1_2  = 2.39874e+09  from (0:inf);
+parameter real f1_3  = 2.42569e+09  from (0:inf);
+parameter real f1_4  = 2.50685e+09  from (0:inf);
+parameter real f1_5  = 2.57201e+09  from (0:inf);
+parameter real f1_6  = 2.58553e+09  from (0:inf);
+parameter real f2_0  = 2.28531e+09  from (0:inf);
+parameter real f2_1  = 2.28846e+09  from (0:inf);
+parameter real f2_2  = 2.29425e+09  from (0:inf);
+parameter real f2_3  = 2.31797e+09  from (0:inf);
+parameter real f2_4  = 2.38738e+09  from (0:inf);
+parameter real f2_5  = 2.44221e+09  from (0:inf);
+parameter real f2_6  = 2.4551e+09   from (0:inf);
+parameter real f3_0  = 2.19873e+09  from (0:inf);
+parameter real f3_1  = 2.20036e+09  from (0:inf);
+parameter real f3_2  = 2.20547e+09  from (0:inf);
+parameter real f3_3  = 2.22636e+09  from (0:inf);
+parameter real f3_4  = 2.28614e+09  from (0:inf);
+parameter real f3_5  = 2.33447e+09  from (0:inf);
+parameter real f3_6  = 2.34542e+09  from (0:inf);
 
 // envelope time constant (s), 90% of the final amplitude at tau * ln(10)
-parameter real tau   = 2.31135e-09  from (0:inf);
+parameter real tau   = 2.31467e-09  from (0:inf);
 
 // delay of the envelope's start after vdd passes 95% of vdd_nom (s)
-parameter real t_supply = 3.90868e-10  from [0:inf);
+parameter real t_supply = 4.25521e-10  from [0:inf);
 parameter real vdd_nom  = 1.6          from (0:inf);
 
 // output tanh gain and source resistance (ohm)

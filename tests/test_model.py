@@ -25,7 +25,7 @@ NS = 1e-9
 GRID = np.linspace(0.2, 1.4, 7)
 
 
-def tone(frequency, amplitude=0.5, stop=80 * NS, step=5e-12):
+def tone(frequency, amplitude=0.5, stop=100 * NS, step=5e-12):
     """Differential record whose frequency and amplitude may be functions of time."""
     time = np.arange(0.0, stop + step / 2, step)
     rate = frequency(time) if callable(frequency) else np.full(time.shape, frequency)
@@ -55,7 +55,7 @@ def test_steady_frequency(frequency):
 
 
 def test_steady_frequency_rejects_drift():
-    time, tank = tone(lambda t: 2.5e9 * (1 + 0.1 * t / (80 * NS)))
+    time, tank = tone(lambda t: 2.5e9 * (1 + 0.1 * t / (100 * NS)))
     with pytest.raises(MeasureError, match="steady"):
         bench.steady_frequency(time, tank, *bench.BLOCK_WINDOW)
 
