@@ -97,8 +97,9 @@ deps:
 # Main job and tests
 # ------------------------------------------------------------------------------
 # builds the extracted core and the model first, so it runs on a fresh clone
+# one start-up at tt, code 2, vctrl = vdd/2; make test runs the others
 sim: netlists deps build/extracted/qcore_merged.spice model
-	signoff sim signoff/qvco.toml startup --corner tt
+	signoff sim signoff/qvco.toml startup --corner tt --at code=2 --at vend=0.5
 
 # block benches and the bias decision at the three corners, outside CI
 blocks: netlists deps
