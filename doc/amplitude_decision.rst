@@ -39,40 +39,41 @@ The loop has five parts.
 The table below gives the tank amplitude (differential peak, final, the lesser of
 tanks I and Q), the supply power and settle_ns of the drawn core, from the startup
 runs of the sign-off run of the macro on the extracted core (`signoff run
-signoff/qvco.toml`), vctrl 0.2 V (low), vdd/2 (mid) and vdd - 0.2 V (high).
+signoff/qvco.toml`, 10 ps steps), vctrl 0.2 V (low), vdd/2 (mid) and vdd - 0.2 V
+(high).
 
 =========  ====  ======  =============  ==========  ===========
 Corner     Code  vctrl   Amplitude (V)  Power (mW)  Settle (ns)
 =========  ====  ======  =============  ==========  ===========
-tt         0     low     0.401          6.03        39.7
-tt         0     mid     0.403          6.02        53.9
-tt         0     high    0.402          6.05        24.9
+tt         0     low     0.401          6.03        39.8
+tt         0     mid     0.403          6.02        53.6
+tt         0     high    0.401          6.05        24.9
 tt         3     low     0.402          6.60        29.1
-tt         3     mid     0.403          6.56        39.8
-tt         3     high    0.402          6.46        29.4
-ss_cold    0     low     0.376          4.71        32.1
-ss_cold    0     mid     0.380          4.68        56.6
+tt         3     mid     0.403          6.56        39.4
+tt         3     high    0.402          6.46        29.5
+ss_cold    0     low     0.376          4.70        32.1
+ss_cold    0     mid     0.379          4.67        57.1
 ss_cold    0     high    0.376          4.63        10.4
 ss_cold    3     low     0.381          5.43        12.4
-ss_cold    3     mid     0.383          5.37        29.2
-ss_cold    3     high    0.381          5.26        11.7
-ss_hot     0     low     0.404          5.41        13.7
-ss_hot     0     mid     0.406          5.38        36.2
-ss_hot     0     high    0.404          5.34        13.0
-ss_hot     3     low     0.395          6.18        17.5
-ss_hot     3     mid     0.397          6.14        21.2
-ss_hot     3     high    0.400          6.04        16.5
-ff_hot     0     low     0.434          8.04        37.0
-ff_hot     0     mid     0.435          8.03        45.3
+ss_cold    3     mid     0.382          5.37        29.2
+ss_cold    3     high    0.380          5.26        11.7
+ss_hot     0     low     0.404          5.40        13.7
+ss_hot     0     mid     0.406          5.38        35.8
+ss_hot     0     high    0.403          5.34        13.0
+ss_hot     3     low     0.395          6.18        17.6
+ss_hot     3     mid     0.397          6.14        20.8
+ss_hot     3     high    0.399          6.04        16.5
+ff_hot     0     low     0.433          8.04        36.7
+ff_hot     0     mid     0.434          8.03        45.4
 ff_hot     0     high    0.434          8.09        13.8
-ff_hot     3     low     0.433          8.58        31.9
-ff_hot     3     mid     0.433          8.56        37.8
+ff_hot     3     low     0.432          8.57        32.0
+ff_hot     3     mid     0.433          8.54        37.5
 ff_hot     3     high    0.433          8.46        28.8
 =========  ====  ======  =============  ==========  ===========
 
-The amplitude stays within 0.376 to 0.435 V against 0.35 V, and the power is 8.58 mW
+The amplitude stays within 0.376 to 0.434 V against 0.35 V, and the power is 8.57 mW
 at most against 9 mW; with the constant-gm bias alone the same runs read 0.207 to
-0.855 V and 3.9 to 12.1 mW.
+0.855 V and 3.9 to 12.1 mW (the same benches with 5 ps steps).
 
 2. Measurements
 ---------------
@@ -222,7 +223,7 @@ therefore start as fast as before, and the loop then slews vc down at the detect
 tail current into its 0.4 pF, so the amplitude comes down to its target from above in
 80 to 100 ns and is within 1% of its final value 130 to 160 ns after enable. The
 frequency follows the amplitude down by up to 2% (tt, code 0, vctrl mid, 30 ns after
-enable), which sets settle_ns; the slowest is 56.6 ns (ss_cold, code 0, vctrl mid)
+enable), which sets settle_ns; the slowest is 57.1 ns (ss_cold, code 0, vctrl mid)
 against 70 ns, and the frequency error at 100 ns is 0.08% at most.
 
 The phase margin is read from the overshoot of the tank amplitude after a target step
@@ -234,10 +235,10 @@ the same sign-off run).
 Corner     Amplitude (V)     Overshoot (%)  Phase margin
            before and after                 (deg)
 =========  ================  =============  ============
-tt         0.404, 0.464      0.68           71.7
-ss_cold    0.379, 0.446      0.05           74.2
-ss_hot     0.409, 0.484      0.36           72.6
-ff_hot     0.434, 0.489      0.11           73.8
+tt         0.404, 0.464      0.74           71.5
+ss_cold    0.379, 0.446      0.11           73.8
+ss_hot     0.408, 0.484      0.37           72.6
+ff_hot     0.434, 0.488      0.17           73.4
 =========  ================  =============  ============
 
 The margin follows from the overshoot as for an integrator with one pole, which is an

@@ -166,10 +166,10 @@ below it, so vdd/2 sits in the lower third of each code's range.
 
 .. image:: plots/tuning.png
 
-The whole macro's tuning points (crosses) lie up to about 0.5% below the block
-curves, since the block runs read the frequency before the amplitude loop has settled
-(section 7). Every corner covers 2.4 to 2.6 GHz with no gap, with at least 3.7% of
-margin at the bottom (2.311 GHz at ff_hot) and 2.6% at the top (2.669 GHz at
+The whole macro's tuning points (crosses) lie within 0.3% of the block curves; both
+are read 90 to 100 ns after the start, once the amplitude loop has come down from its
+full-current start. Every corner covers 2.4 to 2.6 GHz with no gap, with at least
+4.4% of margin at the bottom (2.294 GHz at ff_hot) and 2.2% at the top (2.657 GHz at
 ss_hot). The gain at vdd/2 is given in
 section 7.
 
@@ -183,7 +183,7 @@ seed on tank I at the enable edge, is shown below, with the four outputs over th
 .. image:: plots/startup_tt.png
 
 In this run the frequency and both tank amplitudes stay within 1% and 90% of their
-final values from 44.1 ns after enable, and the outputs swing 92.0% of vdd with a
+final values from 44.2 ns after enable, and the outputs swing 91.9% of vdd with a
 duty cycle of 47%. The tanks start at full current, since the amplitude loop's
 integrator waits at vdd while en is low, and the loop then brings the amplitude down
 to its target over the first 80 to 100 ns; the frequency, which follows the
@@ -231,11 +231,11 @@ KLayout and Magic and LVS (`signoff run signoff/qcore.toml`).
 6.1 Enable
 ~~~~~~~~~~
 
-From the rising edge of en the oscillation settles within 56.6 ns at the worst
+From the rising edge of en the oscillation settles within 57.1 ns at the worst
 corner, code and control voltage of the sign-off run (settle_time_mid row, ss_cold,
-code 0, vctrl = vdd/2; 39.7 ns at the ends of the control range), against the 100 ns
+code 0, vctrl = vdd/2; 39.8 ns at the ends of the control range), against the 100 ns
 of the specification. The bias follows the amplitude loop's descent from full current
-and settles within 49.1 ns, which misses the project's 15 ns budget for the bias
+and settles within 49.2 ns, which misses the project's 15 ns budget for the bias
 nodes (section 9) without delaying the oscillation past the figure above. A
 re-enable after 5 to 20 ns with en low settles later than a first start, 60 to
 83 ns at tt and ss_hot, code 3 (make review, section 9). With en low the outputs are
@@ -335,56 +335,55 @@ The figures of the model bench are listed below.
      - LC frequency, code 2 (GHz)
      - Model against macro (%)
    * - tt
-     - 2.5655
-     - 2.4399
-     - 2.3290
-     - 2.2355
-     - 235
+     - 2.5488
+     - 2.4257
+     - 2.3180
+     - 2.2264
+     - 233
      - 2.31
-     - 2.2554
-     - 0.475
+     - 2.2784
+     - 0.130
    * - ss_cold
-     - 2.5131
-     - 2.3761
-     - 2.2590
-     - 2.1605
-     - 285
+     - 2.4954
+     - 2.3647
+     - 2.2515
+     - 2.1552
+     - 286
      - 3.83
-     - 2.1913
-     - 0.462
+     - 2.1959
+     - 0.255
    * - ss_hot
-     - 2.4967
-     - 2.3635
-     - 2.2491
-     - 2.1524
-     - 222
-     - 6.45
-     - 2.2026
-     - 0.277
+     - 2.4879
+     - 2.3572
+     - 2.2446
+     - 2.1490
+     - 220
+     - 6.46
+     - 2.1955
+     - 0.199
    * - ff_hot
-     - 2.6365
-     - 2.5190
-     - 2.4127
-     - 2.3230
-     - 164
+     - 2.6245
+     - 2.5077
+     - 2.4026
+     - 2.3142
+     - 161
      - 1.62
-     - 2.3468
-     - 0.446
+     - 2.3743
+     - 0.168
 
 The delay t_supply comes from one more block run at each corner: vdd and vddd rise
-from 0 in 20 ns with en tied high, and the block settles 5.7 ns (tt), 8.8 ns
-(ss_cold), 8.3 ns (ss_hot) and 5.2 ns (ff_hot) after vdd reaches 95%. Less the
-envelope's own time to 90% (tau ln 10), this leaves 0.39 ns, 0.01 ns, 0 and 1.42 ns.
+from 0 in 20 ns with en tied high, and the block settles 5.8 ns (tt), 8.9 ns
+(ss_cold), 8.3 ns (ss_hot) and 5.5 ns (ff_hot) after vdd reaches 95%. Less the
+envelope's own time to 90% (tau ln 10), this leaves 0.43 ns, 0.03 ns, 0 and 1.75 ns.
 Before the state starter in pbias it was 47 to 103 ns (model bench runs of each card).
 
-The model runs 0.28 to 0.48% above the macro (last column, sign-off run). Its block
-runs read the frequency 70 to 80 ns after enable, while the amplitude loop is still
-bringing the amplitude down from full current and the frequency is still a few tenths
-of a percent high; the macro is read at 180 to 200 ns. With the constant-gm bias the
-difference was 0.003 to 0.010%. Longer block runs would cost about 2.5 times the
-model bench's CPU time and were not made.
+The model runs 0.13 to 0.26% above the macro (last column, sign-off run). Its block
+runs and the whole macro are both read after the amplitude loop has come down from its
+full-current start (block runs 90 to 100 ns, the macro 180 to 200 ns); with the block
+runs read at 70 to 80 ns, during the descent, the difference was 0.28 to 0.48%
+(failure note "Tuning and model frequencies read while the amplitude loop came down").
 
-The code frequencies are at vctrl = vdd/2. The oscillation runs 2.7 to 4.0% above the
+The code frequencies are at vctrl = vdd/2. The oscillation runs 1.2 to 2.5% above the
 LC frequency of the loaded tank, as the transformer coupling sets it off resonance, so
 a model built from the tank capacitance alone would miss by that much. The cards
 committed in model/cards/, which the band-select testbench reads, were generated from
@@ -445,8 +444,8 @@ reason. They stand in the pending list of the sign-off.
      - Figure
      - Reason
    * - Bias-node settling after enable (project row, 15 ns)
-     - 49.1 ns at ff_hot, code 0
-     - The amplitude loop starts every enable at full current and brings vbias, and with it the PMOS gates of both cores, down to its operating point over 40 to 50 ns. The oscillation settles within 56.6 ns all the same (section 6.1).
+     - 49.2 ns at ff_hot, code 0
+     - The amplitude loop starts every enable at full current and brings vbias, and with it the PMOS gates of both cores, down to its operating point over 40 to 50 ns. The oscillation settles within 57.1 ns all the same (section 6.1).
    * - Start-up loop gain (budget 1.5, code 3, vctrl 0.2 V)
      - 1.47 at ss_hot (1.62 at ss_cold)
      - With the amplitude loop at its full-current start (make loop-gain, Runs outside CI, section 3); 1.22 to 1.25 at the slow corners with the constant-gm bias alone. A wider loop output device would raise it and lengthen every start's descent; not tried.
@@ -459,3 +458,6 @@ reason. They stand in the pending list of the sign-off.
    * - Tank amplitude at the range crossings sf and ff_hot_low (0.35 V, which the tank_amplitude row asks at the locked corners)
      - 0.313 V at sf_cold, code 0, vctrl 0.2 V
      - make crossings, macro startup (Runs outside CI, section 4); 0.339 V at sf_hot and 0.348 V at ff_hot_low. The cause has not been analysed, and it is not mended.
+   * - Planted fault with the MSB switch gate on vss
+     - caught at ff_hot only
+     - The clamps that the b1 pin turns on still tie the MSB capacitors to vss, and at ss_hot codes 2 and 3 do not oscillate under the fault, so the tuning bench gives no value there and the fault is no clean catch. A second entry of the same patch, aimed at the array bench, is caught at every corner (capbank_binary 0.78 to 1.30 against 1.8 to 2.2).

@@ -368,7 +368,7 @@ unless a row says otherwise.
      - serious
      - Chosen by measurement: an amplitude loop (Amplitude decision). No fixed or process-shaped current serves, because the current that a corner needs depends on the code too.
      - Project rows tank_amplitude and power_corners at every locked corner, codes 0 and 3, both vctrl ends; make mismatch; make loop-gain.
-     - tank_amplitude met (0.376 to 0.434 V) and power_corners met (8.58 mW at most, ff_hot, code 3) at every locked corner; tt power 6.60 mW at most; make mismatch: least swing 82.5% of vdd (the listed 45.1% is mended), but the tank amplitude under mismatch reaches down to 0.342 V, and at the sf crossings and ff_hot_low to 0.313 to 0.348 V (both listed); make loop-gain 1.47 at ss_hot (listed); crossing_power_ff_cold mended (7.40 mW); bias_settle now reads the loop's descent, 49.1 ns (listed)
+     - tank_amplitude met (0.376 to 0.434 V) and power_corners met (8.57 mW at most, ff_hot, code 3) at every locked corner; tt power 6.60 mW at most; make mismatch: least swing 82.5% of vdd (the listed 45.1% is mended), but the tank amplitude under mismatch reaches down to 0.342 V, and at the sf crossings and ff_hot_low to 0.313 to 0.348 V (both listed); make loop-gain 1.47 at ss_hot (listed); crossing_power_ff_cold mended (7.40 mW); bias_settle now reads the loop's descent, 49.2 ns (listed)
    * - RR3
      - `make sim` fails on a fresh clone, because nothing builds the extracted core that signoff/qvco.toml lists.
      - serious
@@ -392,7 +392,7 @@ unless a row says otherwise.
      - minor
      - A second entry of the same patch, fault_msb_gate_array, aimed at a short array bench (capbank) whose project row capbank_binary asks the MSB step to be 1.8 to 2.2 times the LSB step. The tuning entry stays as it was.
      - The faults check of the sign-off run.
-     - fault_msb_gate_array fails capbank_binary at every locked corner (MSB step 0.78 to 1.30 times the LSB's, against 1.8 to 2.2). With the amplitude loop, codes 2 and 3 now run under the fault at ss_cold and ss_hot, so the tuning entry gives a value at every corner and is caught by coverage_low (2.444 GHz at ff_hot); it left the pending list
+     - fault_msb_gate_array fails capbank_binary at every locked corner (MSB step 0.78 to 1.30 times the LSB's, against 1.8 to 2.2). The tuning entry fails coverage_low at ff_hot (2.435 GHz), but at ss_hot codes 2 and 3 do not oscillate under it in the 100 ns tuning runs, so that corner gives no value and the entry stays in the pending list
    * - RR7
      - The datasheet gives no supply pushing or temperature drift, which are the reason for an LC oscillator over the ring.
      - minor
@@ -416,7 +416,7 @@ unless a row says otherwise.
      - serious
      - Duplicate runs removed (RR5), tank_amplitude and power_corners read the settle_time runs, supply_ramp_settle records only the last 202 ns and uses a 10 ps step, bandsel_bench runs two cases at a time.
      - Bench table of the README from the CI run.
-     - not met: the clean-clone CI run took 231 CPU minutes against 150, since each macro run with the amplitude loop takes about 80 s on one thread (listed as ci_cpu_budget)
+     - met after one miss: with the amplitude loop a clean-clone CI run took 231 CPU minutes; with the macro benches at 10 ps steps and the KLU solver it took 148 CPU minutes against 150 (README, section 5)
    * - BR3
      - A start-up path timed from the supply's slope cannot serve every rise time: an RC that fires at the end of a 500 ns ramp holds the bias off for about 200 ns after a 20 ns ramp.
      - serious
@@ -469,7 +469,7 @@ sign-off run of the macro unless a row names another run.
      - blocker
      - Detector gates in strong inversion (0.42/1 and 1.68/1 for 2/0.5 and 8/0.5), which lowers the loop's gain at the same tail current; failure note "Amplitude loop cycling at a fast, high-capacitance crossing".
      - long_run at ff_cold_caphigh and tt, code 0, vctrl high (`signoff sim`, outside CI); project row amp_loop_stability.
-     - peak of tank I within 0.1% from 300 ns to 1 us at both, final 0.393 V and 7.46 mW at ff_cold_caphigh; phase margin 71.7 to 74.2 degrees at the four corners
+     - peak of tank I within 0.1% from 300 ns to 1 us at both, final 0.393 V and 7.46 mW at ff_cold_caphigh; phase margin 71.5 to 73.8 degrees at the four corners
    * - AR3
      - Each detector gate was driven through 50 fF against about 10 fF of gate, so 10 fF of wiring on a gate raised the regulated amplitude by about 19%; the drawn core would set the target by its wiring.
      - serious
@@ -493,7 +493,7 @@ sign-off run of the macro unless a row names another run.
      - minor
      - Integrator halved to 0.4 pF, so the descent ends by about 100 ns; failure note "Amplitude loop too slow to come down from its full-current start".
      - startup runs of the sign-off run; long_run.
-     - tank amplitude within 1% of its final value by 130 to 160 ns after enable; at tt, code 0, vctrl high it reads 0.402 V at 200 ns and 0.405 V at 1 us
+     - tank amplitude within 1% of its final value by 130 to 160 ns after enable; at tt, code 0, vctrl high it reads 0.401 V at 200 ns (sign-off run, 10 ps steps) and 0.405 V at 1 us (long_run, 5 ps steps)
    * - AR7
      - measure.amp_loop returned a phase margin for a loop that was cycling, since it read the overshoot of whatever it was given.
      - minor

@@ -7,7 +7,9 @@ with the coils, buffers and prescaler as netlists, as in the sign-off run; the b
 benches simulate the schematic cells. Sections 1 to 5 were run on the core with the
 amplitude loop, each with the `signoff sim` command that it names (the make targets'
 commands, or a part of them where a section says so); section 6 is the record of the
-release before the loop and was not run again. Failures are recorded as they came
+release before the loop and was not run again. All of them ran with 5 ps steps, before the
+sign-off's macro benches moved to 10 ps (0.13% lower frequency at tt, code 2), and
+the crossings' startup and the mismatch run read the startup deck of that time. Failures are recorded as they came
 out.
 
 1. Start-up cases of the review (make review)
@@ -141,6 +143,7 @@ at 2.585 instead of 2.435 GHz at ff_hot, and code 3 at 2.384 instead of 2.240 GH
 and 2.470 instead of 2.341 GHz (ff_hot), while codes 0 and 1 stay within 0.1%. The
 model follows the faulty macro, so model_freq still reads 0.047% (tt) and 0.004%
 (ff_hot). At ss_cold and ss_hot codes 2 and 3 do not oscillate under this fault (the
-sign-off's fault run), so the model bench was not run there. With the amplitude loop they do, and the
-sign-off's fault run catches the fault by coverage_low (2.444 GHz at ff_hot); the
-model bench was not run again under the fault.
+sign-off's fault run), so the model bench was not run there. With the amplitude loop and 50 ns tuning
+runs they gave values, but in the 100 ns tuning runs of the sign-off they stop again at
+ss_hot, so the fault stays listed; the model bench was not run again under the
+fault.

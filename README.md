@@ -22,36 +22,36 @@ rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky
 
 ## 1 Results
 
-The table gives each transistor row of signoff/qvco.toml on the schematic and on the drawn core; the model row compares the model with each. The extracted column is from `signoff run signoff/qvco.toml` in the CI run (`bash .ci/run` in a clean clone), which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils, buffers and prescaler as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist. Both columns are of the same circuit, the core with the amplitude loop. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
+The table gives each transistor row of signoff/qvco.toml on the schematic and on the drawn core; the model row compares the model with each. The extracted column is from `signoff run signoff/qvco.toml` in the CI run (`bash .ci/run` in a clean clone), which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils, buffers and prescaler as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist, run before the macro benches moved to 10 ps steps and the tuning bench to 100 ns runs (so its frequencies are read 0.1 to 0.2% higher, and its tuning points during the amplitude loop's descent, up to 1% high); it was not run again. Both columns are of the same circuit, the core with the amplitude loop. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|---|
-| Q lag at the outputs, codes 0, 2, 3 | 85 to 95 deg | 89.95, 89.91, 89.9 | 89.74 (ss_cold) | 89.79, 89.8, 89.8 | 89.58 (ss_cold) | startup |
-| Lowest frequency | 2.4 GHz or less | 2.32 | 2.431 (ff_hot) | 2.213 | 2.311 (ff_hot) | tuning |
-| Highest frequency | 2.6 GHz or more | 3.053 | 2.938 (ss_hot) | 2.763 | 2.669 (ss_hot) | tuning |
+| Q lag at the outputs, codes 0, 2, 3 | 85 to 95 deg | 89.95, 89.91, 89.9 | 89.74 (ss_cold) | 89.8, 89.8, 89.8 | 89.59 (ss_cold) | startup |
+| Lowest frequency | 2.4 GHz or less | 2.32 | 2.431 (ff_hot) | 2.198 | 2.294 (ff_hot) | tuning |
+| Highest frequency | 2.6 GHz or more | 3.053 | 2.938 (ss_hot) | 2.741 | 2.657 (ss_hot) | tuning |
 | Part of 2.4 to 2.6 GHz no code reaches | 0 MHz | 0 | 30.91 (ff_hot) | 0 | 0 (tt) | tuning |
-| Frequency error from 100 ns | 1 % or less | 0.01931, 0.01519, 0.01423 | 0.02875 (ss_cold) | 0.009067, 0.008004, 0.007361 | 0.07818 (ss_cold) | startup |
-| Tank amplitude from 100 ns | 90 % of final or more | 98.14, 98.34, 98.33 | 97.49 (ss_hot) | 99.25, 99.24, 99.26 | 99.24 (tt) | startup |
-| Quadrature error, 30 samples, mean -/+ 3 sigma | within +/- 5 deg at tt | -3.652, 2.745 | -5.662 to 4.119 (ss_cold) | -2.329, 2.041 | tt only | quadrature |
-| Supply power at tt, vctrl = vdd/2 | 9 mW or less | 5.614, 5.879, 6.042 | 6.042 (tt) | 6.018, 6.374, 6.555 | 6.555 (tt) | startup |
-| Supply power at tt, vctrl 0.2 V and vdd - 0.2 V (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 6.063 (tt) | 6.034, 6.05, 6.595, 6.463 | 6.595 (tt) | startup |
+| Frequency error from 100 ns | 1 % or less | 0.01931, 0.01519, 0.01423 | 0.02875 (ss_cold) | 0.009143, 0.008669, 0.007655 | 0.07776 (ss_cold) | startup |
+| Tank amplitude from 100 ns | 90 % of final or more | 98.14, 98.34, 98.33 | 97.49 (ss_hot) | 99.12, 99.15, 99.19 | 99.12 (tt) | startup |
+| Quadrature error, 30 samples, mean -/+ 3 sigma | within +/- 5 deg at tt | -3.652, 2.745 | -5.662 to 4.119 (ss_cold) | -2.325, 2.045 | tt only | quadrature |
+| Supply power at tt, vctrl = vdd/2 | 9 mW or less | 5.614, 5.879, 6.042 | 6.042 (tt) | 6.018, 6.357, 6.556 | 6.556 (tt) | startup |
+| Supply power at tt, vctrl 0.2 V and vdd - 0.2 V (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 6.063 (tt) | 6.034, 6.048, 6.597, 6.463 | 6.597 (tt) | startup |
 | Disabled supply current at ff_hot, vdd and vddd | 2 uA or less | - | 0.5812 (ff_hot) | - | 0.5813 (ff_hot) | disabled |
-| Output swing from 100 ns | 60 % of vdd or more | 86.38, 89.93, 91.11 | 63.11 (ss_cold) | 89.82, 91.99, 92.78 | 74.62 (ss_cold) | startup |
+| Output swing from 100 ns | 60 % of vdd or more | 86.38, 89.93, 91.11 | 63.11 (ss_cold) | 89.72, 91.88, 92.69 | 74.52 (ss_cold) | startup |
 | Buffer self-bias loop phase margin | 45 deg or more | 79.09 | 75.68 (ss_cold) | 79.09 | 75.68 (ss_cold) | buffer_loop |
 | Buffer output stage loop phase margin (project row) | 45 deg or more | 102.4 | 100.9 (ff_hot) | 102.4 | 100.9 (ff_hot) | buffer_loop |
-| Model frequency against the macro, code 2, vctrl = vdd/2 | 2 % or less | 0.2036 | 0.4765 (ss_cold) | 0.4754 | 0.4754 (tt) | model |
-| I/Q amplitude imbalance (stretch) | 5 % or less | 1.061, 1.032, 1.025 | 1.061 (tt) | 1.296, 1.23, 1.206 | 1.296 (tt) | startup |
+| Model frequency against the macro, code 2, vctrl = vdd/2 | 2 % or less | 0.2036 | 0.4765 (ss_cold) | 0.1303 | 0.2553 (ss_cold) | model |
+| I/Q amplitude imbalance (stretch) | 5 % or less | 1.061, 1.032, 1.025 | 1.061 (tt) | 1.27, 1.211, 1.195 | 1.27 (tt) | startup |
 | Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -104.8 | -104.1 (ff_hot) | -107.1 | -105.8 (ff_hot) | noise |
-| Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.95, 90.09, 89.9, 89.95 | 89.75 (ss_cold) | 89.8, 89.9, 89.8, 89.84 | 89.56 (ss_cold) | sequence |
-| Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.93, 90.03, 89.91, 89.95 | 89.78 (ss_cold) | 89.8, 89.88, 89.81, 89.85 | 89.62 (ss_cold) | sequence |
-| Settling time after enable, codes 0 and 3, vctrl 0.2 V and vdd - 0.2 V (project row) | 70 ns or less | 28.96, 5.751, 23.7, 20.45 | 28.96 (tt) | 39.72, 24.89, 29.09, 29.43 | 39.72 (tt) | startup |
-| Settling time after enable, codes 0, 2 and 3, vctrl = vdd/2 (project row) | 70 ns or less | 47.23, 39.39, 35.97 | 52.54 (ss_cold) | 53.86, 44.13, 39.82 | 56.58 (ss_cold) | startup |
-| Tank amplitude, final, codes 0 and 3, both vctrl ends (project row) | 0.35 V or more | 0.3815, 0.3815, 0.3831, 0.3832 | 0.36 (ss_cold) | 0.4013, 0.4017, 0.4021, 0.4024 | 0.3763 (ss_cold) | startup |
-| Supply power at every corner, codes 0 and 3, both vctrl ends (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 7.989 (ff_hot) | 6.034, 6.05, 6.595, 6.463 | 8.581 (ff_hot) | startup |
+| Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.95, 90.09, 89.9, 89.95 | 89.75 (ss_cold) | 89.81, 89.91, 89.8, 89.85 | 89.57 (ss_cold) | sequence |
+| Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.93, 90.03, 89.91, 89.95 | 89.78 (ss_cold) | 89.8, 89.88, 89.81, 89.85 | 89.63 (ss_cold) | sequence |
+| Settling time after enable, codes 0 and 3, vctrl 0.2 V and vdd - 0.2 V (project row) | 70 ns or less | 28.96, 5.751, 23.7, 20.45 | 28.96 (tt) | 39.78, 24.94, 29.13, 29.47 | 39.78 (tt) | startup |
+| Settling time after enable, codes 0, 2 and 3, vctrl = vdd/2 (project row) | 70 ns or less | 47.23, 39.39, 35.97 | 52.54 (ss_cold) | 53.56, 44.19, 39.42 | 57.06 (ss_cold) | startup |
+| Tank amplitude, final, codes 0 and 3, both vctrl ends (project row) | 0.35 V or more | 0.3815, 0.3815, 0.3831, 0.3832 | 0.36 (ss_cold) | 0.401, 0.4013, 0.4018, 0.4022 | 0.376 (ss_cold) | startup |
+| Supply power at every corner, codes 0 and 3, both vctrl ends (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 7.989 (ff_hot) | 6.034, 6.048, 6.597, 6.463 | 8.574 (ff_hot) | startup |
 | Settling after vdd reaches 95%, en tied high, code 3, 20 ns and 500 ns ramps (project row) | 100 ns or less | not run | not run | 48.23, 26.93 | 49.12 (ff_hot) | supply_settle |
-| Amplitude loop phase margin, code 0, vctrl = vdd - 0.2 V (project row) | 45 deg or more | not run | not run | 71.68 | 71.68 (tt) | amp_loop |
-| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 48.85, 46.63 | 49.13 (ff_hot) | bias_settle |
-| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7643, -0.09854 | -0.09854 (tt) | bias_settle |
+| Amplitude loop phase margin, code 0, vctrl = vdd - 0.2 V (project row) | 45 deg or more | not run | not run | 71.52 | 71.52 (tt) | amp_loop |
+| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 48.83, 46.37 | 49.2 (ff_hot) | bias_settle |
+| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7646, -0.09853 | -0.09853 (tt) | bias_settle |
 | Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1998, -0.1998 | -0.124 (ff_hot) | bias_settle |
 | Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 27.93 | 23.83 to 38.19 | 29.07 | 25.1 to 39.47 | coupling |
 | Coupling lag through coil B, inverted, code 2 (project row) | 20 to 45 deg | 27.87 | 23.81 to 38.03 | 29.07 | 25.13 to 39.35 | coupling |
@@ -59,7 +59,7 @@ The table gives each transistor row of signoff/qvco.toml on the schematic and on
 | Fewest input cycles per prescaler output cycle, code 0, vctrl = vdd - 0.2 V (project row) | 16 or more | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 | Most input cycles per prescaler output cycle (project row) | 16 or less | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 
-Every row of the specification is met on the extracted core at every locked corner, and so are the project rows that the amplitude loop and the start on a rising supply brought: the tank amplitude is 0.376 to 0.434 V, the power 8.58 mW at most (ff_hot, code 3) and 6.60 mW at tt, the settling 56.6 ns at worst after enable and 49.1 ns after vdd reaches 95%, and the loop's phase margin 71.7 degrees at least. The bias nodes follow the loop's descent from full current and settle in 49.1 ns against the project's 15 ns budget, which stays in the pending list with its figure. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 31 MHz uncovered at the bottom at ff_hot; it is met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -3.65 to 2.75 degrees at tt, -5.66 to 4.12 at ss_cold, -4.81 to 3.64 at ss_hot and -2.66 to 2.02 at ff_hot, so on the schematic ss_cold misses the 5 degrees that the specification asks at tt (the extracted sign-off run reads -2.33 to 2.04 at tt and does not run the other corners); the phase noise estimate reads -104.1 dBc/Hz at ff_hot on the schematic against the -105 of the stretch row, met on the extracted core. The bias_settle, supply_settle and amp_loop benches read the extracted core's flat node names, so they have no schematic figures, and the capbank row's array bench is the same netlist in both. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 24 cases, the reset test leaves no unknown output, and the routed block has 0.447 ns of setup slack, 0.210 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
+Every row of the specification is met on the extracted core at every locked corner, and so are the project rows that the amplitude loop and the start on a rising supply brought: the tank amplitude is 0.376 to 0.434 V, the power 8.57 mW at most (ff_hot, code 3) and 6.60 mW at tt, the settling 57.1 ns at worst after enable and 49.1 ns after vdd reaches 95%, and the loop's phase margin 71.5 degrees at least. The bias nodes follow the loop's descent from full current and settle in 49.2 ns against the project's 15 ns budget, which stays in the pending list with its figure. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 31 MHz uncovered at the bottom at ff_hot; it is met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -3.65 to 2.75 degrees at tt, -5.66 to 4.12 at ss_cold, -4.81 to 3.64 at ss_hot and -2.66 to 2.02 at ff_hot, so on the schematic ss_cold misses the 5 degrees that the specification asks at tt (the extracted sign-off run reads -2.32 to 2.05 at tt and does not run the other corners); the phase noise estimate reads -104.1 dBc/Hz at ff_hot on the schematic against the -105 of the stretch row, met on the extracted core. The bias_settle, supply_settle and amp_loop benches read the extracted core's flat node names, so they have no schematic figures, and the capbank row's array bench is the same netlist in both. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 24 cases, the reset test leaves no unknown output, and the routed block has 0.447 ns of setup slack, 0.210 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
@@ -106,14 +106,14 @@ The search forces the cores and the prescaler on with the MSB's trial code on th
 
 ## 3 Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the project's bias-settling budget, which the amplitude loop's descent from full current misses; qcore ends in SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the project's bias-settling budget, which the amplitude loop's descent from full current misses, and on the MSB gate fault's tuning entry, which gives no value at ss_hot; qcore ends in SIGNOFF PASS.
 
 ## 4 Use
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells into build/ |
-| `make sim` | the main job: builds the netlists, the drawn core's layout and extraction and the model, then runs the start-up bench at tt (codes 0, 2 and 3, and codes 0 and 3 at both ends of the control range) and prints its figures |
+| `make sim` | the main job: builds the netlists, the drawn core's layout and extraction and the model, then runs the start-up bench at tt, code 2, vctrl = vdd/2 and prints its figures (`make test` runs every other code, end and corner) |
 | `make test` | pytest, then `signoff run` on every configuration (the CI command) |
 | `make model` | compiles the Verilog-A model into build/qvco.osdi with OpenVAF |
 | `make bandsel` | the band-select testbench, reset test and OpenROAD flow, through signoff |
@@ -132,27 +132,27 @@ The tools are xschem, ngspice, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts (s
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME, nothing else running). The whole CI run took 44 minutes 21 seconds of wall time and 231 CPU minutes (user and system time of `/usr/bin/time`): `make sim` about 3 minutes (netlists, layout, extraction, model and seven startup runs at tt), pytest 80 s, `signoff run signoff/qcore.toml` about 1.7 minutes, and `signoff run signoff/qvco.toml` 1506 s for its rows and 910 s for its five planted faults, which run one at a time. This is over the project's budget of 150 CPU minutes, and on a 2-core machine the run would come close to CI's 120-minute limit; it stays in the pending list (ci_cpu_budget). Each 200 ns run of the macro now takes about 80 s on one thread alone, 29% more than the same run on the core before the amplitude loop (62 s, both timed alone at tt, code 2); the earlier record of 40 s a run and 112 CPU minutes was not reproduced. A maximum step of 10 ps instead of 5 ps cut one startup run to 53% of its time, but moved the final frequency by -0.13% and the output swing by -0.1 points at tt, code 2, and was not adopted.
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME, nothing else running), made before `make sim` was cut from seven startup runs at tt to one. The whole run took 45 minutes 11 seconds of wall time and 148 CPU minutes (user and system time of `/usr/bin/time`), against the project's budget of 150: pytest 74 s, `signoff run signoff/qcore.toml` about 1.5 minutes, and `signoff run signoff/qvco.toml` 831 s for its rows and 1675 s for its five planted faults, which run one at a time, so on a 2-core machine the run should take about 90 minutes. The macro benches run with 10 ps steps and the KLU solver (benches/startup_run.inc gives the accuracy: 0.13% lower frequency than 5 ps steps at tt, code 2); with 5 ps steps and the Sparse solver the same CI took 231 CPU minutes, each 200 ns macro run about 80 s on one thread alone, 29% more than before the amplitude loop.
 
 | Bench | Runs | Mean wall time (s) | Longest (s) |
 |---|---|---|---|
-| startup | 28 | 72.2 | 94.3 |
-| tuning | 4 | 215.5 | 224.1 |
-| quadrature | 30 | 79.0 | 140.3 |
-| sequence | 16 | 110.9 | 178.7 |
-| bias_settle | 8 | 93.2 | 96.5 |
-| supply_settle | 8 | 64.4 | 98.1 |
-| amp_loop | 4 | 139.6 | 145.3 |
-| disabled | 1 | 1.7 | 1.7 |
-| noise | 4 | 55.9 | 60.1 |
-| buffer_loop | 4 | 0.8 | 0.9 |
-| coupling | 4 | 0.9 | 1.0 |
-| capbank | 4 | 0.9 | 0.9 |
-| prescaler | 4 | 65.4 | 68.8 |
-| model | 4 | 454.7 | 466.4 |
-| bandsel_bench | 1 | 264.8 | 264.8 |
+| startup | 28 | 30.6 | 35.2 |
+| tuning | 4 | 190.5 | 210.3 |
+| quadrature | 30 | 35.8 | 64.5 |
+| sequence | 16 | 46.0 | 80.2 |
+| bias_settle | 8 | 32.4 | 37.1 |
+| supply_settle | 8 | 51.7 | 74.6 |
+| amp_loop | 4 | 63.3 | 69.6 |
+| disabled | 1 | 1.8 | 1.8 |
+| noise | 4 | 51.3 | 55.0 |
+| buffer_loop | 4 | 0.6 | 0.6 |
+| coupling | 4 | 0.8 | 0.9 |
+| capbank | 4 | 0.8 | 0.9 |
+| prescaler | 4 | 56.2 | 58.1 |
+| model | 4 | 270.1 | 276.0 |
+| bandsel_bench | 1 | 221.9 | 221.9 |
 | bandsel_reset | 1 | 0.3 | 0.3 |
-| bandsel_flow | 1 | 307.1 | 307.1 |
+| bandsel_flow | 1 | 258.1 | 258.1 |
 
 ## 6 Layout of the repository
 
