@@ -1,33 +1,187 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# bench_times.py    Wall time of each bench run of the last sign-off
+# bench_times.py    Wall time of each bench run and fault of the last sign-off
 # ==============================================================================
-# A run's time is taken from its deck's write to the newest file in its folder.
+# A command's time runs from the birth of its log, which signoff creates as the
+# command starts, to the log's last write. signoff writes a deck before a core
+# is free and starts a post only when one is, so neither the deck nor the newest
+# file of a run folder bounds the run.
 
 import os
+import subprocess
 import sys
 
-
-def run_seconds(folder):
-    files = [os.path.join(folder, name) for name in os.listdir(folder)]
-    start = min(os.path.getmtime(path) for path in files if path.endswith((".sp", ".cmd")))
-    end = max(os.path.getmtime(path) for path in files)
-    return end - start
+CHUNK = 500
 
 
-def main(root="build/signoff/qvco/spec"):
-    if not os.path.isdir(root):
-        print(f"bench_times: no runs under {root}", file=sys.stderr)
+class TimesError(Exception):
+    pass
+
+
+# ==============================================================================
+# File times
+# ==============================================================================
+
+def file_stamps(paths):
+    """{path: (birth, last write)} in seconds, from GNU stat."""
+    stamps = {}
+    for start in range(0, len(paths), CHUNK):
+        chunk = paths[start:start + CHUNK]
+        result = subprocess.run(["stat", "--format=%.9W %.9Y %n", "--"] + chunk,
+                                capture_output=True, text=True)
+        if result.returncode != 0:
+            raise TimesError(f"stat failed: {result.stderr.strip()}")
+        stamps.update(parse_stamps(result.stdout))
+    missing = [path for path in paths if path not in stamps]
+    if missing:
+        raise TimesError(f"stat gave no times for {missing[0]}")
+    return stamps
+
+
+def parse_stamps(text):
+    stamps = {}
+    for line in text.splitlines():
+        fields = line.split(" ", 2)
+        if len(fields) != 3:
+            raise TimesError(f"unparsed stat line {line!r}")
+        try:
+            birth, modified = float(fields[0]), float(fields[1])
+        except ValueError:
+            raise TimesError(f"unparsed stat line {line!r}") from None
+        if birth <= 0:
+            raise TimesError(f"{fields[2]}: the file system gives no birth time")
+        stamps[fields[2]] = (birth, modified)
+    return stamps
+
+
+# ==============================================================================
+# Commands of a folder
+# ==============================================================================
+
+def command_logs(folder):
+    """Logs of the commands that signoff ran in folder, each beside its .cmd."""
+    names = set(os.listdir(folder))
+    commands = sorted(name[:-len(".cmd")] for name in names if name.endswith(".log.cmd"))
+    if not commands:
+        raise TimesError(f"{folder}: no command ran here")
+    unstarted = [name for name in commands if name not in names]
+    if unstarted:
+        raise TimesError(f"{folder}: {', '.join(unstarted)} never started")
+    return [os.path.join(folder, name) for name in commands]
+
+
+def span(logs, stamps):
+    """Summed time of the logs, with the first birth and the last write."""
+    busy, first, last = 0.0, None, None
+    for path in logs:
+        birth, modified = stamps[path]
+        if modified < birth:
+            raise TimesError(f"{path}: last written before it was created")
+        busy += modified - birth
+        first = birth if first is None else min(first, birth)
+        last = modified if last is None else max(last, modified)
+    return busy, first, last
+
+
+def subfolders(folder):
+    return [os.path.join(folder, name) for name in sorted(os.listdir(folder))
+            if os.path.isdir(os.path.join(folder, name))]
+
+
+def spec_runs(spec):
+    """{bench: [log lists of its runs]} of a spec folder."""
+    benches = {}
+    for bench in subfolders(spec):
+        runs = [command_logs(run) for run in subfolders(bench)]
+        if not runs:
+            raise TimesError(f"{bench}: no runs")
+        benches[os.path.basename(bench)] = runs
+    if not benches:
+        raise TimesError(f"{spec}: no bench ran")
+    return benches
+
+
+# ==============================================================================
+# Tables
+# ==============================================================================
+
+def bench_rows(benches, stamps):
+    """(bench, runs, mean s, longest s, total s) of each bench."""
+    rows = []
+    for bench, runs in benches.items():
+        times = [span(logs, stamps)[0] for logs in runs]
+        rows.append((bench, len(times), sum(times) / len(times), max(times), sum(times)))
+    return rows
+
+
+def fault_rows(faults, stamps):
+    """(fault, wall s, {bench: (runs, total s)}) of each fault, from its own
+    commands and the runs of its spec rerun."""
+    rows = []
+    for name, (logs, benches) in faults.items():
+        _, first, last = span(logs, stamps)
+        reruns = {bench: (len(runs), sum(span(run, stamps)[0] for run in runs))
+                  for bench, runs in benches.items()}
+        rows.append((name, last - first, reruns))
+    return rows
+
+
+def collect(root):
+    """Logs of the spec runs and of each fault under a sign-off folder, which
+    must hold at least one of the two."""
+    spec = os.path.join(root, "spec")
+    folder = os.path.join(root, "faults")
+    if not os.path.isdir(spec) and not os.path.isdir(folder):
+        raise TimesError(f"no spec runs or faults under {root}")
+    benches = spec_runs(spec) if os.path.isdir(spec) else {}
+    faults = {}
+    if os.path.isdir(folder):
+        for fault in subfolders(folder):
+            rerun = os.path.join(fault, "run", "spec")
+            faults[os.path.basename(fault)] = (command_logs(fault),
+                                               spec_runs(rerun) if os.path.isdir(rerun) else {})
+        if not faults:
+            raise TimesError(f"{folder}: no fault ran")
+    return benches, faults
+
+
+def every_log(benches, faults):
+    paths = [path for runs in benches.values() for logs in runs for path in logs]
+    for logs, reruns in faults.values():
+        paths += logs
+        paths += [path for runs in reruns.values() for run in runs for path in run]
+    return paths
+
+
+def report(root, stamper=file_stamps):
+    benches, faults = collect(root)
+    stamps = stamper(every_log(benches, faults))
+    lines = []
+    if benches:
+        lines.append(f"{'bench':<16}{'runs':>6}{'mean s':>10}{'max s':>10}{'total s':>10}")
+        for bench, count, mean, longest, total in bench_rows(benches, stamps):
+            lines.append(f"{bench:<16}{count:>6}{mean:>10.1f}{longest:>10.1f}{total:>10.1f}")
+    else:
+        lines.append("no spec runs")
+    lines.append("")
+    if not faults:
+        lines.append("no planted faults ran")
+        return lines
+    lines.append(f"{'fault':<26}{'wall s':>10}  reruns")
+    for name, wall, reruns in fault_rows(faults, stamps):
+        reran = ", ".join(f"{bench} {count} runs {total:.1f} s"
+                          for bench, (count, total) in reruns.items()) or "none"
+        lines.append(f"{name:<26}{wall:>10.1f}  {reran}")
+    return lines
+
+
+def main(root="build/signoff/qvco"):
+    try:
+        lines = report(root)
+    except (TimesError, OSError) as error:
+        print(f"bench_times: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':<14}{'runs':>6}{'mean s':>10}{'max s':>10}")
-    for bench in sorted(os.listdir(root)):
-        path = os.path.join(root, bench)
-        if not os.path.isdir(path):
-            continue
-        times = [run_seconds(os.path.join(path, run)) for run in sorted(os.listdir(path))
-                 if os.path.isdir(os.path.join(path, run)) and os.listdir(os.path.join(path, run))]
-        if times:
-            print(f"{bench:<14}{len(times):>6}{sum(times) / len(times):>10.1f}{max(times):>10.1f}")
+    print("\n".join(lines))
     return 0
 
 
