@@ -178,10 +178,14 @@ bandsel: deps
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# signoff runs the planted faults one at a time unless -j is given; with -j
+# they run side by side, each fault's rerun of its row on one core.
+SIGNOFF_JOBS ?= $(shell nproc)
+
 signoff: netlists deps
 	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	$(PYTHON) scripts/bench_times.py || status=1; \
 	exit $$status
