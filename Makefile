@@ -181,11 +181,23 @@ pytest: deps
 # signoff runs the planted faults one at a time unless -j is given; with -j
 # they run side by side, each fault's rerun of its row on one core.
 SIGNOFF_JOBS ?= $(shell nproc)
+SIGNOFF_MAIN := signoff/qvco.toml
+SIGNOFF_SIDE := $(filter-out $(LIMITS) $(SIGNOFF_MAIN),$(CONFIGS))
 
+# The short configurations run beside the macro's, each into its own log,
+# which is printed once the macro's run has ended.
 signoff: netlists deps
-	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	@mkdir -p build/signoff; status=0; pids=""; \
+	for config in $(SIGNOFF_SIDE); do \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	echo "== signoff run $(SIGNOFF_MAIN)"; \
+	signoff run -j $(SIGNOFF_JOBS) $(SIGNOFF_MAIN) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_SIDE); do \
 	    echo "== signoff run $$config"; \
-	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
+	    cat build/signoff/$$(basename $$config .toml).log; \
 	done; \
 	$(PYTHON) scripts/bench_times.py || status=1; \
 	exit $$status
