@@ -25,7 +25,11 @@ FINAL = (180 * NS, 200 * NS)
 # ------------------------------------------------------------------------------
 # Settling bounds, as the rows read them
 # ------------------------------------------------------------------------------
+# The amplitude is bounded both ways, so an overshoot after enable counts as
+# unsettled. amp_pct keeps the settle_amp row's one-sided reading, and
+# AMPLITUDE_SHARE, its 90%, is still read by measure.code_step.
 FREQUENCY_ERROR = 0.01
+AMPLITUDE_ERROR = 0.1
 AMPLITUDE_SHARE = 0.9
 
 
@@ -46,18 +50,25 @@ def settled_from(times, good, what):
     return float(times[bad[-1] + 1])
 
 
+def frequency_within(frequency, final):
+    return np.abs(frequency - final) <= FREQUENCY_ERROR * final
+
+
+def amplitude_within(amplitudes, final):
+    return np.abs(amplitudes - final) <= AMPLITUDE_ERROR * final
+
+
 def settle_time(time, tanks, crossings, final):
     """Time from which tank I's frequency and both tanks' cycle amplitudes stay within bounds."""
     start, _, frequency = signal.frequency_track(crossings[0])
-    latest = settled_from(start, np.abs(frequency - final) <= FREQUENCY_ERROR * final,
-                          "tank I frequency")
+    latest = settled_from(start, frequency_within(frequency, final), "tank I frequency")
     for name, record, edges in zip(("I", "Q"), tanks, crossings):
         centres, amplitudes = signal.cycle_amplitudes(time, record, edges)
         last = (centres >= FINAL[0]) & (centres <= FINAL[1])
         if not last.any():
             raise MeasureError(f"no whole tank {name} cycle in the final window")
         final_amplitude = float(amplitudes[last].mean())
-        good = amplitudes >= AMPLITUDE_SHARE * final_amplitude
+        good = amplitude_within(amplitudes, final_amplitude)
         latest = max(latest, settled_from(centres, good, f"tank {name} amplitude"))
     return latest
 

@@ -165,6 +165,43 @@ def test_settle_takes_later_tank(tmp_path, at_i, at_q):
     assert figures["settle_ns"] == pytest.approx(max(at_i, at_q), abs=0.8)
 
 
+# Amplitude overshoot and undershoot: the bound is 10% of final both ways
+def overshoot(peak, at, tau):
+    """0.8 V final amplitude that ramps to peak times final by at, then decays to final with tau."""
+    ramp = lambda t: 0.8 * np.clip(peak * t / at, 0.02, peak)
+    decay = lambda t: 0.8 * (1 + (peak - 1) * np.exp(-(t - at) / tau))
+    return lambda t: np.where(t < at, ramp(t), decay(t))
+
+
+@pytest.mark.parametrize("tank", ["i", "q"])
+def test_settle_of_overshoot_at_upper_bound(tmp_path, tank):
+    # 2x final at 10 ns, 15 ns decay: 1.1x at 10 + 15 ln 10 = 44.5 ns, where a
+    # one-sided bound would read the 90% crossing at 4.5 ns
+    shape = overshoot(2.0, 10 * NS, 15 * NS)
+    options = {"amp_i": shape, "amp_q": 0.8} if tank == "i" else {"amp_i": 0.8, "amp_q": shape}
+    figures = figures_of(tmp_path, **options)
+    assert figures["settle_ns"] == pytest.approx(10 + 15 * np.log(10), abs=0.8)
+    assert figures["amp_pct"] == pytest.approx(100.0, abs=0.2)
+
+
+@pytest.mark.parametrize("tank", ["i", "q"])
+def test_settle_of_undershoot_at_lower_bound(tmp_path, tank):
+    # final by 5 ns, a dip to half at 20 ns, recovery with 12 ns: 0.9x at
+    # 20 + 12 ln 5 = 39.3 ns
+    dip = lambda t: 0.8 * np.where(t < 5 * NS, np.clip(t / (5 * NS), 0.02, 1.0),
+                                   np.where(t < 20 * NS, 1.0, 1 - 0.5 * np.exp(-(t - 20 * NS) / (12 * NS))))
+    options = {"amp_i": dip, "amp_q": 0.8} if tank == "i" else {"amp_i": 0.8, "amp_q": dip}
+    assert figures_of(tmp_path, **options)["settle_ns"] == pytest.approx(20 + 12 * np.log(5), abs=0.8)
+
+
+@pytest.mark.parametrize("peak", [1.6, 0.4])
+def test_mirrored_excess_settles_at_same_time(tmp_path, peak):
+    # 60% above or below final at 10 ns, decaying with 10 ns: 10% at 10 + 10 ln 6 = 27.9 ns
+    shape = overshoot(peak, 10 * NS, 10 * NS)
+    figures = figures_of(tmp_path, amp_i=shape, amp_q=shape)
+    assert figures["settle_ns"] == pytest.approx(10 + 10 * np.log(6), abs=0.8)
+
+
 # A later enable edge: the same ramp 100 ns into a 300 ns record settles 45 ns after it
 @pytest.mark.parametrize("edge", [100, 60])
 def test_settle_after_later_enable_edge(tmp_path, edge):

@@ -68,6 +68,17 @@ def test_later_tank_sets_settling(tmp_path, start, start_q, expected):
     assert figures["settle_ns"] == pytest.approx(expected, abs=0.5)
 
 
+def test_overshoot_after_supply_point_counts(tmp_path):
+    # twice the final amplitude at 80 ns, decaying with 10 ns: within 10% at
+    # 80 + 10 ln 10 ns, 43.0 ns after the supply point at 60 ns
+    shape = lambda t: np.where(t < 80 * NS, 1e-4, 0.8 * (1 + np.exp(-(t - 80 * NS) / (10 * NS))))
+    table = startup_record(amp_i=shape, amp_q=shape, stop=300 * NS, step=5e-12)
+    table["v(vsupply)"] = np.minimum(VDD, 0.95 * VDD * table["time"] / (60 * NS))
+    path = write_table(tmp_path / "startup.dat", table, COLUMNS)
+    figures = supply_settle.supply_settle_figures(read_table(str(path)), VDD)
+    assert figures["settle_ns"] == pytest.approx(20 + 10 * np.log(10), abs=0.5)
+
+
 # ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
