@@ -147,15 +147,17 @@ schematic: netlists deps
 	signoff sim signoff/qvco.toml $(SCHEMATIC_BENCHES) --corner tt,ss_cold,ss_hot,ff_hot \
 	    --schematic -j 3 --out build/signoff/schematic
 
-# start-up on a supply ramp, after short en-low pulses and over 1 us, at the
-# slowest corner and at tt; power-up on a 10 us supply ramp with en tied high
+# start-up on a supply ramp and over 1 us, at the slowest corner and at tt;
+# power-up on a 10 us supply ramp with en tied high; re-enable after en-low
+# gaps of 1 ns to 10 us at the four corners
 review: netlists deps
 	signoff sim benches/review.toml supply_ramp long_run --corner tt,ss_hot \
 	    --at code=0,3 --at vend=0 -j 3 --out build/signoff/review/long
 	signoff sim benches/review.toml supply_ramp_long --corner tt,ss_cold,ss_hot \
 	    --at code=3 --at ramp=10u -j 2 --out build/signoff/review/ramp
-	signoff sim benches/review.toml en_pulse --corner tt,ss_hot \
-	    --at code=3 --at vend=0 --at off_ns=1,5,20 -j 3 --out build/signoff/review/pulse
+	signoff sim benches/review.toml en_pulse --corner tt,ss_cold,ss_hot,ff_hot \
+	    --at code=0,3 --at vend=0 --at off_ns=1,5,20,100,300,1000,3000,10000 -j 2 \
+	    --out build/signoff/review/pulse
 
 # array code stepped from 1 to 2 while running, at the four corners
 .PHONY: code-step

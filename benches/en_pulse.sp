@@ -1,12 +1,11 @@
-rumba-quad short disable pulse while running
+rumba-quad re-enable after en low for off_ns
 * ==============================================================================
-* en_pulse.sp    en low for off_ns, ending at 150 ns
+* en_pulse.sp    en high 400 ns, low for off_ns, high again 200 ns
 * ==============================================================================
-* A short low pulse on en discharges the bias line and the enable kick only
-* partly, while the tanks still ring. The macro must come back settled as
-* from a cold enable. en rises at 0, falls at 150 ns - off_ns and rises again
-* at 150 ns, which measure.startup is given as the enable edge. Both rising
-* edges get the start-up bench's 100 uV seed.
+* The macro runs for 400 ns, en falls for off_ns and rises again, and the
+* macro must come back settled as from a cold enable. Both rising edges get
+* the start-up bench's 100 uV seed. measure.startup is given the second
+* rising edge, at 400 ns + off_ns, as the enable edge.
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -17,9 +16,13 @@ rumba-quad short disable pulse while running
 .param vctrl_set = {0.2+vend*(vdd-0.4)}
 .param seed_q    = 0.14f
 .param seed_w    = 100p
-.param back      = 150n
-.param off       = {off_ns}
-.param fall      = {back - off*1n}
+.param fall      = 400n
+.param back      = {fall + off_ns*1n}
+
+* Only the 100 ns before the second edge and the 200 ns after it are written,
+* which keeps a 10 us gap from filling memory.
+.csparam t_start = {back - 100n}
+.csparam t_stop  = {back + 200n}
 
 .include benches/qvco_fixture.inc
 
@@ -35,8 +38,10 @@ iseed2    xdut.in xdut.ip pulse(0 {seed_q/seed_w} {back+50p} 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
+* 10 ps steps with KLU, as in startup_run.inc
+.options klu
 .control
-tran 5p 360n 0 5p
+tran 10p $&t_stop $&t_start 10p
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale
 set wr_vecnames
