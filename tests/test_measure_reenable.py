@@ -31,9 +31,8 @@ def gated(shapes):
 
 
 def burst_record(shapes_i, shapes_q=None, frequency=2.5e9, stop=1340 * NS, power=6e-3):
-    table = startup_record(frequency=frequency, amp_i=gated(shapes_i), amp_q=gated(shapes_q or shapes_i),
-                           power=power, stop=stop, step=10e-12)
-    return table
+    return startup_record(frequency=frequency, amp_i=gated(shapes_i), amp_q=gated(shapes_q or shapes_i),
+                          power=power, stop=stop, step=10e-12)
 
 
 def default_shapes(first=45, gap300=30, short=30, after_burst=60):
