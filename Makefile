@@ -156,7 +156,7 @@ review: netlists deps
 	signoff sim benches/review.toml supply_ramp_long --corner tt,ss_cold,ss_hot \
 	    --at code=3 --at ramp=10u -j 2 --out build/signoff/review/ramp
 	signoff sim benches/review.toml en_pulse --corner tt,ss_cold,ss_hot,ff_hot \
-	    --at code=0,3 --at vend=0 --at off_ns=1,5,20,100,300,1000,3000,10000 -j 2 \
+	    --at code=0,3 --at vend=0.5 --at off_ns=1,5,20,100,300,1000,3000,10000 -j 2 \
 	    --out build/signoff/review/pulse
 
 # array code stepped from 1 to 2 while running, at the four corners

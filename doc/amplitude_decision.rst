@@ -274,3 +274,132 @@ extracted core, so the figures of section 1 are the drawn loop's. Options 1 to 9
 the tables of section 2 came from scratch runs on the schematic or on an extracted
 core with the loop's netlist added, before the loop was drawn; options 10 to 12 are
 the drawn loop.
+
+6. Re-enable
+------------
+
+The loop as drawn does not settle every enable within 100 ns. The reenable bench
+(benches/reenable.sp) runs one burst pattern a corner and code, en high 400 ns, low
+300, high 200, low 100, high 40, low 100 and high 200 ns, and gives the time after each
+rising edge from which tank I's frequency stays within 1% and both tanks' amplitude
+within 10% of the values at 380 to 400 ns. The table below is the drawn core's, from
+`signoff sim signoff/qvco.toml reenable` on the extracted core, vctrl = vdd/2; the
+amplitude 100 ns after each edge is given as a share of final.
+
+=========  ====  =========  ===========  ===========  =====================
+Corner     Code  First (ns)  After 300 ns  After the    Amplitude at 100 ns
+                             off (ns)      40 ns burst  (%, the three edges)
+                                           (ns)
+=========  ====  =========  ===========  ===========  =====================
+tt         0     81.2       133.8        144.0        102.0, 78.8, 68.0
+tt         3     83.2       130.0        139.7        102.8, 81.9, 73.2
+ss_cold    0     105.8      158.5        158.0        112.8, 73.8, 69.4
+ss_cold    3     106.5      160.9        165.2        112.2, 79.0, 73.3
+ss_hot     0     99.6       131.9        156.6        109.7, 86.6, 77.0
+ss_hot     3     68.5       109.7        159.3        99.7, 89.6, 80.8
+ff_hot     0     94.4       58.4         109.0        107.0, 94.8, 88.4
+ff_hot     3     90.0       51.1         112.5        105.5, 94.1, 86.6
+=========  ====  =========  ===========  ===========  =====================
+
+Four causes were found in these runs and in the candidates below. While en is low,
+Mh pulls vc towards vdd, and the target divider, whose return opens, floats up to vdd
+and takes about 100 ns to rebuild after the edge, during which the detector reads a
+false amplitude error. The enable kick fires at every edge and drives the tanks to
+2.2 to 3.0 times the target. And the tanks' fall from their disabled common mode at
+the edge excites them to 1.5 to 2.3 times the target whatever the bias, so the
+detector must be blanked until that has decayed (about 20 to 30 ns). The loop then
+pulls vc below its operating point, the amplitude dips to as little as 51% of final and
+recovers with the loop's time constant of about 70 ns.
+
+The candidates were built as edits of the extracted core's netlist (devices added to
+a scratch copy, not drawn) and run on the reenable deck with ngspice, one run a
+corner and code, read by measure.reenable. Each row gives the worst of the runs made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 44 52
+
+   * - No.
+     - Change from option 12
+     - Result
+   * - 13
+     - vc behind a transmission gate that closes after the blanking, Mh removed and a
+       0.42/4 PMOS leaker to vdd in its place; vbias split from the reference by a
+       transmission gate, Cd on the cores' side; kick from the starter alone (Rk to
+       vdd); blanking L = 10; tail twice (Mpb 2/0.2)
+     - tt and ss_cold, codes 0 and 3: re-enables 97 to 125 ns, first start 106 to
+       137 ns; failure note "Held bias line moved by the tanks at a re-enable"
+   * - 14 to 16
+     - vc held as in 13, kick from the starter alone, tail twice, vbias not held;
+       blanking L = 10, 90 and 45
+     - tt code 3 and ss_cold code 0: re-enables 117 to 136 ns, first start 117 to
+       162 ns; failure note "Re-enable without the enable kick starts late"
+   * - 17
+     - vbias held as in 13 with the tail mirror's gate on the reference side; the
+       divider isolated at both ends (a PMOS above Rt1 and Men below); vc not
+       switched, Mh replaced by the leaker; kick from the starter alone; tail twice;
+       blanking L = 90
+     - re-enables 57 to 63 ns (tt, code 3), 76 to 92 ns (ss_cold, code 0) and 23 to
+       56 ns (ff_hot, code 0); first start 60 ns (tt) and 89 ns (ff_hot), and at
+       ss_cold no oscillation until 272 ns; failure note "Held loop states undefined
+       at power-up"
+   * - 18
+     - 17 with blanking L = 45
+     - re-enables 50 to 51 ns (tt), 64 to 75 ns (ss_cold) and 21 to 54 ns (ff_hot);
+       first start 59 ns (tt), 92 ns (ff_hot) and 272 ns (ss_cold)
+   * - 19
+     - 18 with Mx's source on vss and a switch between its drain and the reference,
+       so Mx's channel stays formed while en is low
+     - re-enables 50 to 51 ns (tt, code 3), 64 to 98 ns (ss_cold, codes 0 and 3),
+       52 to 80 ns (ss_hot, code 3) and 23 to 62 ns (ff_hot, codes 0 and 3); first
+       start 32 ns (tt), 86 ns (ff_hot), 152 ns (ss_hot) and 246 to 317 ns (ss_cold)
+   * - 20
+     - 19 with the divider not isolated
+     - re-enables 99 to 132 ns, first start 90 to 114 ns (tt code 3, ss_cold code 0)
+   * - 21
+     - 19 with blanking L = 90
+     - re-enables 57 to 91 ns, first start 40 ns (tt code 3) and 249 ns (ss_cold
+       code 0)
+   * - 22
+     - tail twice and blanking L = 10 only
+     - first start, read both ways, 48 to 66 ns at tt, ss_cold and ff_hot, 138 to
+       154 ns at ss_hot; the kick then stops the oscillation at a re-enable (2.2% of
+       final 100 ns after the 300 ns gap at ss_cold, code 0); failure note "Faster
+       descent alone lets the kick stop the oscillation"
+   * - 23
+     - 19 with 2/0.15 leakers from vdd to vc and vbias
+     - code 0 at the four corners: re-enables 24 to 86 ns, first start 105 ns (tt),
+       144 ns (ff_hot), 250 ns (ss_cold) and 275 ns (ss_hot)
+
+At ss_cold and ff_hot, code 0, options 17, 18, 19, 22 and 23 read as follows (the
+three judged edges of the reenable deck, ns).
+
+=====  ===============  ===============
+No.    ss_cold          ff_hot
+=====  ===============  ===============
+12     105.8, 158.5,    94.4, 58.4,
+       158.0            109.0
+17     272.0, 75.6,     89.3, 56.3,
+       92.2             23.2
+18     271.9, 63.9,     91.6, 54.3,
+       74.9             21.0
+19     245.8, 63.9,     85.8, 61.5,
+       74.1             24.0
+22     48.5, 171.3,     55.0, 120.2,
+       no settling      136.7
+23     249.8, 63.9,     143.8, 61.6,
+       74.1             24.0
+=====  ===============  ===============
+
+No candidate is built into qcore yet. Holding the bias line, isolating the divider at
+both ends and feeding the kick from the starter alone (options 19, 21 and 23) settle
+every re-enable that was run within 98 ns, with the loop's amplitude and power as
+before, but their held nodes have no defined state at the first enable after power-up,
+so the first start fails at the slow corners. A faster descent (option 22) settles the
+full-current start within 70 ns at three corners but needs the kick kept off the
+re-enables. The open points are a defined state of the held nodes for the first
+enable, a detector that does not depend on the divider's rebuild, and the first start
+at ss_hot. The hold bench (benches/amp_hold.sp, amploop and pbias alone with the tanks
+stood in for by sources whose amplitude follows the core current) reads vc's drift
+over 10 us with en low; with Mh in place it is 859 mV at ff_hot and 441 mV at ss_cold.
+A digital amplitude code was not tried.

@@ -231,20 +231,58 @@ KLayout and Magic and LVS (`signoff run signoff/qcore.toml`).
 6.1 Enable
 ~~~~~~~~~~
 
-From the rising edge of en the oscillation settles within 57.1 ns at the worst
-corner, code and control voltage of the sign-off run (settle_time_mid row, ss_cold,
-code 0, vctrl = vdd/2; 39.8 ns at the ends of the control range), against the 100 ns
-of the specification. The bias follows the amplitude loop's descent from full current
-and settles within 49.2 ns, which misses the project's 15 ns budget for the bias
-nodes (section 9) without delaying the oscillation past the figure above. A
-re-enable after 5 to 20 ns with en low settles later than a first start, 60 to
-83 ns at tt and ss_hot, code 3 (make review, section 9). With en low the outputs are
-parked low and the macro draws 0.58 uA from vdd and vddd together at ff_hot.
+From the rising edge of en the frequency is within 0.08% of its final value and the
+tank amplitude at 99.1% of final or more 100 ns later at every locked corner and code
+(settle_freq and settle_amp rows, the specification's reading). The amplitude loop
+starts a first enable at full current, so the amplitude overshoots 1.6 to 2.8 times
+its final value, and it is within 10% of final both ways, with the frequency within
+1%, only 73.6 to 111.2 ns after the edge (settle_time and settle_time_mid rows, worst
+ss_cold), which misses the project's 70 ns. With en low the outputs are parked low and
+the macro draws 0.58 uA from vdd and vddd together at ff_hot.
 
-With en tied high and vdd and vddd rising from 0, the macro settles within 49.1 ns of
-vdd reaching 95% on a 20 ns ramp and within 31.5 ns on a 500 ns ramp at every locked
-corner (supply_ramp_settle row, code 3, vctrl held at the nominal vdd/2), and before
-vdd reaches 95% on a 10 us ramp (make review).
+A re-enable is slower than a first start, because the enable kick and the tanks' fall
+at the edge drive the amplitude above the target and the loop then cuts the current.
+The burst pattern of the reenable row (en high 400 ns, low 300, high 200, low 100,
+high 40, low 100, high 200 ns, vctrl = vdd/2) gives the settling times below after
+its three judged edges, from the sign-off run on the extracted core.
+
+=========  ====  ===========  =============  ================
+Corner     Code  First (ns)   After 300 ns   After the 40 ns
+                              off (ns)       burst (ns)
+=========  ====  ===========  =============  ================
+tt         0     81.2         133.8          144.0
+tt         3     83.2         130.0          139.7
+ss_cold    0     105.8        158.5          158.0
+ss_cold    3     106.5        160.9          165.2
+ss_hot     0     99.6         131.9          156.6
+ss_hot     3     68.5         109.7          159.3
+ff_hot     0     94.4         58.4           109.0
+ff_hot     3     90.0         51.1           112.5
+=========  ====  ===========  =============  ================
+
+After a single gap the re-enable reads as below (make review, en_pulse, extracted
+core, vctrl = vdd/2; each cell is the settling time read both ways in ns and the
+least amplitude from 100 ns after the edge as a share of final, in %). Gaps of 100 to
+300 ns are the worst, and there the amplitude misses the specification's 90% at 100 ns
+at most corners (Runs outside CI, section 7).
+
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     Code  1 ns         5 ns         20 ns        100 ns       300 ns       1 us         3 us
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt         0     2.3/99.8     76.1/96.0    91.6/92.1    127.3/79.4   128.7/80.1   64.5/94.0    78.8/98.3
+tt         3     2.3/99.9     64.2/97.2    79.7/94.1    121.5/83.3   123.2/83.6   65.3/96.0    83.6/98.9
+ss_cold    0     2.5/99.8     58.1/97.2    70.6/94.3    126.0/83.3   138.8/77.7   59.6/92.6    94.7/98.7
+ss_cold    3     3.0/99.9     24.6/97.6    53.0/95.8    113.0/87.9   128.3/84.3   61.1/96.6    95.8/99.9
+ss_hot     0     2.5/99.9     71.8/94.9    81.7/93.1    107.8/88.8   93.5/90.5    94.5/99.9    126.4/99.5
+ss_hot     3     2.9/99.9     31.9/96.8    36.2/95.7    39.8/93.0    42.9/93.8    64.5/99.9    94.2/99.7
+ff_hot     0     2.2/99.8     87.3/93.1    98.9/90.3    101.8/89.8   58.8/95.4    92.8/99.9    103.0/99.8
+ff_hot     3     1.9/99.8     71.6/96.6    84.4/93.7    103.8/89.2   51.6/94.7    92.0/99.9    101.9/99.8
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+
+With en tied high and vdd and vddd rising from 0, the macro settles, read both ways,
+67.5 to 128.8 ns after vdd reaches 95% on 20 ns and 500 ns ramps (supply_ramp_settle
+row, code 3, vctrl held at the nominal vdd/2; 49.1 ns at worst read one way), and
+before vdd reaches 95% on a 10 us ramp (make review, read one way).
 
 6.2 Band-select search
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -443,15 +481,27 @@ reason. They stand in the pending list of the sign-off.
    * - Item
      - Figure
      - Reason
+   * - Settling after every rising en edge of the burst pattern (project row reenable_settle, 100 ns)
+     - 109.0 to 165.2 ns, ss_cold, code 3 worst
+     - The enable kick and the tanks' fall at the edge drive the amplitude to 2.2 to 3.0 times the target, the loop pulls vc below its operating point, and the amplitude recovers from as little as 51% of final (section 6.1; Amplitude decision, section 6). Eleven candidates were run; none is built into qcore.
+   * - Settling after a first enable, read both ways (project rows settle_time and settle_time_mid, 70 ns)
+     - 73.6 to 111.2 ns, ss_cold worst
+     - The full-current start overshoots and the loop's descent is slew-limited (section 6.1). A faster descent with a short blanking gave 48 to 66 ns at three corners but 138 to 154 ns at ss_hot and stopped the oscillation at re-enables.
+   * - Settling after vdd reaches 95% with en tied high, read both ways (project row supply_ramp_settle, 100 ns)
+     - 67.5 to 128.8 ns, ss_cold, 500 ns ramp worst
+     - The same full-current start as the row above.
+   * - Drift of the loop's vc over 10 us with en low (project row amp_hold_drift, 18 mV, hold bench on the schematic cells)
+     - 441 to 859 mV, ff_hot worst
+     - The weak PMOS Mh pulls vc to vdd while en is low, so a gap of about 2 us or more starts at full current.
    * - Bias-node settling after enable (project row, 15 ns)
      - 49.2 ns at ff_hot, code 0
-     - The amplitude loop starts every enable at full current and brings vbias, and with it the PMOS gates of both cores, down to its operating point over 40 to 50 ns. The oscillation settles within 57.1 ns all the same (section 6.1).
+     - The amplitude loop starts every enable at full current and brings vbias, and with it the PMOS gates of both cores, down to its operating point over 40 to 50 ns.
    * - Start-up loop gain (budget 1.5, code 3, vctrl 0.2 V)
      - 1.47 at ss_hot (1.62 at ss_cold)
      - With the amplitude loop at its full-current start (make loop-gain, Runs outside CI, section 3); 1.22 to 1.25 at the slow corners with the constant-gm bias alone. A wider loop output device would raise it and lengthen every start's descent; not tried.
-   * - Re-enable after 5 to 20 ns with en low (make review)
-     - 82.6 ns at tt, 69.1 ns at ss_hot, code 3, after 20 ns off
-     - Inside the 100 ns of the specification, but later than a first start: the enable kick drives the amplitude above the target, the loop cuts the current, and the amplitude recovers from below (Runs outside CI, section 1). Not mended.
+   * - Re-enable after 1 ns to 3 us with en low (make review)
+     - up to 138.8 ns, and 77.7 to 89.8% of final amplitude at 100 ns, after 100 to 300 ns off
+     - Runs outside CI, section 7. Not mended.
    * - Tank amplitude under mismatch at ss_hot (0.35 V, which the tank_amplitude row asks of the nominal circuit)
      - 0.342 V least over 30 samples, code 3
      - The nominal amplitude is 0.397 V there (make mismatch, Runs outside CI, section 2). The cause has not been analysed, and it is not mended.

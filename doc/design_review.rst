@@ -510,3 +510,86 @@ band search counts its first window only after its 16-cycle settling wait (160 n
 refclk), later than the end of the loop's descent (about 100 ns), so the frequency
 that the loop moves during the descent is not counted; this was read, not simulated
 with the transistor macro and the logic together.
+
+7. Review of the amplitude-loop release and of the re-enable plan
+-----------------------------------------------------------------
+
+The release with the amplitude loop was cloned fresh and run with its re-enables,
+long runs and supply ramps (LR1 to LR5), and the plan for the re-enable was then read
+against the netlists (RE1 to RE5). This step added the rows that cover them and tried
+eleven circuits on scratch copies of the extracted core (the Amplitude decision,
+section 6); none is built into qcore, so the results below are still those of the
+released circuit, from `signoff run signoff/qvco.toml --only spec` on the extracted
+core. No circuit was chosen, so the review by a reader who did not design it, which a
+chosen circuit must pass before it goes into qcore, has not been made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 22 16 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result now
+   * - LR1
+     - A re-enable after 100 to 300 ns with en low settles later than 100 ns (80 to 84% of final amplitude 100 ns after the edge at ss_cold and tt).
+     - serious
+     - None in qcore yet. Options 19, 21 and 23 (bias line, divider and loop state held over the gap, kick from the starter alone) settle every re-enable that was run within 98 ns, but their held nodes have no defined state at the first enable after power-up; failure notes "Held loop states undefined at power-up", "Held bias line moved by the tanks at a re-enable", "Re-enable without the enable kick starts late".
+     - Project row reenable_settle (burst pattern, every locked corner, codes 0 and 3); make review (gap sweep).
+     - open: reenable_settle 109.0 ns (ff_hot, code 0) to 165.2 ns (ss_cold, code 3), listed
+   * - LR2
+     - On a supply ramp with en tied high the amplitude overshoots 2.4 times and is within 10% of final only 83 to 157 ns after vdd reaches 95%, which the one-sided row did not see.
+     - serious
+     - supply_ramp_settle reads the amplitude both ways (measure.startup); the start itself is not mended.
+     - Project row supply_ramp_settle (20 ns and 500 ns ramps, code 3, every locked corner).
+     - open: 67.5 to 128.8 ns (ss_cold, 500 ns ramp, worst), 5 of 8 runs over 100 ns, listed
+   * - LR3
+     - The enable rows read the amplitude one way only, and 100 ns after a first enable the amplitude is up to 13% above its value at 600 ns.
+     - minor
+     - settle_time and settle_time_mid read the amplitude both ways.
+     - Project rows settle_time and settle_time_mid; make review long_run.
+     - open: settle_time 73.6 to 109.2 ns, settle_time_mid 77.4 to 111.2 ns against 70 ns, listed; the long run at the worst corner was not made again in this step
+   * - LR4
+     - CI took 45 minutes of wall time and 148 CPU minutes against the 30-minute aim and the 150 CPU-minute budget, before the new rows.
+     - minor
+     - The planted faults run side by side (signoff's -j), signoff/qcore.toml runs beside the macro's configuration, and the tuning bench limits ngspice's transient operating-point fallback to 2 ns, which took about 15 minutes at one point of the MSB gate fault; scripts/bench_times.py times each run from its log, not from its deck, which counted the wait for a core.
+     - The README's bench table from a clean-clone CI run.
+     - see the README, section 5
+   * - LR5
+     - The tank amplitude falls to 0.342 V under mismatch at ss_hot and to 0.313 V at the sf_cold crossing, under 0.35 V.
+     - minor
+     - None in this step; make mismatch and make crossings were not run again, since the circuit did not change.
+     - make mismatch, make crossings.
+     - open, listed (mismatch_ss_hot_amplitude, crossing_tank_amplitude)
+   * - RE1
+     - The first enable, a supply ramp and any gap longer than the hold start at full current, and the slew-limited descent ends 80 to 100 ns after enable.
+     - blocker
+     - None in qcore. A doubled detector tail with a 3 ns blanking (option 22) settles the full-current start within 48 to 66 ns at tt, ss_cold and ff_hot, but takes 138 to 154 ns at ss_hot and lets the kick stop the oscillation at a re-enable; failure note "Faster descent alone lets the kick stop the oscillation".
+     - settle_time, settle_time_mid and supply_ramp_settle read both ways; amp_loop_stability.
+     - open: the rows of LR2 and LR3; amp_loop_stability 71.5 to 73.8 degrees
+   * - RE2
+     - Removing Mh does not hold vc, since the divider and the detector's gates float up with en low.
+     - serious
+     - A hold bench of amploop and pbias (benches/amp_hold.sp, the tanks stood in for by sources whose amplitude follows the core current) reads vc's drift over 10 us with en low; the candidates isolate the divider at both ends (options 17 to 19, 21 and 23).
+     - Project row amp_hold_drift (18 mV at most, every locked corner).
+     - open: 441 mV (ss_cold) to 859 mV (ff_hot) with Mh in place, listed
+   * - RE3
+     - Freezing the integrator until the amplitude first reaches the target repeats LR1, since the overshoot comes after that crossing.
+     - serious
+     - None in qcore. The candidates keep the detector blanked after the edge (Rbk L = 45 or 90); the tanks' fall at the edge excites them to 1.5 to 2.3 times the target whatever the bias, so a blanking shorter than its decay still throws the loop.
+     - reenable_settle; make review en_pulse.
+     - open, as LR1
+   * - RE4
+     - Two gaps at code 3 neither cover the budget nor fit the CPU table.
+     - serious
+     - reenable_settle runs the fixed pattern (en high 400 ns, low 300, high 200, low 100, high 40, low 100, high 200) at codes 0 and 3, one run a corner and code; gaps of 1 ns to 10 us go to make review.
+     - reenable_settle in CI; the README's bench times.
+     - the row runs in CI, 8 runs of 1.34 us
+   * - RE5
+     - A digital amplitude code found once at power-up does not follow temperature.
+     - serious
+     - No digital code was built.
+     - none needed while no code is built
+     - not taken

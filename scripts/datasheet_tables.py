@@ -26,6 +26,8 @@ SOURCES = {
     "prescaler": "extracted core",
     "supply_settle": "extracted core",
     "amp_loop": "extracted core",
+    "reenable": "extracted core",
+    "amp_hold": "schematic (amploop, pbias)",
     "capbank": "schematic (capbank)",
     "noise": "extracted core, estimate",
     "buffer_loop": "schematic (buffer)",

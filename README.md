@@ -44,13 +44,15 @@ The table gives each transistor row of signoff/qvco.toml on the schematic and on
 | Phase noise at 1 MHz, code 2, Leeson estimate (stretch) | -105 dBc/Hz or less | -104.8 | -104.1 (ff_hot) | -107.1 | -105.8 (ff_hot) | noise |
 | Q lag after a Q-leading start (project row) | 85 to 95 deg | 89.95, 90.09, 89.9, 89.95 | 89.75 (ss_cold) | 89.81, 89.91, 89.8, 89.85 | 89.57 (ss_cold) | sequence |
 | Q lag after a Q-leading re-enable (project row) | 85 to 95 deg | 89.93, 90.03, 89.91, 89.95 | 89.78 (ss_cold) | 89.8, 89.88, 89.81, 89.85 | 89.63 (ss_cold) | sequence |
-| Settling time after enable, codes 0 and 3, vctrl 0.2 V and vdd - 0.2 V (project row) | 70 ns or less | 28.96, 5.751, 23.7, 20.45 | 28.96 (tt) | 39.78, 24.94, 29.13, 29.47 | 39.78 (tt) | startup |
-| Settling time after enable, codes 0, 2 and 3, vctrl = vdd/2 (project row) | 70 ns or less | 47.23, 39.39, 35.97 | 52.54 (ss_cold) | 53.56, 44.19, 39.42 | 57.06 (ss_cold) | startup |
+| Settling time after enable, read both ways, codes 0 and 3, vctrl 0.2 V and vdd - 0.2 V (project row) | 70 ns or less | not run both ways | not run both ways | 80.24, 78.97, 84.82, 84.1 | 109.2 (ss_cold), listed | startup |
+| Settling time after enable, read both ways, codes 0, 2 and 3, vctrl = vdd/2 (project row) | 70 ns or less | not run both ways | not run both ways | 82.01, 84.42, 85.35 | 111.2 (ss_cold), listed | startup |
 | Tank amplitude, final, codes 0 and 3, both vctrl ends (project row) | 0.35 V or more | 0.3815, 0.3815, 0.3831, 0.3832 | 0.36 (ss_cold) | 0.401, 0.4013, 0.4018, 0.4022 | 0.376 (ss_cold) | startup |
 | Supply power at every corner, codes 0 and 3, both vctrl ends (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 7.989 (ff_hot) | 6.034, 6.048, 6.597, 6.463 | 8.574 (ff_hot) | startup |
-| Settling after vdd reaches 95%, en tied high, code 3, 20 ns and 500 ns ramps (project row) | 100 ns or less | not run | not run | 48.23, 26.93 | 49.12 (ff_hot) | supply_settle |
+| Settling after vdd reaches 95%, read both ways, en tied high, code 3, 20 ns and 500 ns ramps (project row) | 100 ns or less | not run | not run | 110.8, 81.32 | 128.8 (ss_cold), listed | supply_settle |
 | Amplitude loop phase margin, code 0, vctrl = vdd - 0.2 V (project row) | 45 deg or more | not run | not run | 71.52 | 71.52 (tt) | amp_loop |
 | Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 48.83, 46.37 | 49.2 (ff_hot) | bias_settle |
+| Settling after every rising en edge of the burst pattern, codes 0 and 3, vctrl = vdd/2 (project row) | 100 ns or less | not run | not run | 143.97, 139.70 | 165.2 (ss_cold), listed | reenable |
+| Drift of the amplitude loop's vc over 10 us with en low, schematic cells (project row) | 18 mV or less | 642.7 | 859.5 (ff_hot), listed | - | - | amp_hold |
 | Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7646, -0.09853 | -0.09853 (tt) | bias_settle |
 | Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1998, -0.1998 | -0.124 (ff_hot) | bias_settle |
 | Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 27.93 | 23.83 to 38.19 | 29.07 | 25.1 to 39.47 | coupling |
@@ -59,11 +61,11 @@ The table gives each transistor row of signoff/qvco.toml on the schematic and on
 | Fewest input cycles per prescaler output cycle, code 0, vctrl = vdd - 0.2 V (project row) | 16 or more | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 | Most input cycles per prescaler output cycle (project row) | 16 or less | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 
-Every row of the specification is met on the extracted core at every locked corner, and so are the project rows that the amplitude loop and the start on a rising supply brought: the tank amplitude is 0.376 to 0.434 V, the power 8.57 mW at most (ff_hot, code 3) and 6.60 mW at tt, the settling 57.1 ns at worst after enable and 49.1 ns after vdd reaches 95%, and the loop's phase margin 71.5 degrees at least. The bias nodes follow the loop's descent from full current and settle in 49.2 ns against the project's 15 ns budget, which stays in the pending list with its figure. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 31 MHz uncovered at the bottom at ff_hot; it is met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -3.65 to 2.75 degrees at tt, -5.66 to 4.12 at ss_cold, -4.81 to 3.64 at ss_hot and -2.66 to 2.02 at ff_hot, so on the schematic ss_cold misses the 5 degrees that the specification asks at tt (the extracted sign-off run reads -2.32 to 2.05 at tt and does not run the other corners); the phase noise estimate reads -104.1 dBc/Hz at ff_hot on the schematic against the -105 of the stretch row, met on the extracted core. The bias_settle, supply_settle and amp_loop benches read the extracted core's flat node names, so they have no schematic figures, and the capbank row's array bench is the same netlist in both. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 24 cases, the reset test leaves no unknown output, and the routed block has 0.447 ns of setup slack, 0.210 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
+Every row of the specification is met on the extracted core at every locked corner: the frequency is within 0.08% of final and the amplitude at 99.1% of final or more 100 ns after a first enable. The loop holds the tank amplitude at 0.376 to 0.434 V and the power at 8.57 mW at most (ff_hot, code 3) and 6.60 mW at tt, with a phase margin of 71.5 degrees at least. The project's rows for a link that is gated between bursts are not met, and stay in the pending list with their figures. Read both ways (amplitude within 10% of final, as well as frequency within 1%), a first enable settles in 73.6 to 111.2 ns against the project's 70 ns and a start on a rising supply in 67.5 to 128.8 ns against 100 ns, because the loop starts at full current, the amplitude overshoots 1.6 to 2.8 times and the loop's descent is slow; read one way they were 57.1 and 49.1 ns. A re-enable of the burst pattern settles 109.0 to 165.2 ns after its edge, since the enable kick and the tanks' fall at the edge throw the loop, and the hold bench shows vc drifting by 441 to 859 mV over 10 us with en low. Eleven candidate circuits for the re-enable were run on scratch copies of the extracted core (Amplitude decision, section 6, in doc/); none is built into qcore yet. The bias nodes follow the loop's descent and settle in 49.2 ns against the project's 15 ns budget, also listed. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 31 MHz uncovered at the bottom at ff_hot; it is met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -3.65 to 2.75 degrees at tt, -5.66 to 4.12 at ss_cold, -4.81 to 3.64 at ss_hot and -2.66 to 2.02 at ff_hot, so on the schematic ss_cold misses the 5 degrees that the specification asks at tt (the extracted sign-off run reads -2.32 to 2.05 at tt and does not run the other corners); the phase noise estimate reads -104.1 dBc/Hz at ff_hot on the schematic against the -105 of the stretch row, met on the extracted core. The bias_settle, supply_settle and amp_loop benches read the extracted core's flat node names, so they have no schematic figures, and the capbank row's array bench is the same netlist in both. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 24 cases, the reset test leaves no unknown output, and the routed block has 0.447 ns of setup slack, 0.210 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
-Runs outside CI (a 10 us supply ramp, short en-low pulses and 1 us runs; 30 mismatch samples at ss_hot; the start-up loop gain; the macro's start-up at seven range crossings; a code change while running) are recorded in Runs outside CI (doc/). On the 10 us ramp the macro settles before vdd reaches 95%, and the mismatch samples' least output swing is now 82.5% of vdd. Listed misses: a re-enable after 20 ns off settles in 82.6 ns at tt (inside the specification's 100 ns, slower than a first start), the tank amplitude falls to 0.342 V under mismatch at ss_hot and to 0.313 V at the sf_cold crossing, and the start-up loop gain is 1.47 at ss_hot against the 1.5 budget.
+Runs outside CI (a 10 us supply ramp, the en-low gap swept from 1 ns to 3 us, 1 us runs; 30 mismatch samples at ss_hot; the start-up loop gain; the macro's start-up at seven range crossings; a code change while running) are recorded in Runs outside CI (doc/). On the 10 us ramp the macro settles before vdd reaches 95%, and the mismatch samples' least output swing is 82.5% of vdd. Listed misses: the re-enables of the gap sweep (after 100 and 300 ns off they settle in up to 138.8 ns, with the amplitude at 77.7 to 89.8% of final 100 ns after the edge in 11 of the 16 runs, under the specification's 90%), the tank amplitude of 0.342 V under mismatch at ss_hot and 0.313 V at the sf_cold crossing, and the start-up loop gain of 1.47 at ss_hot against the 1.5 budget.
 
 ### The drawn core
 
@@ -106,7 +108,7 @@ The search forces the cores and the prescaler on with the MSB's trial code on th
 
 ## 3 Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on the project's bias-settling budget, which the amplitude loop's descent from full current misses, and on the MSB gate fault's tuning entry, which gives no value at ss_hot; qcore ends in SIGNOFF PASS.
+The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on six project rows, all in the pending list with their figures (reenable_settle, settle_time and settle_time_mid read both ways, supply_ramp_settle, amp_hold_drift and bias_settle), and on the MSB gate fault's tuning entry, which gives no value at ss_hot; qcore ends in SIGNOFF PASS. `make test` runs the two configurations side by side, and signoff runs the planted faults side by side too (`-j`, one core for each fault's rerun of its row).
 
 ## 4 Use
 
@@ -124,7 +126,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make loop-gain` | start-up loop gain of one core at the four corners, outside CI |
 | `make crossings` | block benches and the macro's start-up at the range crossings, outside CI |
 | `make mismatch` | start-up at ss_hot with 30 mismatch samples, outside CI |
-| `make review` | start-up on a 1 us and a 10 us supply ramp, after short en-low pulses and over 1 us, outside CI |
+| `make review` | start-up on a 1 us and a 10 us supply ramp, over 1 us, and after en low for 1 ns to 10 us at the four corners, outside CI |
 | `make code-step` | the array code stepped from 1 to 2 while running, at the four corners, outside CI |
 | `make plots` | the datasheet's plots in doc/plots and its table of values from the last sign-off run |
 
