@@ -550,7 +550,7 @@ chosen circuit must pass before it goes into qcore, has not been made.
      - minor
      - settle_time and settle_time_mid read the amplitude both ways.
      - Project rows settle_time and settle_time_mid; make review long_run.
-     - open: settle_time 73.6 to 109.2 ns, settle_time_mid 77.4 to 111.2 ns against 70 ns, listed; the long run at the worst corner was not made again in this step
+     - open: settle_time 73.6 to 109.2 ns, settle_time_mid 77.4 to 111.2 ns against 70 ns, listed; the long run at ss_cold and ss_hot, code 0, reads the final window's amplitude 1.6 and 2.8% below its value at 600 ns, listed (final_window_long_run)
    * - LR4
      - CI took 45 minutes of wall time and 148 CPU minutes against the 30-minute aim and the 150 CPU-minute budget, before the new rows.
      - minor

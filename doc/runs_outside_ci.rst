@@ -181,3 +181,10 @@ to 126.4 ns. A gap of 1 ns leaves the tanks ringing and settles in 1.9 to 3.0 ns
 10 us gap was not run: its gap alone is about a million 10 ps steps, about 25 CPU
 minutes a run, and with vc at vdd after about 2 us it starts as the 3 us gap does.
 The runs that miss stand under reenable_gap_sweep in the pending list.
+
+The rows' final window was checked against a longer run at the two slow corners
+(`signoff sim benches/review.toml long_run --corner ss_cold,ss_hot --at code=0 --at
+vend=0.5`, 1 us at 5 ps steps, extracted core). Over 180 to 200 ns the tank amplitude
+reads 1.6% (ss_cold) and 2.8% (ss_hot) below its value at 590 to 610 ns, tanks I and Q
+alike, and the frequency 0.01% below, so the amplitude of that window is not final
+within 1% at these corners. It stands as final_window_long_run in the pending list.
