@@ -182,6 +182,9 @@ to 126.4 ns. A gap of 1 ns leaves the tanks ringing and settles in 1.9 to 3.0 ns
 minutes a run, and with vc at vdd after about 2 us it starts as the 3 us gap does.
 The runs that miss stand under reenable_gap_sweep in the pending list.
 
+8. Final window (make review, long_run)
+---------------------------------------
+
 The rows' final window was checked against a longer run at the two slow corners
 (`signoff sim benches/review.toml long_run --corner ss_cold,ss_hot --at code=0 --at
 vend=0.5`, 1 us at 5 ps steps, extracted core). Over 180 to 200 ns the tank amplitude
