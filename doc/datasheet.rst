@@ -5,8 +5,9 @@ rumba-quad datasheet
 --------------
 
 rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A).
-It clocks a die-to-die link and gives a settled I/Q clock within 100 ns of enable, so
-the link can be gated off between bursts. Two complementary current-reuse LC cores each
+It clocks a die-to-die link that is gated off between bursts, and gives a settled I/Q
+clock within 100 ns of a first enable; a re-enable after 100 to 300 ns off does not
+yet settle that fast (section 6.1). Two complementary current-reuse LC cores each
 drive the primary of one transformer, and each transformer's two secondaries sit in the
 source leads of the other core. The tank voltage of one core therefore injects current
 into the other, which locks the pair in quadrature without a tail source. Transformer B

@@ -1,6 +1,6 @@
 # rumba-quad
 
-rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A). It clocks a die-to-die link and gives a settled I/Q clock within 100 ns of enable, so the link can be gated off between bursts. Two complementary current-reuse LC cores each drive the primary of one transformer. Each transformer's two secondaries sit in the other core's source leads, which locks the pair in quadrature without a tail source, and transformer B couples with the opposite sense to A so that Q lags I. Nfet_01v8 varactors and a 2-bit switched MIM array tune each tank, and four AC-coupled, self-biased inverter buffers drive the four phases. An amplitude loop adds to the cores' bias the current that their tank amplitude asks for, so the amplitude and the supply power hold over process and temperature, and a state starter in the bias reference brings the cores up on a rising supply with en tied high. One nfet_01v8 footer per core and one per buffer power the macro down when en is low. A transistor divide-by-16 prescaler on vddd and a band-select search in SystemVerilog pick the array code at power-up against a reference clock, and a Verilog-A phase-domain model stands for the macro in system simulation. The datasheet (doc/) gives the figures at every corner, the curves, the timing and the changes from the published design.
+rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky130A). It clocks a die-to-die link that is gated off between bursts, and gives a settled I/Q clock within 100 ns of a first enable; a re-enable after 100 to 300 ns off does not yet settle that fast (section 1). Two complementary current-reuse LC cores each drive the primary of one transformer. Each transformer's two secondaries sit in the other core's source leads, which locks the pair in quadrature without a tail source, and transformer B couples with the opposite sense to A so that Q lags I. Nfet_01v8 varactors and a 2-bit switched MIM array tune each tank, and four AC-coupled, self-biased inverter buffers drive the four phases. An amplitude loop adds to the cores' bias the current that their tank amplitude asks for, so the amplitude and the supply power hold over process and temperature, and a state starter in the bias reference brings the cores up on a rising supply with en tied high. One nfet_01v8 footer per core and one per buffer power the macro down when en is low. A transistor divide-by-16 prescaler on vddd and a band-select search in SystemVerilog pick the array code at power-up against a reference clock, and a Verilog-A phase-domain model stands for the macro in system simulation. The datasheet (doc/) gives the figures at every corner, the curves, the timing and the changes from the published design.
 
 ```
       vctrl      en  b1 b0  manual rst_n refclk      done
