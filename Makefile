@@ -98,8 +98,20 @@ deps:
 # ------------------------------------------------------------------------------
 # builds the extracted core and the model first, so it runs on a fresh clone
 # one start-up at tt, code 2, vctrl = vdd/2; make test runs the others
+#
+# signoff sim exits non-zero when a figure misses its row, and settle_time_mid,
+# read both ways, misses at every corner while it stands in signoff/pending.
+# The job therefore ignores that exit and fails instead when the run or its
+# measurement did not complete, that is when a figure of measure.startup is
+# missing from the post's log; make test judges every row against the list.
+SIM_RUN := build/signoff/qvco.sim.startup/spec/startup/tt_code_2.0_vend_0.5
+
 sim: netlists deps build/extracted/qcore_merged.spice model
-	signoff sim signoff/qvco.toml startup --corner tt --at code=2 --at vend=0.5
+	-signoff sim signoff/qvco.toml startup --corner tt --at code=2 --at vend=0.5
+	@for figure in q_lag_deg f_err_pct amp_pct swing_pct power_mw settle_ns; do \
+	    grep -q "^$$figure = [-0-9]" $(SIM_RUN)/post.log 2> /dev/null || \
+	        { echo "make sim: no $$figure in $(SIM_RUN)/post.log"; exit 1; }; \
+	done
 
 # block benches and the bias decision at the three corners, outside CI
 blocks: netlists deps

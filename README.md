@@ -128,7 +128,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells into build/ |
-| `make sim` | the main job: builds the netlists, the drawn core's layout and extraction and the model, then runs the start-up bench at tt, code 2, vctrl = vdd/2 and prints its figures (`make test` runs every other code, end and corner) |
+| `make sim` | the main job: builds the netlists, the drawn core's layout and extraction and the model, then runs the start-up bench at tt, code 2, vctrl = vdd/2 and prints its figures; it fails when the run or its measurement does not complete, and leaves the judging of the rows, some of which are listed misses, to `make test`, which runs every other code, end and corner |
 | `make test` | pytest, then `signoff run` on every configuration (the CI command) |
 | `make model` | compiles the Verilog-A model into build/qvco.osdi with OpenVAF |
 | `make bandsel` | the band-select testbench, reset test and OpenROAD flow, through signoff |
