@@ -147,27 +147,39 @@ The tools are xschem, ngspice, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts (s
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone, 8 cores, empty HOME, nothing else running), made before `make sim` was cut from seven startup runs at tt to one. The whole run took 45 minutes 11 seconds of wall time and 148 CPU minutes (user and system time of `/usr/bin/time`), against the project's budget of 150: pytest 74 s, `signoff run signoff/qcore.toml` about 1.5 minutes, and `signoff run signoff/qvco.toml` 831 s for its rows and 1675 s for its five planted faults, which run one at a time, so on a 2-core machine the run should take about 90 minutes. The macro benches run with 10 ps steps and the KLU solver (benches/startup_run.inc gives the accuracy: 0.13% lower frequency than 5 ps steps at tt, code 2); with 5 ps steps and the Sparse solver the same CI took 231 CPU minutes, each 200 ns macro run about 80 s on one thread alone, 29% more than before the amplitude loop.
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone with nothing beside it, 8 cores, empty HOME, nothing else running). Each run is timed from the creation of its log to its last write, so the wait for a free core is not counted. The whole run took 28 minutes 41 seconds of wall time and 137.6 CPU minutes (user and system time of `/usr/bin/time`), against the project's budgets of 35 minutes and 150 CPU minutes: pytest 83 s, `signoff run signoff/qvco.toml` 912 s for its rows and 662 s for its five planted faults, and `signoff run signoff/qcore.toml` beside it. The faults run side by side, so their wall time is that of the longest, the MSB gate fault's tuning rerun (661 s). On a 2-core machine the run should take about 75 minutes. The macro benches run with 10 ps steps and the KLU solver (benches/startup_run.inc gives the accuracy: 0.13% lower frequency than 5 ps steps at tt, code 2).
 
 | Bench | Runs | Mean wall time (s) | Longest (s) |
 |---|---|---|---|
-| startup | 28 | 30.6 | 35.2 |
-| tuning | 4 | 190.5 | 210.3 |
-| quadrature | 30 | 35.8 | 64.5 |
-| sequence | 16 | 46.0 | 80.2 |
-| bias_settle | 8 | 32.4 | 37.1 |
-| supply_settle | 8 | 51.7 | 74.6 |
-| amp_loop | 4 | 63.3 | 69.6 |
-| disabled | 1 | 1.8 | 1.8 |
-| noise | 4 | 51.3 | 55.0 |
-| buffer_loop | 4 | 0.6 | 0.6 |
-| coupling | 4 | 0.8 | 0.9 |
+| amp_hold | 4 | 91.4 | 113.6 |
+| amp_loop | 4 | 59.3 | 64.1 |
+| bandsel_bench | 1 | 217.7 | 217.7 |
+| bandsel_flow | 1 | 231.9 | 231.9 |
+| bandsel_reset | 1 | 0.4 | 0.4 |
+| bias_settle | 8 | 27.2 | 29.2 |
+| buffer_loop | 4 | 0.6 | 0.7 |
 | capbank | 4 | 0.8 | 0.9 |
-| prescaler | 4 | 56.2 | 58.1 |
-| model | 4 | 270.1 | 276.0 |
-| bandsel_bench | 1 | 221.9 | 221.9 |
-| bandsel_reset | 1 | 0.3 | 0.3 |
-| bandsel_flow | 1 | 258.1 | 258.1 |
+| coupling | 4 | 0.7 | 0.8 |
+| disabled | 1 | 1.6 | 1.6 |
+| model | 4 | 233.1 | 238.8 |
+| noise | 4 | 45.8 | 46.7 |
+| prescaler | 4 | 50.4 | 52.2 |
+| quadrature | 30 | 29.3 | 59.5 |
+| reenable | 8 | 148.3 | 156.3 |
+| sequence | 16 | 35.9 | 65.2 |
+| startup | 28 | 27.9 | 33.3 |
+| supply_settle | 8 | 47.8 | 69.6 |
+| tuning | 4 | 162.4 | 171.0 |
+
+The planted faults reran their rows as follows.
+
+| Fault | Wall time (s) | Rerun |
+|---|---|---|
+| coil_b_swapped | 82.8 | startup, 3 runs |
+| coil_b_swapped_coupling | 11.3 | coupling, 4 runs |
+| fault_bandsel_compare | 136.3 | bandsel_bench, 1 run |
+| fault_msb_gate | 660.5 | tuning, 4 runs |
+| fault_msb_gate_array | 3.9 | capbank, 4 runs |
 
 ## 6 Layout of the repository
 

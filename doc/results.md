@@ -29,16 +29,18 @@ The table below is the table that `signoff run signoff/qvco.toml` wrote (build/s
 | Worst settling time of the bias nodes after enable, 2 ns running mean within 10% | at most 15 | 49.2 | ns | ff_hot code=0 | 26.11 | 49.2 | missed on the schematic |
 | Lowest voltage on a bias node with an n+ junction, 0 to 200 ns | at least -0.2 | -0.098527 | V | tt code=3 | -0.098527 | 0.98257 | met on the schematic |
 | Highest voltage above vdd on a bias node with a p+ junction, 0 to 200 ns | at most 0.2 | -0.12403 | V | ff_hot code=0 | -0.29918 | -0.12403 | met on the schematic |
-| Time after enable from which frequency and amplitude stay within the settling bounds, ends of the control range | at most 70 | 39.778 | ns | tt code=0 vend=0 | 10.441 | 39.778 | met on the schematic |
-| Time after enable from which frequency and amplitude stay within the settling bounds, vctrl = vdd/2 | at most 70 | 57.062 | ns | ss_cold code=0 | 20.78 | 57.062 | met on the schematic |
+| Time after enable from which frequency and amplitude stay within the settling bounds, ends of the control range | at most 70 | 109.21 | ns | ss_cold code=0 vend=0 | 73.628 | 109.21 | missed on the schematic |
+| Time after enable from which frequency and amplitude stay within the settling bounds, vctrl = vdd/2 | at most 70 | 111.16 | ns | ss_cold code=2 | 77.358 | 111.16 | missed on the schematic |
 | Differential tank peak amplitude, final, lesser of tanks I and Q | at least 0.35 | 0.37599 | V | ss_cold code=0 vend=1 | 0.37599 | 0.4337 | met on the schematic |
 | Supply power while enabled, buffers included, every corner | at most 9 | 8.5736 | mW | ff_hot code=3 vend=0 | 4.6301 | 8.5736 | met on the schematic |
-| Time after vdd reaches 95% from which frequency and amplitude stay within the settling bounds, en tied high | at most 100 | 49.122 | ns | ff_hot code=3 ramp=20n | 14.792 | 49.122 | met on the schematic |
+| Time after vdd reaches 95% from which frequency and amplitude stay within the settling bounds, en tied high | at most 100 | 128.77 | ns | ss_cold code=3 ramp=500n | 67.471 | 128.77 | missed on the schematic |
+| Latest settling time after the enables at 0, 700 and 1140 ns of the burst pattern | at most 100 | 165.23 | ns | ss_cold code=3 | 109.04 | 165.23 | missed on the schematic |
 | Supply power while enabled at the ends of the control range, buffers included | at most 9 | 6.5967 | mW | tt code=3 vend=0 | 6.0339 | 6.5967 | met on the schematic |
 | Lag of the current that tank I injects into core Q through coil A | at least 20, at most 45 | 25.105 | deg | ff_hot | 25.105 | 39.472 | met on the schematic |
 | Lag of the current that tank Q injects into core I through coil B, inverted | at least 20, at most 45 | 25.131 | deg | ff_hot | 25.131 | 39.351 | met on the schematic |
 | Phase margin of the buffer output stage's self-bias loop, 25 fF load | at least 45 | 100.87 | deg | ff_hot | 100.87 | 108.57 | met on the schematic |
 | MSB capacitance step over the LSB step, array alone at 2.5 GHz | at least 1.8, at most 2.2 | 2.0343 |  | ff_hot | 2.0136 | 2.0343 | met on the schematic |
 | Phase margin of the amplitude loop, from the overshoot of a target step | at least 45 | 71.517 | deg | tt code=0 vend=1 | 71.517 | 73.79 | met on the schematic |
+| Drift of the amplitude loop's vc over 10 us with en low, from its settled value at the fall | at most 18 | 859.5 | mV | ff_hot | 441.31 | 859.5 | missed |
 | Fewest out_ip cycles in one pdiv cycle at the highest frequency, real buffer driving | at least 16 | 16 |  | tt | 16 | 16 | met on the schematic |
 | Most out_ip cycles in one pdiv cycle at the highest frequency, real buffer driving | at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
