@@ -14,8 +14,12 @@ divider (about 100 ns), raised vc slowly.
 The tanks started 246 to 317 ns after the first enable at ss_cold and 152 to 275 ns
 at ss_hot (reenable deck, scratch copies of the extracted core).
 A 2/0.15 PMOS from vdd to vc and to vbias, off, did not change this at ss_cold
-(option 23), and a leak strong enough to set these nodes at 0 C would move vc by
-more than the 18 mV that the hold allows over 10 us at ff_hot.
+(option 23). An off 0.42/4 PMOS leaks only 0.6 pA at tt and 0.7 pA at ff_hot, 1 V
+across it, while a PMOS mirror of a 0.42/20 diode stack (one PMOS and two NMOS
+diodes) gives 0.16 nA at tt and 1.8 nA at ff_hot (operating points of those devices
+alone). Such a pull would set the held nodes, but at ff_hot it would move vc by
+about 39 mV over 10 us, twice what the hold allows, so it must be scaled down and
+its effect at 0 C checked.
 
 Not mended. A held node needs a defined state for the first enable after power-up,
 for example one set while the reference has never run, and the detector must not
