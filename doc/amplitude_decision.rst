@@ -403,3 +403,14 @@ at ss_hot. The hold bench (benches/amp_hold.sp, amploop and pbias alone with the
 stood in for by sources whose amplitude follows the core current) reads vc's drift
 over 10 us with en low; with Mh in place it is 859 mV at ff_hot and 441 mV at ss_cold.
 A digital amplitude code was not tried.
+
+The slow first start at ss_hot in option 22 comes from the target divider. With en
+low its return is open and tr and tb0 sit at vdd; after the edge they come down
+through Rt1 to Rt3 against Ctr, Ctb and the four gate networks, and at ss_hot tr was
+at 1.0 V 15 ns after the edge, 0.77 V at 80 ns and 0.71 V at 240 ns. The detector's
+threshold moves with its gates' level, so the amplitude followed the moving target
+(0.36 V at 80 ns, 0.42 V at 240 ns, code 3) instead of settling (250 ns run of the
+same scratch core at ss_hot). The same tail is seen in the released loop's final
+window at the slow corners (Runs outside CI, section 8). A divider that is settled
+at the edge, held over the gap or fast to rebuild, is therefore needed for the first
+start as well as for the re-enables.

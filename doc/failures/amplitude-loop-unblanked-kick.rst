@@ -12,4 +12,6 @@ edge that followed the 300 ns gap and below 0.1% after the 40 ns burst. At ss_ho
 first start slowed to 138 to 154 ns.
 
 Not mended in qcore. The faster descent needs the kick removed from re-enables
-(options 17 to 21 and 23), and the slow first start at ss_hot is open.
+(options 17 to 21 and 23). The slow first start at ss_hot follows the target
+divider, which rebuilds from vdd over more than 150 ns there (Amplitude decision,
+section 6), and is open.
