@@ -370,6 +370,17 @@ corner and code, read by measure.reenable. Each row gives the worst of the runs 
      - 19 with 2/0.15 leakers from vdd to vc and vbias
      - code 0 at the four corners: re-enables 24 to 86 ns, first start 105 ns (tt),
        144 ns (ff_hot), 250 ns (ss_cold) and 275 ns (ss_hot)
+   * - 24
+     - 22 with the divider's resistors a quarter as long (Rt1 L = 11.5, Rt2 L = 0.925,
+       Rt3 L = 9), so that it rebuilds four times faster
+     - the end resistance of the short Rt2 raised the target, so the amplitude read
+       0.52 to 0.61 V and the power up to 10.2 mW (ff_hot), and the figures are not
+       comparable with the others; first start 29 to 80 ns, re-enables 57 to 159 ns
+       (four corners, codes 0 and 3)
+   * - 25
+     - 24 with the kick from the starter alone, Mh kept
+     - same target as 24; re-enables 15 to 108 ns, first start 86 to 146 ns (four
+       corners, codes 0 and 3)
 
 At ss_cold and ff_hot, code 0, options 17, 18, 19, 22 and 23 read as follows (the
 three judged edges of the reenable deck, ns).
