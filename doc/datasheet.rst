@@ -484,7 +484,7 @@ reason. They stand in the pending list of the sign-off.
      - Reason
    * - Settling after every rising en edge of the burst pattern (project row reenable_settle, 100 ns)
      - 109.0 to 165.2 ns, ss_cold, code 3 worst
-     - The enable kick and the tanks' fall at the edge drive the amplitude to 2.2 to 3.0 times the target, the loop pulls vc below its operating point, and the amplitude recovers from as little as 51% of final (section 6.1; Amplitude decision, section 6). Eleven candidates were run; none is built into qcore.
+     - The enable kick and the tanks' fall at the edge drive the amplitude to 2.2 to 3.0 times the target, the loop pulls vc below its operating point, and the amplitude recovers from as little as 51% of final (section 6.1; Amplitude decision, section 6). Thirteen candidates were run; none is built into qcore.
    * - Settling after a first enable, read both ways (project rows settle_time and settle_time_mid, 70 ns)
      - 73.6 to 111.2 ns, ss_cold worst
      - The full-current start overshoots and the loop's descent is slew-limited (section 6.1). A faster descent with a short blanking gave 48 to 66 ns at three corners but 138 to 154 ns at ss_hot and stopped the oscillation at re-enables.

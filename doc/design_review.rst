@@ -517,7 +517,7 @@ with the transistor macro and the logic together.
 The release with the amplitude loop was cloned fresh and run with its re-enables,
 long runs and supply ramps (LR1 to LR5), and the plan for the re-enable was then read
 against the netlists (RE1 to RE5). This step added the rows that cover them and tried
-eleven circuits on scratch copies of the extracted core (the Amplitude decision,
+thirteen circuits on scratch copies of the extracted core (the Amplitude decision,
 section 6); none is built into qcore, so the results below are still those of the
 released circuit, from `signoff run signoff/qvco.toml --only spec` on the extracted
 core. No circuit was chosen, so the review by a reader who did not design it, which a
