@@ -4,13 +4,12 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
 from . import signal
-from .waves import MeasureError, read_table, report
+from .waves import MeasureError, add_record_argument, read_table, record_path, report
 
 NS = 1e-9
 TANK = ("v(xdut.ip)", "v(xdut.in)")
@@ -106,12 +105,12 @@ def step_figures(table, step):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="amplitude loop step response")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/amp_loop.dat)")
+    add_record_argument(parser, "amp_loop.dat")
     parser.add_argument("--step-ns", type=float, required=True, help="time of the target step in ns")
     arguments = parser.parse_args(argv)
 
     def compute():
-        path = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "amp_loop.dat")
+        path = record_path(arguments.record, "amp_loop.dat")
         return step_figures(read_table(path, ("time",) + TANK), arguments.step_ns * NS)
 
     return report(compute)

@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from . import signal
-from .waves import MeasureError, env_float, read_table, report
+from .waves import MeasureError, add_record_argument, env_float, read_table, record_path, report
 
 NS = 1e-9
 
@@ -113,12 +112,12 @@ def bias_figures(table, vdd, nodes=NODES):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="bias node figures")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/bias_settle.dat)")
+    add_record_argument(parser, "bias_settle.dat")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
 
     def compute():
-        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "bias_settle.dat")
+        record = record_path(arguments.record, "bias_settle.dat")
         vdd = arguments.vdd if arguments.vdd is not None else env_float("SIGNOFF_VDD")
         columns = ("time",) + tuple(column(node) for node, _, _ in NODES)
         return bias_figures(read_table(record, columns), vdd)

@@ -3,14 +3,13 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from . import signal
 from .startup import AMPLITUDE_SHARE, FREQUENCY_ERROR, settled_from
-from .waves import MeasureError, read_table, report
+from .waves import MeasureError, add_record_argument, read_table, record_path, report
 
 NS = 1e-9
 TANKS = ("v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)")
@@ -62,12 +61,12 @@ def step_figures(table, step):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="array settling after a code step")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/code_step.dat)")
+    add_record_argument(parser, "code_step.dat")
     parser.add_argument("--step-ns", type=float, required=True, help="time of the code step in ns")
     arguments = parser.parse_args(argv)
 
     def compute():
-        path = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "code_step.dat")
+        path = record_path(arguments.record, "code_step.dat")
         return step_figures(read_table(path, ("time",) + TANKS), arguments.step_ns * NS)
 
     return report(compute)

@@ -3,14 +3,13 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from . import signal
-from .startup import SUPPLY, TANKS, amplitude_within, frequency_within
-from .waves import MeasureError, read_table, report
+from .startup import SUPPLY, TANKS, Unsettled, settled_within, window_amplitudes
+from .waves import MeasureError, add_record_argument, read_table, record_path, report
 
 NS = 1e-9
 
@@ -40,45 +39,20 @@ def inside(crossings, begin, finish):
 def final_values(time, tanks, crossings):
     """Tank I frequency and each tank's cycle amplitude over the final window."""
     first = JUDGED[0]
-    frequency = signal.window_mean_frequency(inside(crossings[0], first[1], first[2]), *FINAL)
-    amplitudes = []
-    for name, record, edges in zip("IQ", tanks, crossings):
-        centres, values = signal.cycle_amplitudes(time, record, inside(edges, first[1], first[2]))
-        last = (centres >= FINAL[0]) & (centres <= FINAL[1])
-        if not last.any():
-            raise MeasureError(f"no whole tank {name} cycle in the final window")
-        amplitudes.append(float(values[last].mean()))
-    return frequency, amplitudes
-
-
-def settled_after(times, good):
-    """Earliest of times from which every later entry is good, or None if the last is not."""
-    if len(good) == 0 or not good[-1]:
-        return None
-    bad = np.nonzero(~good)[0]
-    return float(times[0] if len(bad) == 0 else times[bad[-1] + 1])
+    crossings = [inside(edges, first[1], first[2]) for edges in crossings]
+    frequency = signal.window_mean_frequency(crossings[0], *FINAL)
+    return frequency, window_amplitudes(time, tanks, crossings, *FINAL)
 
 
 def burst_settle(time, tanks, crossings, edge, fall, frequency, amplitudes):
     """Time after edge from which every bound holds until fall; the burst's length if none does."""
-    length = fall - edge
-    edges_i = inside(crossings[0], edge, fall)
-    if len(edges_i) <= 8:
-        return length
-    start, _, track = signal.frequency_track(edges_i)
-    latest = settled_after(start, frequency_within(track, frequency))
-    if latest is None:
-        return length
-    for record, edges, final in zip(tanks, crossings, amplitudes):
-        edges = inside(edges, edge, fall)
-        if len(edges) < 2:
-            return length
-        centres, values = signal.cycle_amplitudes(time, record, edges)
-        settled = settled_after(centres, amplitude_within(values, final))
-        if settled is None:
-            return length
-        latest = max(latest, settled)
-    return latest - edge
+    crossings = [inside(edges, edge, fall) for edges in crossings]
+    if len(crossings[0]) <= 8 or len(crossings[1]) < 2:
+        return fall - edge
+    try:
+        return settled_within(time, tanks, crossings, frequency, amplitudes) - edge
+    except Unsettled:
+        return fall - edge
 
 
 def amplitude_share(time, tanks, amplitudes, begin, finish):
@@ -127,11 +101,11 @@ def reenable_figures(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="settling after each enable of the burst pattern")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/reenable.dat)")
+    add_record_argument(parser, "reenable.dat")
     arguments = parser.parse_args(argv)
 
     def compute():
-        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "reenable.dat")
+        record = record_path(arguments.record, "reenable.dat")
         return reenable_figures(read_table(record, ("time",) + TANKS + (SUPPLY,)))
 
     return report(compute)

@@ -3,11 +3,10 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 from .startup import OUTPUTS, output_lag
-from .waves import MeasureError, read_table, report
+from .waves import MeasureError, add_record_argument, read_table, record_path, report
 
 NS = 1e-9
 
@@ -27,9 +26,9 @@ def sequence_figures(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="phase order figures")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/sequence.dat)")
+    add_record_argument(parser, "sequence.dat")
     arguments = parser.parse_args(argv)
-    record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sequence.dat")
+    record = record_path(arguments.record, "sequence.dat")
     return report(lambda: sequence_figures(read_table(record, ("time",) + OUTPUTS)))
 
 

@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from . import signal
-from .waves import MeasureError, env_float, read_table, report
+from .waves import MeasureError, add_record_argument, env_float, read_table, record_path, report
 
 NS = 1e-9
 TANKS = ("v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)")
@@ -40,13 +39,17 @@ def output_lag(table, begin, finish):
     return signal.phase_lag_deg(in_phase, quadrature, begin, finish)
 
 
+class Unsettled(MeasureError):
+    """A bound that still does not hold at the end of the record."""
+
+
 def settled_from(times, good, what):
     """Earliest of times from which every later entry is good."""
     bad = np.nonzero(~good)[0]
     if len(bad) == 0:
         return float(times[0])
     if bad[-1] == len(good) - 1:
-        raise MeasureError(f"{what} is still outside its bound at the end of the record")
+        raise Unsettled(f"{what} is still outside its bound at the end of the record")
     return float(times[bad[-1] + 1])
 
 
@@ -58,19 +61,34 @@ def amplitude_within(amplitudes, final):
     return np.abs(amplitudes - final) <= AMPLITUDE_ERROR * final
 
 
-def settle_time(time, tanks, crossings, final):
-    """Time from which tank I's frequency and both tanks' cycle amplitudes stay within bounds."""
-    start, _, frequency = signal.frequency_track(crossings[0])
-    latest = settled_from(start, frequency_within(frequency, final), "tank I frequency")
+def window_amplitudes(time, tanks, crossings, begin, finish):
+    """Mean cycle amplitude of each tank over begin to finish."""
+    finals = []
     for name, record, edges in zip(("I", "Q"), tanks, crossings):
         centres, amplitudes = signal.cycle_amplitudes(time, record, edges)
-        last = (centres >= FINAL[0]) & (centres <= FINAL[1])
-        if not last.any():
-            raise MeasureError(f"no whole tank {name} cycle in the final window")
-        final_amplitude = float(amplitudes[last].mean())
-        good = amplitude_within(amplitudes, final_amplitude)
-        latest = max(latest, settled_from(centres, good, f"tank {name} amplitude"))
+        window = (centres >= begin) & (centres <= finish)
+        if not window.any():
+            raise MeasureError(f"no whole tank {name} cycle from {begin / NS:.0f} to {finish / NS:.0f} ns")
+        finals.append(float(amplitudes[window].mean()))
+    return finals
+
+
+def settled_within(time, tanks, crossings, frequency, amplitudes):
+    """Time from which tank I's frequency and each tank's cycle amplitude stay within the
+    bounds of frequency and of that tank's entry in amplitudes, to the end of the crossings."""
+    start, _, track = signal.frequency_track(crossings[0])
+    latest = settled_from(start, frequency_within(track, frequency), "tank I frequency")
+    for name, record, edges, final in zip(("I", "Q"), tanks, crossings, amplitudes):
+        centres, values = signal.cycle_amplitudes(time, record, edges)
+        latest = max(latest, settled_from(centres, amplitude_within(values, final),
+                                          f"tank {name} amplitude"))
     return latest
+
+
+def settle_time(time, tanks, crossings, final):
+    """Time from which tank I's frequency and both tanks' cycle amplitudes stay within bounds."""
+    amplitudes = window_amplitudes(time, tanks, crossings, *FINAL)
+    return settled_within(time, tanks, crossings, final, amplitudes)
 
 
 def duty_cycles(table, vdd, period):
@@ -144,7 +162,7 @@ def startup_figures(table, vdd, enable=0.0):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start-up figures")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/startup.dat)")
+    add_record_argument(parser, "startup.dat")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     parser.add_argument("--quadrature", action="store_true", help="print q_err_deg only")
     parser.add_argument("--enable-ns", type=float, default=0.0,
@@ -152,7 +170,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     def compute():
-        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
+        record = record_path(arguments.record, "startup.dat")
         vdd = arguments.vdd if arguments.vdd is not None else env_float("SIGNOFF_VDD")
         table = read_table(record, ("time",) + TANKS + OUTPUTS + (SUPPLY,))
         figures = startup_figures(table, vdd, arguments.enable_ns * NS)

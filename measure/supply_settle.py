@@ -3,13 +3,12 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from .startup import OUTPUTS, SUPPLY, TANKS, startup_figures
-from .waves import MeasureError, env_float, read_table, report
+from .waves import MeasureError, add_record_argument, env_float, read_table, record_path, report
 
 NS = 1e-9
 SUPPLY_PIN = "v(vsupply)"
@@ -44,12 +43,12 @@ def supply_settle_figures(table, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="start-up figures from the supply's 95% point")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/startup.dat)")
+    add_record_argument(parser, "startup.dat")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
     arguments = parser.parse_args(argv)
 
     def compute():
-        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
+        record = record_path(arguments.record, "startup.dat")
         vdd = arguments.vdd if arguments.vdd is not None else env_float("SIGNOFF_VDD")
         table = read_table(record, ("time",) + TANKS + OUTPUTS + (SUPPLY, SUPPLY_PIN))
         return supply_settle_figures(table, vdd)

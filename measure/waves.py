@@ -47,6 +47,15 @@ def read_table(path, columns=()):
     return table
 
 
+def add_record_argument(parser, name):
+    """The optional record argument of a measurement, which defaults to name in $SIGNOFF_DIR."""
+    parser.add_argument("record", nargs="?", help=f"wrdata table (default: $SIGNOFF_DIR/{name})")
+
+
+def record_path(given, name):
+    return given or os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
 def env_float(name):
     value = os.environ.get(name)
     if value is None:
