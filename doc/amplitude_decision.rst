@@ -410,9 +410,10 @@ so the first start fails at the slow corners. A faster descent (option 22) settl
 full-current start within 70 ns at three corners but needs the kick kept off the
 re-enables. The open points are a defined state of the held nodes for the first
 enable, a detector that does not depend on the divider's rebuild, and the first start
-at ss_hot. The hold bench (benches/amp_hold.sp, amploop and pbias alone with the tanks
-stood in for by sources whose amplitude follows the core current) reads vc's drift
-over 10 us with en low; with Mh in place it is 859 mV at ff_hot and 441 mV at ss_cold.
+at ss_hot. The hold bench (benches/amp_hold.sp, the macro on the extracted core run for 300 ns,
+then 10 us with en low, code 3, vctrl = vdd/2) reads vc's drift over the gap; with Mh
+in place it is 832 mV at ff_hot, 608 mV at tt, 372 mV at ss_cold and 292 mV at
+ss_hot.
 A digital amplitude code was not tried.
 
 The slow first start at ss_hot in option 22 comes from the target divider. With en

@@ -491,8 +491,8 @@ reason. They stand in the pending list of the sign-off.
    * - Settling after vdd reaches 95% with en tied high, read both ways (project row supply_ramp_settle, 100 ns)
      - 67.5 to 128.8 ns, ss_cold, 500 ns ramp worst
      - The same full-current start as the row above.
-   * - Drift of the loop's vc over 10 us with en low (project row amp_hold_drift, 18 mV, hold bench on the schematic cells)
-     - 441 to 859 mV, ff_hot worst
+   * - Drift of the loop's vc over 10 us with en low (project row amp_hold_drift, 18 mV, code 3, vctrl = vdd/2)
+     - 292 to 832 mV, ff_hot worst
      - The weak PMOS Mh pulls vc to vdd while en is low, so a gap of about 2 us or more starts at full current.
    * - Bias-node settling after enable (project row, 15 ns)
      - 49.2 ns at ff_hot, code 0

@@ -572,9 +572,9 @@ chosen circuit must pass before it goes into qcore, has not been made.
    * - RE2
      - Removing Mh does not hold vc, since the divider and the detector's gates float up with en low.
      - serious
-     - A hold bench of amploop and pbias (benches/amp_hold.sp, the tanks stood in for by sources whose amplitude follows the core current) reads vc's drift over 10 us with en low; the candidates isolate the divider at both ends (options 17 to 19, 21 and 23).
+     - A hold bench (benches/amp_hold.sp, the macro on the extracted core run for 300 ns and then held with en low) reads vc's drift over 10 us with en low; the candidates isolate the divider at both ends (options 17 to 19, 21 and 23).
      - Project row amp_hold_drift (18 mV at most, every locked corner).
-     - open: 441 mV (ss_cold) to 859 mV (ff_hot) with Mh in place, listed
+     - open: 292 mV (ss_hot) to 832 mV (ff_hot) with Mh in place, listed
    * - RE3
      - Freezing the integrator until the amplitude first reaches the target repeats LR1, since the overshoot comes after that crossing.
      - serious

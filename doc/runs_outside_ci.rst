@@ -175,7 +175,7 @@ ff_hot     3     1.9/99.8     71.6/96.6    84.4/93.7    103.8/89.2   51.6/94.7  
 After 100 and 300 ns off the re-enable misses 100 ns in 11 of the 16 runs (39.8 to
 138.8 ns), and the amplitude 100 ns after the edge is 77.7 to 89.8% of final at tt,
 ss_cold and, after 100 ns, ss_hot code 0 and ff_hot, under the specification's 90%.
-After 3 us, where Mh has pulled vc back to vdd (the hold bench reads 441 to 859 mV of
+After 3 us, where Mh has pulled vc back to vdd (the hold bench reads 292 to 832 mV of
 drift over 10 us), the start is the full-current one of a first enable and reads 78.8
 to 126.4 ns. A gap of 1 ns leaves the tanks ringing and settles in 1.9 to 3.0 ns. The
 10 us gap was not run: its gap alone is about a million 10 ps steps, about 25 CPU

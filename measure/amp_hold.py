@@ -3,17 +3,16 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
 
 import numpy as np
 
 from . import signal
-from .waves import MeasureError, read_table, report
+from .waves import MeasureError, add_record_argument, read_table, record_path, report
 
 NS = 1e-9
-VC = "v(xamp.vc)"
-AMPLITUDE = "v(amp)"
+VC = "v(xdut.xcore.xamp_vc)"
+TANK = "tank"
 
 # ------------------------------------------------------------------------------
 # Schedule of benches/amp_hold.sp
@@ -39,7 +38,10 @@ def hold_figures(table):
     at_fall = signal.time_mean(time, vc, FALL - HELD, FALL)
     before = signal.time_mean(time, vc, FALL - EARLIER - HELD, FALL - EARLIER)
     at_end = float(np.interp(END, time, vc))
-    amplitude = signal.time_mean(time, table[AMPLITUDE], FALL - HELD, FALL)
+    running = (time >= FALL - HELD) & (time <= FALL)
+    if np.count_nonzero(running) < 4:
+        raise MeasureError(f"fewer than 4 samples in the {HELD / NS:.0f} ns before the fall")
+    amplitude = float(np.ptp(table[TANK][running])) / 2
 
     # every sample of the gap, with both ends
     inner = (time > FALL) & (time < END)
@@ -58,12 +60,12 @@ def hold_figures(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="drift of vc while en is low")
-    parser.add_argument("record", nargs="?", help="wrdata table (default: $SIGNOFF_DIR/amp_hold.dat)")
+    add_record_argument(parser, "amp_hold.dat")
     arguments = parser.parse_args(argv)
 
     def compute():
-        record = arguments.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "amp_hold.dat")
-        return hold_figures(read_table(record, ("time", VC, AMPLITUDE)))
+        record = record_path(arguments.record, "amp_hold.dat")
+        return hold_figures(read_table(record, ("time", VC, TANK)))
 
     return report(compute)
 

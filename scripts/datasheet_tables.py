@@ -27,7 +27,7 @@ SOURCES = {
     "supply_settle": "extracted core",
     "amp_loop": "extracted core",
     "reenable": "extracted core",
-    "amp_hold": "schematic (amploop, pbias)",
+    "amp_hold": "extracted core",
     "capbank": "schematic (capbank)",
     "noise": "extracted core, estimate",
     "buffer_loop": "schematic (buffer)",

@@ -10,15 +10,15 @@ from measure.waves import MeasureError, read_table
 from synth import NS, write_table
 
 CASES = "tests/cases"
-VC = "v(xamp.vc)"
-AMPLITUDE = "v(amp)"
+VC = "v(xdut.xcore.xamp_vc)"
+TANK = "tank"
 FALL = 300 * NS
 END = 10300 * NS
 
 
 def hold_record(after, level=0.95, ripple=0.0, amplitude=0.38, stop=END):
     """vc at level with a 2.5 GHz ripple until the fall, then level plus after(time since the fall);
-    the tank amplitude steps from amplitude to zero at the fall.
+    the tank rings at 2.5 GHz with amplitude until the fall and is quiet after it.
 
     Steps are 10 ps while the loop runs and 1 ns in the gap, as the bench's
     truncation error control gives them."""
@@ -26,7 +26,8 @@ def hold_record(after, level=0.95, ripple=0.0, amplitude=0.38, stop=END):
     since = np.maximum(time - FALL, 0.0)
     running = level + ripple * np.sin(2 * np.pi * 2.5e9 * time)
     vc = np.where(time <= FALL, running, level + after(since))
-    return {"time": time, VC: vc, AMPLITUDE: np.where(time <= FALL, amplitude, 0.0)}
+    tank = np.where(time <= FALL, amplitude * np.sin(2 * np.pi * 2.5e9 * time + 0.3), 0.0)
+    return {"time": time, VC: vc, TANK: tank}
 
 
 def toward(target, tau, level=0.95):
@@ -45,7 +46,7 @@ def test_drift_toward_vdd():
     assert figures["vc_drift_mv"] == pytest.approx(expected, abs=0.1)
     assert figures["vc_drift_abs_mv"] == pytest.approx(expected, abs=0.1)
     assert figures["vc_drift_max_mv"] == pytest.approx(expected, abs=0.1)
-    assert figures["tank_amp_v"] == pytest.approx(0.38, abs=1e-4)
+    assert figures["tank_amp_v"] == pytest.approx(0.38, abs=2e-3)
 
 
 def test_drift_downward_is_negative():
@@ -82,7 +83,7 @@ def test_unsettled_loop_shows_before_fall():
 # Bad input
 # ------------------------------------------------------------------------------
 def test_record_ending_inside_gap_fails(tmp_path):
-    path = write_table(tmp_path / "amp_hold.dat", hold_record(toward(1.6, 5000 * NS), stop=5000 * NS), (VC, AMPLITUDE))
+    path = write_table(tmp_path / "amp_hold.dat", hold_record(toward(1.6, 5000 * NS), stop=5000 * NS), (VC, TANK))
     assert amp_hold.main([str(path)]) == 1
     with pytest.raises(MeasureError, match="whole gap"):
         amp_hold.hold_figures(read_table(str(path)))
@@ -91,11 +92,11 @@ def test_record_ending_inside_gap_fails(tmp_path):
 def test_missing_column_fails(tmp_path):
     table = hold_record(toward(1.6, 5000 * NS))
     table["v(vc)"] = table.pop(VC)
-    path = write_table(tmp_path / "amp_hold.dat", table, ("v(vc)", AMPLITUDE))
+    path = write_table(tmp_path / "amp_hold.dat", table, ("v(vc)", TANK))
     assert amp_hold.main([str(path)]) == 1
 
 
-def test_missing_amplitude_column_fails(tmp_path):
+def test_missing_tank_column_fails(tmp_path):
     path = write_table(tmp_path / "amp_hold.dat", hold_record(toward(1.6, 5000 * NS)), (VC,))
     assert amp_hold.main([str(path)]) == 1
 
@@ -110,7 +111,7 @@ def test_garbled_input_fails(case):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    path = write_table(tmp_path / "amp_hold.dat", hold_record(toward(1.6, 5000 * NS)), (VC, AMPLITUDE))
+    path = write_table(tmp_path / "amp_hold.dat", hold_record(toward(1.6, 5000 * NS)), (VC, TANK))
     assert amp_hold.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vc_drift_abs_mv"]) == pytest.approx(650 * (1 - np.exp(-2)), abs=0.1)
