@@ -2,17 +2,13 @@
 # ==============================================================================
 # bench_times.py    Wall time of each bench run and fault of the last sign-off
 # ==============================================================================
-# A command's time runs from the birth of its log, which signoff creates as the
-# command starts, to the log's last write. signoff writes a deck before a core
-# is free and starts a post only when one is, so neither the deck nor the newest
-# file of a run folder bounds the run.
+# A command's time runs from the last write of its .cmd file, which signoff
+# writes as it starts the command, to the last write of its log. signoff writes
+# a deck before a core is free and starts a post only when one is, so neither
+# the deck nor the newest file of a run folder bounds the run.
 
 import os
-import subprocess
 import sys
-
-CHUNK = 500
-
 
 class TimesError(Exception):
     pass
@@ -23,34 +19,13 @@ class TimesError(Exception):
 # ==============================================================================
 
 def file_stamps(paths):
-    """{path: (birth, last write)} in seconds, from GNU stat."""
+    """{log: (start, last write)} in seconds, the start from the log's .cmd file."""
     stamps = {}
-    for start in range(0, len(paths), CHUNK):
-        chunk = paths[start:start + CHUNK]
-        result = subprocess.run(["stat", "--format=%.9W %.9Y %n", "--"] + chunk,
-                                capture_output=True, text=True)
-        if result.returncode != 0:
-            raise TimesError(f"stat failed: {result.stderr.strip()}")
-        stamps.update(parse_stamps(result.stdout))
-    missing = [path for path in paths if path not in stamps]
-    if missing:
-        raise TimesError(f"stat gave no times for {missing[0]}")
-    return stamps
-
-
-def parse_stamps(text):
-    stamps = {}
-    for line in text.splitlines():
-        fields = line.split(" ", 2)
-        if len(fields) != 3:
-            raise TimesError(f"unparsed stat line {line!r}")
+    for path in paths:
         try:
-            birth, modified = float(fields[0]), float(fields[1])
-        except ValueError:
-            raise TimesError(f"unparsed stat line {line!r}") from None
-        if birth <= 0:
-            raise TimesError(f"{fields[2]}: the file system gives no birth time")
-        stamps[fields[2]] = (birth, modified)
+            stamps[path] = (os.path.getmtime(path + ".cmd"), os.path.getmtime(path))
+        except OSError as error:
+            raise TimesError(f"no time for {path}: {error.strerror}") from None
     return stamps
 
 
@@ -71,14 +46,14 @@ def command_logs(folder):
 
 
 def span(logs, stamps):
-    """Summed time of the logs, with the first birth and the last write."""
+    """Summed time of the logs, with the first start and the last write."""
     busy, first, last = 0.0, None, None
     for path in logs:
-        birth, modified = stamps[path]
-        if modified < birth:
-            raise TimesError(f"{path}: last written before it was created")
-        busy += modified - birth
-        first = birth if first is None else min(first, birth)
+        start, modified = stamps[path]
+        if modified < start:
+            raise TimesError(f"{path}: last written before its command started")
+        busy += modified - start
+        first = start if first is None else min(first, start)
         last = modified if last is None else max(last, modified)
     return busy, first, last
 

@@ -15,14 +15,14 @@ import bench_times as times  # noqa: E402
 T0 = 1.8e9
 
 
-def command(folder, name, birth, seconds, stamps):
-    """NAME.log.cmd and NAME.log in folder, the log born at birth and last
+def command(folder, name, start, seconds, stamps):
+    """NAME.log.cmd and NAME.log in folder, the command started at start and its log last
     written seconds later."""
     os.makedirs(folder, exist_ok=True)
     for suffix in (".log.cmd", ".log"):
         with open(os.path.join(folder, name + suffix), "w") as handle:
             handle.write("x\n")
-    stamps[os.path.join(folder, name + ".log")] = (birth, birth + seconds)
+    stamps[os.path.join(folder, name + ".log")] = (start, start + seconds)
 
 
 def deck_run(folder, start, simulate, post, stamps, wait=0.0):
@@ -60,15 +60,11 @@ def test_real_file_stamps(tmp_path):
     # the deck is written 100 s before the simulation starts
     folder = tmp_path / "spec" / "tuning" / "tt"
     folder.mkdir(parents=True)
-    (folder / "run.sp").write_text("* deck\n")
-    for name in ("run.log.cmd", "run.log", "post.log.cmd", "post.log"):
+    for name in ("run.sp", "run.log.cmd", "run.log", "post.log.cmd", "post.log"):
         (folder / name).write_text("x\n")
-    born = times.file_stamps([str(folder / "run.log"), str(folder / "post.log")])
-    run_birth = born[str(folder / "run.log")][0]
-    post_birth = born[str(folder / "post.log")][0]
-    os.utime(folder / "run.sp", (run_birth - 100, run_birth - 100))
-    os.utime(folder / "run.log", (run_birth, run_birth + 184))
-    os.utime(folder / "post.log", (post_birth, post_birth + 1))
+    for name, stamp in (("run.sp", T0 - 100), ("run.log.cmd", T0), ("run.log", T0 + 184),
+                        ("post.log.cmd", T0 + 184), ("post.log", T0 + 185)):
+        os.utime(folder / name, (stamp, stamp))
     lines = times.report(str(tmp_path))
     assert lines[1].split()[:3] == ["tuning", "1", "185.0"]
 
@@ -115,23 +111,21 @@ def test_run_folder_without_commands_fails(tmp_path):
         times.report(str(tmp_path), fixed({}))
 
 
-def test_log_written_before_its_birth_fails(tmp_path):
+def test_log_written_before_its_command_started_fails(tmp_path):
     stamps = {}
     command(tmp_path / "spec" / "startup" / "tt_code_0", "run", T0, -5.0, stamps)
-    with pytest.raises(times.TimesError, match="before it was created"):
+    with pytest.raises(times.TimesError, match="before its command started"):
         times.report(str(tmp_path), fixed(stamps))
 
 
-@pytest.mark.parametrize("text, message", [
-    ("0.000000000 1800000000.5 /runs/run.log\n", "no birth time"),
-    ("- 1800000000.5 /runs/run.log\n", "unparsed"),
-    ("1800000000.5\n", "unparsed"),
-])
-def test_garbled_stat_output_fails(text, message):
-    with pytest.raises(times.TimesError, match=message):
-        times.parse_stamps(text)
+def test_log_without_its_command_file_fails(tmp_path):
+    folder = tmp_path / "runs"
+    folder.mkdir()
+    (folder / "run.log").write_text("x\n")
+    with pytest.raises(times.TimesError, match="no time for"):
+        times.file_stamps([str(folder / "run.log")])
 
 
-def test_stat_of_a_missing_file_fails(tmp_path):
-    with pytest.raises(times.TimesError, match="stat failed"):
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(times.TimesError, match="no time for"):
         times.file_stamps([str(tmp_path / "gone.log")])
