@@ -7,9 +7,9 @@ import pytest
 
 from measure import amp_hold
 from measure.waves import MeasureError, read_table
+from casefiles import BAD_RECORDS
 from synth import NS, write_table
 
-CASES = "tests/cases"
 VC = "v(xdut.xcore.xamp_vc)"
 TANK = "tank"
 FALL = 300 * NS
@@ -105,9 +105,9 @@ def test_missing_file_fails(tmp_path):
     assert amp_hold.main([str(tmp_path / "none.dat")]) == 1
 
 
-@pytest.mark.parametrize("case", ["garbled.dat", "short_header.dat", "no_time.dat"])
-def test_garbled_input_fails(case):
-    assert amp_hold.main([f"{CASES}/{case}"]) == 1
+@pytest.mark.parametrize("record", BAD_RECORDS)
+def test_garbled_input_fails(record):
+    assert amp_hold.main([record]) == 1
 
 
 def test_main_prints_figures(tmp_path, capsys):

@@ -10,9 +10,9 @@ import pytest
 
 from measure import bias_settle
 from measure.waves import MeasureError, read_table
+from casefiles import BAD_RECORDS
 from synth import NS, bias_record, write_table
 
-CASES = "tests/cases"
 VDD = 1.6
 NODES = [node for node, _, _ in bias_settle.NODES]
 NAMES = {node: name for node, name, _ in bias_settle.NODES}
@@ -155,9 +155,9 @@ def test_missing_file_fails(tmp_path):
     assert bias_settle.main([str(tmp_path / "none.dat"), "--vdd", "1.6"]) == 1
 
 
-@pytest.mark.parametrize("case", ["garbled.dat", "short_header.dat", "no_time.dat"])
-def test_garbled_input_fails(case):
-    assert bias_settle.main([f"{CASES}/{case}", "--vdd", "1.6"]) == 1
+@pytest.mark.parametrize("record", BAD_RECORDS)
+def test_garbled_input_fails(record):
+    assert bias_settle.main([record, "--vdd", "1.6"]) == 1
 
 
 def test_missing_column_fails(tmp_path):

@@ -7,9 +7,9 @@ import pytest
 
 from measure import reenable
 from measure.waves import MeasureError, read_table
+from casefiles import BAD_RECORDS
 from synth import NS, startup_record, write_table
 
-CASES = "tests/cases"
 COLUMNS = ("v(xdut.ip)", "v(xdut.in)", "v(xdut.qp)", "v(xdut.qn)", "psup")
 BURSTS = ((0, 400), (700, 900), (1000, 1040), (1140, 1340))
 
@@ -153,9 +153,9 @@ def test_missing_file_fails(tmp_path):
     assert reenable.main([str(tmp_path / "none.dat")]) == 1
 
 
-@pytest.mark.parametrize("case", ["garbled.dat", "short_header.dat", "no_time.dat"])
-def test_garbled_input_fails(case):
-    assert reenable.main([f"{CASES}/{case}"]) == 1
+@pytest.mark.parametrize("record", BAD_RECORDS)
+def test_garbled_input_fails(record):
+    assert reenable.main([record]) == 1
 
 
 def test_dead_final_window_fails():

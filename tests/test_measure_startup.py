@@ -7,9 +7,9 @@ import pytest
 
 from measure import signal, startup
 from measure.waves import MeasureError, read_table
+from casefiles import BAD_RECORDS
 from synth import NS, STARTUP_COLUMNS, startup_record, write_table
 
-CASES = "tests/cases"
 
 
 def figures_of(tmp_path, **options):
@@ -282,9 +282,9 @@ def test_missing_file_fails(tmp_path):
     assert startup.main([str(tmp_path / "none.dat"), "--vdd", "1.6"]) == 1
 
 
-@pytest.mark.parametrize("case", ["garbled.dat", "short_header.dat", "no_time.dat"])
-def test_garbled_input_fails(case):
-    assert startup.main([f"{CASES}/{case}", "--vdd", "1.6"]) == 1
+@pytest.mark.parametrize("record", BAD_RECORDS)
+def test_garbled_input_fails(record):
+    assert startup.main([record, "--vdd", "1.6"]) == 1
 
 
 def test_missing_column_fails(tmp_path):

@@ -7,9 +7,9 @@ import pytest
 
 from measure import supply_settle
 from measure.waves import MeasureError, read_table
+from casefiles import BAD_RECORDS
 from synth import NS, STARTUP_COLUMNS, startup_record, write_table
 
-CASES = "tests/cases"
 VDD = 1.6
 COLUMNS = STARTUP_COLUMNS + ("v(vsupply)",)
 
@@ -110,9 +110,9 @@ def test_missing_record_fails(tmp_path):
     assert supply_settle.main([str(tmp_path / "none.dat"), "--vdd", "1.6"]) == 1
 
 
-@pytest.mark.parametrize("case", ["garbled.dat", "short_header.dat", "no_time.dat"])
-def test_garbled_input_fails(case):
-    assert supply_settle.main([f"{CASES}/{case}", "--vdd", "1.6"]) == 1
+@pytest.mark.parametrize("record", BAD_RECORDS)
+def test_garbled_input_fails(record):
+    assert supply_settle.main([record, "--vdd", "1.6"]) == 1
 
 
 def test_main_prints_figures(tmp_path, capsys):

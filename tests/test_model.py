@@ -20,7 +20,7 @@ import model_cards  # noqa: E402
 from measure import signal  # noqa: E402
 from measure.waves import MeasureError  # noqa: E402
 
-from casefiles import CASES  # noqa: E402
+from casefiles import BAD_RECORDS, CASES  # noqa: E402
 NS = 1e-9
 GRID = np.linspace(0.2, 1.4, 7)
 
@@ -218,9 +218,9 @@ def test_ramp_record_files(tmp_path):
     assert bench.ramp_settling(str(path), 1.6) == pytest.approx(expected, abs=0.3 * NS)
     with pytest.raises(MeasureError):
         bench.ramp_settling(str(tmp_path / "missing.dat"), 1.6)
-    for name in ("garbled.dat", "short_header.dat", "no_time.dat"):
+    for record in BAD_RECORDS:
         with pytest.raises(MeasureError):
-            bench.ramp_settling(os.path.join(CASES, name), 1.6)
+            bench.ramp_settling(record, 1.6)
 
 
 # ==============================================================================
