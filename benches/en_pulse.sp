@@ -38,10 +38,20 @@ iseed2    xdut.in xdut.ip pulse(0 {seed_q/seed_w} {back+50p} 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
-* 10 ps steps with KLU, as in startup_run.inc
+* Pulse trains put a breakpoint every 40 ps while the tanks oscillate, before
+* the fall and from 2 ns before the second edge, and ngspice restarts at a
+* tenth of the interval after each, so the step there stays near 10 ps. In the
+* gap only the truncation error and a 1 ns limit bound the step, which keeps a
+* 10 us gap to about a minute instead of a million 10 ps steps. KLU, as in
+* startup_run.inc.
+vtick1    tick1   0      pulse(0 1 0 40p 40p 40p 160p {(fall+10n)/160p})
+rtick1    tick1   0      1k
+vtick2    tick2   0      pulse(0 1 {back-2n} 40p 40p 40p 160p {204n/160p})
+rtick2    tick2   0      1k
+
 .options klu
 .control
-tran 10p $&t_stop $&t_start 10p
+tran 10p $&t_stop $&t_start 1n
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale
 set wr_vecnames

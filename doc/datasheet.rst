@@ -267,18 +267,18 @@ least amplitude from 100 ns after the edge as a share of final, in %). Gaps of 1
 300 ns are the worst, and there the amplitude misses the specification's 90% at 100 ns
 at most corners (Runs outside CI, section 7).
 
-=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Corner     Code  1 ns         5 ns         20 ns        100 ns       300 ns       1 us         3 us
-=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-tt         0     2.3/99.8     76.1/96.0    91.6/92.1    127.3/79.4   128.7/80.1   64.5/94.0    78.8/98.3
-tt         3     2.3/99.9     64.2/97.2    79.7/94.1    121.5/83.3   123.2/83.6   65.3/96.0    83.6/98.9
-ss_cold    0     2.5/99.8     58.1/97.2    70.6/94.3    126.0/83.3   138.8/77.7   59.6/92.6    94.7/98.7
-ss_cold    3     3.0/99.9     24.6/97.6    53.0/95.8    113.0/87.9   128.3/84.3   61.1/96.6    95.8/99.9
-ss_hot     0     2.5/99.9     71.8/94.9    81.7/93.1    107.8/88.8   93.5/90.5    94.5/99.9    126.4/99.5
-ss_hot     3     2.9/99.9     31.9/96.8    36.2/95.7    39.8/93.0    42.9/93.8    64.5/99.9    94.2/99.7
-ff_hot     0     2.2/99.8     87.3/93.1    98.9/90.3    101.8/89.8   58.8/95.4    92.8/99.9    103.0/99.8
-ff_hot     3     1.9/99.8     71.6/96.6    84.4/93.7    103.8/89.2   51.6/94.7    92.0/99.9    101.9/99.8
-=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     Code  1 ns         5 ns         20 ns        100 ns       300 ns       1 us         3 us         10 us
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt         0     2.3/99.8     76.1/96.0    91.6/92.1    127.3/79.4   128.7/80.1   64.5/94.0    78.8/98.3    81.5/98.5
+tt         3     2.3/99.9     64.2/97.2    79.7/94.1    121.5/83.3   123.2/83.6   65.3/96.0    83.6/98.9    86.7/99.4
+ss_cold    0     2.5/99.8     58.1/97.2    70.6/94.3    126.0/83.3   138.8/77.7   59.6/92.6    94.7/98.7    101.6/99.0
+ss_cold    3     3.0/99.9     24.6/97.6    53.0/95.8    113.0/87.9   128.3/84.3   61.1/96.6    95.8/99.9    100.0/99.5
+ss_hot     0     2.5/99.9     71.8/94.9    81.7/93.1    107.8/88.8   93.5/90.5    94.5/99.9    126.4/99.5   128.2/99.0
+ss_hot     3     2.9/99.9     31.9/96.8    36.2/95.7    39.8/93.0    42.9/93.8    64.5/99.9    94.2/99.7    88.8/99.3
+ff_hot     0     2.2/99.8     87.3/93.1    98.9/90.3    101.8/89.8   58.8/95.4    92.8/99.9    103.0/99.8   102.3/99.6
+ff_hot     3     1.9/99.8     71.6/96.6    84.4/93.7    103.8/89.2   51.6/94.7    92.0/99.9    101.9/99.8   101.1/99.5
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 With en tied high and vdd and vddd rising from 0, the macro settles, read both ways,
 67.5 to 128.8 ns after vdd reaches 95% on 20 ns and 500 ns ramps (supply_ramp_settle
@@ -500,7 +500,7 @@ reason. They stand in the pending list of the sign-off.
    * - Start-up loop gain (budget 1.5, code 3, vctrl 0.2 V)
      - 1.47 at ss_hot (1.62 at ss_cold)
      - With the amplitude loop at its full-current start (make loop-gain, Runs outside CI, section 3); 1.22 to 1.25 at the slow corners with the constant-gm bias alone. A wider loop output device would raise it and lengthen every start's descent; not tried.
-   * - Re-enable after 1 ns to 3 us with en low (make review)
+   * - Re-enable after 1 ns to 10 us with en low (make review)
      - up to 138.8 ns, and 77.7 to 89.8% of final amplitude at 100 ns, after 100 to 300 ns off
      - Runs outside CI, section 7. Not mended.
    * - Tank amplitude under mismatch at ss_hot (0.35 V, which the tank_amplitude row asks of the nominal circuit)

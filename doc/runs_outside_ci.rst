@@ -155,22 +155,23 @@ benches/en_pulse.sp runs the macro with en high for 400 ns, low for the gap and 
 again for 200 ns, code 0 or 3, vctrl = vdd/2, 10 ps steps, with the start-up bench's
 seed at both rising edges, and measure.startup reads the figures from the second edge
 (`signoff sim benches/review.toml en_pulse --corner tt,ss_cold,ss_hot,ff_hot --at
-code=0,3 --at vend=0.5 --at off_ns=1,5,20,100,300,1000,3000`, extracted core). Each
+code=0,3 --at vend=0.5 --at off_ns=1,5,20,100,300,1000,3000`, and the same with
+off_ns=10000 once the deck let the step grow in the gap, extracted core). Each
 cell gives settle_ns, read both ways, and amp_pct, the specification's least amplitude
 from 100 ns after the edge as a share of final.
 
-=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-Corner     Code  1 ns         5 ns         20 ns        100 ns       300 ns       1 us         3 us
-=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
-tt         0     2.3/99.8     76.1/96.0    91.6/92.1    127.3/79.4   128.7/80.1   64.5/94.0    78.8/98.3
-tt         3     2.3/99.9     64.2/97.2    79.7/94.1    121.5/83.3   123.2/83.6   65.3/96.0    83.6/98.9
-ss_cold    0     2.5/99.8     58.1/97.2    70.6/94.3    126.0/83.3   138.8/77.7   59.6/92.6    94.7/98.7
-ss_cold    3     3.0/99.9     24.6/97.6    53.0/95.8    113.0/87.9   128.3/84.3   61.1/96.6    95.8/99.9
-ss_hot     0     2.5/99.9     71.8/94.9    81.7/93.1    107.8/88.8   93.5/90.5    94.5/99.9    126.4/99.5
-ss_hot     3     2.9/99.9     31.9/96.8    36.2/95.7    39.8/93.0    42.9/93.8    64.5/99.9    94.2/99.7
-ff_hot     0     2.2/99.8     87.3/93.1    98.9/90.3    101.8/89.8   58.8/95.4    92.8/99.9    103.0/99.8
-ff_hot     3     1.9/99.8     71.6/96.6    84.4/93.7    103.8/89.2   51.6/94.7    92.0/99.9    101.9/99.8
-=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+Corner     Code  1 ns         5 ns         20 ns        100 ns       300 ns       1 us         3 us         10 us
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
+tt         0     2.3/99.8     76.1/96.0    91.6/92.1    127.3/79.4   128.7/80.1   64.5/94.0    78.8/98.3    81.5/98.5
+tt         3     2.3/99.9     64.2/97.2    79.7/94.1    121.5/83.3   123.2/83.6   65.3/96.0    83.6/98.9    86.7/99.4
+ss_cold    0     2.5/99.8     58.1/97.2    70.6/94.3    126.0/83.3   138.8/77.7   59.6/92.6    94.7/98.7    101.6/99.0
+ss_cold    3     3.0/99.9     24.6/97.6    53.0/95.8    113.0/87.9   128.3/84.3   61.1/96.6    95.8/99.9    100.0/99.5
+ss_hot     0     2.5/99.9     71.8/94.9    81.7/93.1    107.8/88.8   93.5/90.5    94.5/99.9    126.4/99.5   128.2/99.0
+ss_hot     3     2.9/99.9     31.9/96.8    36.2/95.7    39.8/93.0    42.9/93.8    64.5/99.9    94.2/99.7    88.8/99.3
+ff_hot     0     2.2/99.8     87.3/93.1    98.9/90.3    101.8/89.8   58.8/95.4    92.8/99.9    103.0/99.8   102.3/99.6
+ff_hot     3     1.9/99.8     71.6/96.6    84.4/93.7    103.8/89.2   51.6/94.7    92.0/99.9    101.9/99.8   101.1/99.5
+=========  ====  ===========  ===========  ===========  ===========  ===========  ===========  ===========  ===========
 
 After 100 and 300 ns off the re-enable misses 100 ns in 11 of the 16 runs (39.8 to
 138.8 ns), and the amplitude 100 ns after the edge is 77.7 to 89.8% of final at tt,
@@ -178,8 +179,12 @@ ss_cold and, after 100 ns, ss_hot code 0 and ff_hot, under the specification's 9
 After 3 us, where Mh has pulled vc back to vdd (the hold bench reads 292 to 832 mV of
 drift over 10 us), the start is the full-current one of a first enable and reads 78.8
 to 126.4 ns. A gap of 1 ns leaves the tanks ringing and settles in 1.9 to 3.0 ns. The
-10 us gap was not run: its gap alone is about a million 10 ps steps, about 25 CPU
-minutes a run, and with vc at vdd after about 2 us it starts as the 3 us gap does.
+10 us gap starts as the 3 us gap does and settles in 81.5 to 128.2 ns, 5 of 8 runs
+over 100 ns. The runs up to 3 us held 10 ps steps throughout; for the 10 us gap the
+deck puts a breakpoint every 40 ps only while the tanks oscillate and lets the step
+grow to 1 ns in the gap, which reads within 3 ns of the fixed steps at tt, code 3
+(76.6 against 79.7 ns after 20 ns off, 122.9 against 123.2 ns after 300 ns) and takes
+about 2 minutes a run instead of about 25.
 The runs that miss stand under reenable_gap_sweep in the pending list.
 
 8. Final window (make review, long_run)

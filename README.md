@@ -65,20 +65,20 @@ Every row of the specification is met on the extracted core at every locked corn
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
-Runs outside CI (a 10 us supply ramp, the en-low gap swept from 1 ns to 3 us, 1 us runs; 30 mismatch samples at ss_hot; the start-up loop gain; the macro's start-up at seven range crossings; a code change while running) are recorded in Runs outside CI (doc/). On the 10 us ramp the macro settles before vdd reaches 95%, and the mismatch samples' least output swing is 82.5% of vdd. Listed misses: the re-enables of the gap sweep (after 100 and 300 ns off they settle in up to 138.8 ns, with the amplitude at 77.7 to 89.8% of final 100 ns after the edge in 11 of the 16 runs, under the specification's 90%), the tank amplitude of 0.342 V under mismatch at ss_hot and 0.313 V at the sf_cold crossing, and the start-up loop gain of 1.47 at ss_hot against the 1.5 budget.
+Runs outside CI (a 10 us supply ramp, the en-low gap swept from 1 ns to 10 us, 1 us runs; 30 mismatch samples at ss_hot; the start-up loop gain; the macro's start-up at seven range crossings; a code change while running) are recorded in Runs outside CI (doc/). On the 10 us ramp the macro settles before vdd reaches 95%, and the mismatch samples' least output swing is 82.5% of vdd. Listed misses: the re-enables of the gap sweep (after 100 and 300 ns off they settle in up to 138.8 ns, with the amplitude at 77.7 to 89.8% of final 100 ns after the edge in 11 of the 16 runs, under the specification's 90%), the tank amplitude of 0.342 V under mismatch at ss_hot and 0.313 V at the sf_cold crossing, and the start-up loop gain of 1.47 at ss_hot against the 1.5 budget.
 
-The table below gives the re-enable after a single gap with en low (make review, en_pulse, extracted core, code 0 or 3, vctrl = vdd/2): the settling time read both ways in ns, and the least amplitude from 100 ns after the edge as a share of final in %, the specification's reading. The 10 us gap was not run (about 25 CPU minutes a run); after about 2 us vc is back at vdd, so it starts as the 3 us gap does.
+The table below gives the re-enable after a single gap with en low (make review, en_pulse, extracted core, code 0 or 3, vctrl = vdd/2): the settling time read both ways in ns, and the least amplitude from 100 ns after the edge as a share of final in %, the specification's reading. After about 2 us vc is back at vdd, so the 3 us and 10 us gaps start as a first enable does. The 10 us gap ran with large steps in the gap (benches/en_pulse.sp), the shorter gaps with fixed 10 ps steps.
 
-| Corner | Code | 1 ns | 5 ns | 20 ns | 100 ns | 300 ns | 1 us | 3 us |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 2.3 / 99.8 | 76.1 / 96.0 | 91.6 / 92.1 | 127.3 / 79.4 | 128.7 / 80.1 | 64.5 / 94.0 | 78.8 / 98.3 |
-| tt | 3 | 2.3 / 99.9 | 64.2 / 97.2 | 79.7 / 94.1 | 121.5 / 83.3 | 123.2 / 83.6 | 65.3 / 96.0 | 83.6 / 98.9 |
-| ss_cold | 0 | 2.5 / 99.8 | 58.1 / 97.2 | 70.6 / 94.3 | 126.0 / 83.3 | 138.8 / 77.7 | 59.6 / 92.6 | 94.7 / 98.7 |
-| ss_cold | 3 | 3.0 / 99.9 | 24.6 / 97.6 | 53.0 / 95.8 | 113.0 / 87.9 | 128.3 / 84.3 | 61.1 / 96.6 | 95.8 / 99.9 |
-| ss_hot | 0 | 2.5 / 99.9 | 71.8 / 94.9 | 81.7 / 93.1 | 107.8 / 88.8 | 93.5 / 90.5 | 94.5 / 99.9 | 126.4 / 99.5 |
-| ss_hot | 3 | 2.9 / 99.9 | 31.9 / 96.8 | 36.2 / 95.7 | 39.8 / 93.0 | 42.9 / 93.8 | 64.5 / 99.9 | 94.2 / 99.7 |
-| ff_hot | 0 | 2.2 / 99.8 | 87.3 / 93.1 | 98.9 / 90.3 | 101.8 / 89.8 | 58.8 / 95.4 | 92.8 / 99.9 | 103.0 / 99.8 |
-| ff_hot | 3 | 1.9 / 99.8 | 71.6 / 96.6 | 84.4 / 93.7 | 103.8 / 89.2 | 51.6 / 94.7 | 92.0 / 99.9 | 101.9 / 99.8 |
+| Corner | Code | 1 ns | 5 ns | 20 ns | 100 ns | 300 ns | 1 us | 3 us | 10 us |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 2.3 / 99.8 | 76.1 / 96.0 | 91.6 / 92.1 | 127.3 / 79.4 | 128.7 / 80.1 | 64.5 / 94.0 | 78.8 / 98.3 | 81.5 / 98.5 |
+| tt | 3 | 2.3 / 99.9 | 64.2 / 97.2 | 79.7 / 94.1 | 121.5 / 83.3 | 123.2 / 83.6 | 65.3 / 96.0 | 83.6 / 98.9 | 86.7 / 99.4 |
+| ss_cold | 0 | 2.5 / 99.8 | 58.1 / 97.2 | 70.6 / 94.3 | 126.0 / 83.3 | 138.8 / 77.7 | 59.6 / 92.6 | 94.7 / 98.7 | 101.6 / 99.0 |
+| ss_cold | 3 | 3.0 / 99.9 | 24.6 / 97.6 | 53.0 / 95.8 | 113.0 / 87.9 | 128.3 / 84.3 | 61.1 / 96.6 | 95.8 / 99.9 | 100.0 / 99.5 |
+| ss_hot | 0 | 2.5 / 99.9 | 71.8 / 94.9 | 81.7 / 93.1 | 107.8 / 88.8 | 93.5 / 90.5 | 94.5 / 99.9 | 126.4 / 99.5 | 128.2 / 99.0 |
+| ss_hot | 3 | 2.9 / 99.9 | 31.9 / 96.8 | 36.2 / 95.7 | 39.8 / 93.0 | 42.9 / 93.8 | 64.5 / 99.9 | 94.2 / 99.7 | 88.8 / 99.3 |
+| ff_hot | 0 | 2.2 / 99.8 | 87.3 / 93.1 | 98.9 / 90.3 | 101.8 / 89.8 | 58.8 / 95.4 | 92.8 / 99.9 | 103.0 / 99.8 | 102.3 / 99.6 |
+| ff_hot | 3 | 1.9 / 99.8 | 71.6 / 96.6 | 84.4 / 93.7 | 103.8 / 89.2 | 51.6 / 94.7 | 92.0 / 99.9 | 101.9 / 99.8 | 101.1 / 99.5 |
 
 ### The drawn core
 
