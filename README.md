@@ -147,39 +147,39 @@ The tools are xschem, ngspice, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts (s
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone with nothing beside it, 8 cores, empty HOME, nothing else running). Each run is timed from the creation of its log to its last write, so the wait for a free core is not counted. The whole run took 28 minutes 41 seconds of wall time and 137.6 CPU minutes (user and system time of `/usr/bin/time`), against the project's budgets of 35 minutes and 150 CPU minutes: pytest 83 s, `signoff run signoff/qvco.toml` 912 s for its rows and 662 s for its five planted faults, and `signoff run signoff/qcore.toml` beside it. The faults run side by side, so their wall time is that of the longest, the MSB gate fault's tuning rerun (661 s). On a 2-core machine the run should take about 75 minutes. The macro benches run with 10 ps steps and the KLU solver (benches/startup_run.inc gives the accuracy: 0.13% lower frequency than 5 ps steps at tt, code 2).
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone with nothing beside it, 8 cores, empty HOME, nothing else running). Each run is timed from the start of its command (its .cmd file) to the last write of its log, so the wait for a free core is not counted. The whole run took 30 minutes 11 seconds of wall time and 141.2 CPU minutes (user and system time of `/usr/bin/time`), against the project's budgets of 35 minutes and 150 CPU minutes: pytest 92 s, `signoff run signoff/qvco.toml` 934 s for its rows and 713 s for its five planted faults, and `signoff run signoff/qcore.toml` beside it. The faults run side by side, so their wall time is that of the longest, the MSB gate fault's tuning rerun (711 s). On a 2-core machine the run should take about 75 minutes. The macro benches run with 10 ps steps and the KLU solver (benches/startup_run.inc gives the accuracy: 0.13% lower frequency than 5 ps steps at tt, code 2).
 
 | Bench | Runs | Mean wall time (s) | Longest (s) |
 |---|---|---|---|
-| amp_hold | 4 | 91.4 | 113.6 |
-| amp_loop | 4 | 59.3 | 64.1 |
-| bandsel_bench | 1 | 217.7 | 217.7 |
-| bandsel_flow | 1 | 231.9 | 231.9 |
-| bandsel_reset | 1 | 0.4 | 0.4 |
-| bias_settle | 8 | 27.2 | 29.2 |
-| buffer_loop | 4 | 0.6 | 0.7 |
-| capbank | 4 | 0.8 | 0.9 |
+| amp_hold | 4 | 55.6 | 58.9 |
+| amp_loop | 4 | 59.5 | 66.3 |
+| bandsel_bench | 1 | 200.8 | 200.8 |
+| bandsel_flow | 1 | 236.6 | 236.6 |
+| bandsel_reset | 1 | 0.3 | 0.3 |
+| bias_settle | 8 | 29.7 | 32.6 |
+| buffer_loop | 4 | 0.5 | 0.5 |
+| capbank | 4 | 0.8 | 0.8 |
 | coupling | 4 | 0.7 | 0.8 |
-| disabled | 1 | 1.6 | 1.6 |
-| model | 4 | 233.1 | 238.8 |
-| noise | 4 | 45.8 | 46.7 |
-| prescaler | 4 | 50.4 | 52.2 |
-| quadrature | 30 | 29.3 | 59.5 |
-| reenable | 8 | 148.3 | 156.3 |
-| sequence | 16 | 35.9 | 65.2 |
-| startup | 28 | 27.9 | 33.3 |
-| supply_settle | 8 | 47.8 | 69.6 |
-| tuning | 4 | 162.4 | 171.0 |
+| disabled | 1 | 1.7 | 1.7 |
+| model | 4 | 238.8 | 245.0 |
+| noise | 4 | 44.7 | 46.6 |
+| prescaler | 4 | 51.8 | 53.6 |
+| quadrature | 30 | 30.2 | 54.8 |
+| reenable | 8 | 148.9 | 156.3 |
+| sequence | 16 | 42.6 | 69.8 |
+| startup | 28 | 29.9 | 35.4 |
+| supply_settle | 8 | 49.5 | 71.6 |
+| tuning | 4 | 170.3 | 179.9 |
 
 The planted faults reran their rows as follows.
 
 | Fault | Wall time (s) | Rerun |
 |---|---|---|
-| coil_b_swapped | 82.8 | startup, 3 runs |
-| coil_b_swapped_coupling | 11.3 | coupling, 4 runs |
-| fault_bandsel_compare | 136.3 | bandsel_bench, 1 run |
-| fault_msb_gate | 660.5 | tuning, 4 runs |
-| fault_msb_gate_array | 3.9 | capbank, 4 runs |
+| coil_b_swapped | 86.6 | startup, 3 runs |
+| coil_b_swapped_coupling | 12.0 | coupling, 4 runs |
+| fault_bandsel_compare | 137.5 | bandsel_bench, 1 run |
+| fault_msb_gate | 710.9 | tuning, 4 runs |
+| fault_msb_gate_array | 4.7 | capbank, 4 runs |
 
 ## 6 Layout of the repository
 

@@ -41,6 +41,6 @@ The table below is the table that `signoff run signoff/qvco.toml` wrote (build/s
 | Phase margin of the buffer output stage's self-bias loop, 25 fF load | at least 45 | 100.87 | deg | ff_hot | 100.87 | 108.57 | met on the schematic |
 | MSB capacitance step over the LSB step, array alone at 2.5 GHz | at least 1.8, at most 2.2 | 2.0343 |  | ff_hot | 2.0136 | 2.0343 | met on the schematic |
 | Phase margin of the amplitude loop, from the overshoot of a target step | at least 45 | 71.517 | deg | tt code=0 vend=1 | 71.517 | 73.79 | met on the schematic |
-| Drift of the amplitude loop's vc over 10 us with en low, from its settled value at the fall | at most 18 | 859.5 | mV | ff_hot | 441.31 | 859.5 | missed |
+| Drift of the amplitude loop's vc over 10 us with en low, from its settled value at the fall | at most 18 | 832.1 | mV | ff_hot | 291.91 | 832.1 | missed on the schematic |
 | Fewest out_ip cycles in one pdiv cycle at the highest frequency, real buffer driving | at least 16 | 16 |  | tt | 16 | 16 | met on the schematic |
 | Most out_ip cycles in one pdiv cycle at the highest frequency, real buffer driving | at most 16 | 16 |  | tt | 16 | 16 | met on the schematic |
