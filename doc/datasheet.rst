@@ -39,7 +39,7 @@ kps = 0.52, kss = 0.15).
         |        | en    | b1 b0  | prun   ^ pdiv
     +---+--------+-------+--------+---+    |
     |  qcore: crcore I and Q, varactors, |   |
-    |  capbanks, pbias, footers,         |   |
+    |  capbanks, pbias, amploop, footers,|   |
     |  101 pF vdd decoupling             |   |
     +--+--+--+--+------------+--+--+--+--+   |
        ip in qp qn    coils A and B          |
@@ -151,8 +151,9 @@ is read at other corners only.
 .. include:: datasheet_values.rst
 
 Note that the quadrature row reads the 30 mismatch samples at tt, as the
-specification asks. At ss_hot, code 3, the 30 samples of make mismatch put Q 87.9
-to 91.9 degrees behind I, but their least output swing is 45.1% of vdd (section 9).
+specification asks. At ss_hot, code 3, the 30 samples of make mismatch put Q 88.47
+to 91.45 degrees behind I, and their least output swing is 82.5% of vdd (Runs outside
+CI, section 2).
 
 5. Curves
 ---------
@@ -220,9 +221,9 @@ sign-off run, extracted core).
 5.6 The drawn core
 ~~~~~~~~~~~~~~~~~~
 
-qcore (both cores, varactors and arrays, pbias, the enable footers and 101 pF of vdd
-decoupling) is drawn by Magic Tcl scripts and is 358 by 514.7 um. It passes DRC in
-KLayout and Magic and LVS (`signoff run signoff/qcore.toml`).
+qcore (both cores, varactors and arrays, pbias, the amplitude loop, the enable footers
+and 101 pF of vdd decoupling) is drawn by Magic Tcl scripts and is 358 by 601.7 um. It
+passes DRC in KLayout and Magic and LVS (`signoff run signoff/qcore.toml`).
 
 .. image:: plots/qcore_layout.png
 
@@ -343,8 +344,11 @@ capacitor loads the tank through the clamp. The oscillation then dips to a few
 millivolts and grows again. With the code stepped from 1 to 2 at vctrl = vdd/2 the
 frequency and amplitude are back within 1% and 90% of their final values after
 13.5 ns at tt, 16.4 ns at ss_cold, 14.4 ns at ss_hot and 10.6 ns at ff_hot (make
-code-step, extracted core), inside the search's 16-cycle wait. A user who changes
-the code while running must allow the same time.
+code-step, extracted core), inside the search's 16-cycle wait. These are for a step
+made 100 ns after the macro starts from its enabled operating point, while the
+amplitude loop is still settling. A step made after an enable from the disabled state
+takes longer than these figures, and still recovers inside the search's 16-cycle
+wait.
 
 7. Model
 --------
@@ -471,9 +475,12 @@ reasons.
 9. Rows not met
 ---------------
 
-Every row of the specification is met at every locked corner. The items below are
-the project's own budgets, runs and checks that are not met, each with its best figure and
-reason. They stand in the pending list of the sign-off.
+Every row of the specification is met at every locked corner after a first enable.
+After a re-enable of 100 to 300 ns off the amplitude misses the specification's 90% at
+100 ns at every locked corner for some code and gap (item "Re-enable after 1 ns to
+10 us with en low" below). The other items below are the project's own budgets, runs
+and checks that are not met, each with its best figure and reason. They stand in the
+pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1

@@ -132,6 +132,9 @@ ff_hot     2.5103          2.4020          10.6 ns
 Before the amplitude loop the same run gave 11.8, 26.5, 23.2 and 5.8 ns; the first
 array drivers gave 58.8 ns at ss_cold (failure note "Oscillation stopped by an array
 code change"). The search's 16-cycle wait (154 ns at least) covers the settling.
+These figures hold for a step made 100 ns after a start from the enabled operating
+point, while the amplitude loop is still settling; a step made after an enable from
+the disabled state takes longer, and still recovers inside the search's 16-cycle wait.
 
 6. The MSB gate fault and the model
 -----------------------------------
