@@ -344,11 +344,10 @@ capacitor loads the tank through the clamp. The oscillation then dips to a few
 millivolts and grows again. With the code stepped from 1 to 2 at vctrl = vdd/2 the
 frequency and amplitude are back within 1% and 90% of their final values after
 13.5 ns at tt, 16.4 ns at ss_cold, 14.4 ns at ss_hot and 10.6 ns at ff_hot (make
-code-step, extracted core), inside the search's 16-cycle wait. These are for a step
-made 100 ns after the macro starts from its enabled operating point, while the
-amplitude loop is still settling. A step made after an enable from the disabled state
-takes longer than these figures, and still recovers inside the search's 16-cycle
-wait.
+code-step, extracted core). These are for a step made 100 ns after the macro starts
+from its enabled operating point, while the amplitude loop is still settling. A step
+made after an enable from the disabled state takes longer than these figures; both
+recover inside the search's 16-cycle wait.
 
 7. Model
 --------

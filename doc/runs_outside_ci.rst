@@ -134,7 +134,7 @@ array drivers gave 58.8 ns at ss_cold (failure note "Oscillation stopped by an a
 code change"). The search's 16-cycle wait (154 ns at least) covers the settling.
 These figures hold for a step made 100 ns after a start from the enabled operating
 point, while the amplitude loop is still settling; a step made after an enable from
-the disabled state takes longer, and still recovers inside the search's 16-cycle wait.
+the disabled state takes longer, still inside that wait.
 
 6. The MSB gate fault and the model
 -----------------------------------
