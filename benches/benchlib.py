@@ -88,8 +88,7 @@ def run_ngspice(deck, folder, outputs):
         stale = os.path.join(folder, name)
         if os.path.exists(stale):
             os.remove(stale)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=env,
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     log_path = os.path.splitext(deck)[0] + ".log"

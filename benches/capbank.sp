@@ -9,6 +9,7 @@ rumba-quad capacitor array steps
 * Control
 * ------------------------------------------------------------------------------
 .control
+set num_threads=1
 .include benches/capbank_codes.inc
 .endc
 

@@ -35,6 +35,7 @@ cctl  vctrl     0       20p
 xdut  op on vctrl vdd 0 varactor
 
 .control
+set num_threads=1
 * ==============================================================================
 * Control sweep
 * ==============================================================================

@@ -106,6 +106,7 @@ runner test
 v1 a 0 1
 r1 a 0 {resistor}
 .control
+set num_threads=1
 op
 wrdata out.dat v(a)
 .endc

@@ -28,8 +28,7 @@ def run_case(tmp_path, edit=lambda text: text):
     assert CONTROL in text
     deck = tmp_path / "coupling.sp"
     deck.write_text(edit(text))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=env,
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     figures = {}
     for line in result.stdout.splitlines():

@@ -365,6 +365,7 @@ vsupply   vdd     0      {{vdd}}
 {instances}
 .control
 pre_osdi {osdi}
+set num_threads=1
 tran 2p 30n 0 2p
 set wr_singlescale
 set wr_vecnames
@@ -400,8 +401,7 @@ def known_run(tmp_path_factory):
         subprocess.run(["openvaf", source, "-o", osdi], check=True, capture_output=True, timeout=120)
     folder = tmp_path_factory.mktemp("model")
     (folder / "known.sp").write_text(known_deck(osdi))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=folder, env=env,
+    result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "error" not in (result.stdout + result.stderr).lower()
@@ -454,6 +454,7 @@ SUPPLY_DECK = """model test: rising supply
 {instances}
 .control
 pre_osdi {osdi}
+set num_threads=1
 tran 5p 80n 0 5p
 set wr_singlescale
 set wr_vecnames
@@ -483,8 +484,7 @@ def supply_run(tmp_path_factory, known_run):
     osdi = os.path.join(ROOT, "build", "qvco.osdi")
     folder = tmp_path_factory.mktemp("model_supply")
     (folder / "supply.sp").write_text(supply_deck(osdi))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=folder, env=env,
+    result = subprocess.run(["ngspice", "-b", "supply.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "error" not in (result.stdout + result.stderr).lower()
