@@ -10,7 +10,6 @@ deck run in its own folder, two at a time."""
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -19,7 +18,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from benchlib import BenchError, read_columns, run_ngspice
+from benchlib import BenchError, parse_card, read_columns, run_ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -85,24 +84,6 @@ def cases():
 # ==============================================================================
 # Model cards
 # ==============================================================================
-
-def parse_card(text):
-    """Parameters of the one .model card in text, as floats."""
-    joined = re.sub(r"\n\+", " ", "\n".join(line for line in text.splitlines()
-                                          if not line.lstrip().startswith("*")))
-    models = re.findall(r"^\s*\.model\s+(\S+)\s+(\S+)\s*\(?(.*?)\)?\s*$", joined,
-                        re.MULTILINE | re.IGNORECASE)
-    if len(models) != 1:
-        raise BenchError(f"expected one .model card, found {len(models)}")
-    name, kind, body = models[0]
-    parameters = {}
-    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", body):
-        try:
-            parameters[key.lower()] = float(value)
-        except ValueError:
-            raise BenchError(f"card {name}: {key}={value} is not a number") from None
-    return name, kind, parameters
-
 
 def check_supply(parameters, corner):
     """The card's supply entries, without which the model would wait for a

@@ -3,7 +3,8 @@
 # ==============================================================================
 """Shared by the bench commands (buffer_loop.py, loop_gain.py), which copy a
 leaf cell's netlist into a probe cell, run ngspice on their own decks and read
-back the tables that the decks write."""
+back the tables that the decks write, and by the benches that read the model
+cards (model.py, bandsel_bench.py)."""
 
 import os
 import re
@@ -129,6 +130,30 @@ def read_columns(path, count):
     if np.any(np.diff(data[:, 0]) <= 0):
         raise BenchError(f"{path}: scale does not increase")
     return data
+
+
+# ==============================================================================
+# Model cards
+# ==============================================================================
+# The cards of model/cards/, read by the model bench and the band-select
+# testbench around the model
+
+def parse_card(text):
+    """Parameters of the one .model card in text, as floats."""
+    joined = re.sub(r"\n\+", " ", "\n".join(line for line in text.splitlines()
+                                          if not line.lstrip().startswith("*")))
+    models = re.findall(r"^\s*\.model\s+(\S+)\s+(\S+)\s*\(?(.*?)\)?\s*$", joined,
+                        re.MULTILINE | re.IGNORECASE)
+    if len(models) != 1:
+        raise BenchError(f"expected one .model card, found {len(models)}")
+    name, kind, body = models[0]
+    parameters = {}
+    for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", body):
+        try:
+            parameters[key.lower()] = float(value)
+        except ValueError:
+            raise BenchError(f"card {name}: {key}={value} is not a number") from None
+    return name, kind, parameters
 
 
 # ==============================================================================
