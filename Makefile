@@ -152,12 +152,29 @@ mismatch: netlists deps
 
 # every macro row on the schematic netlists of every cell, for the README's
 # schematic column; bias_settle probes the extracted core's flat names, so it
-# runs on the extracted core only
-SCHEMATIC_BENCHES := startup tuning quadrature sequence disabled noise buffer_loop coupling prescaler model
+# runs on the extracted core only. The model row's schematic figure compares
+# a card from schematic block runs (model_card) with the schematic macro.
+SCHEMATIC_BENCHES := startup tuning quadrature sequence disabled noise buffer_loop coupling prescaler
 
-schematic: netlists deps
+schematic: netlists deps model
 	signoff sim signoff/qvco.toml $(SCHEMATIC_BENCHES) --corner tt,ss_cold,ss_hot,ff_hot \
 	    --schematic -j 3 --out build/signoff/schematic
+	signoff sim benches/cards.toml model_card --corner tt,ss_cold,ss_hot,ff_hot \
+	    --schematic -j 1 --out build/signoff/schematic_cards
+
+# model cards of the four corners from block runs of qcore on the extracted
+# core (benches/cards.toml), written into model/cards/ with the model's
+# defaults taken from the tt card, outside CI; each run holds three ngspice
+# processes, so the corners run one after the other
+CARD_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: cards
+cards: netlists deps build/extracted/qcore_merged.spice model
+	@for corner in $(CARD_CORNERS); do \
+	    signoff sim benches/cards.toml model_card --corner $$corner \
+	        --out build/signoff/model_card_$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/model_cards.py $(CARD_CORNERS:%=build/signoff/model_card_%)
 
 # start-up on a supply ramp and over 1 us, at the slowest corner and at tt;
 # power-up on a 10 us supply ramp with en tied high; re-enable after en-low

@@ -1,8 +1,18 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# model.py    Model parameters from qcore block runs, model against macro
+# model.py    The committed model card against the macro; cards from block runs
 # ==============================================================================
-"""The block runs hold qcore with both coils and their wire loads, and load
+"""Run by signoff (the model bench), it runs the whole macro and the model with
+the committed card of the corner, model/cards/<corner>.inc, and prints how far
+apart their frequencies are at code 2, vctrl = vdd/2. It also checks that the
+card belongs to the corner and that every code's curve is monotonic.
+
+With --characterise (the model_card bench of benches/cards.toml, which
+`make cards` runs) it measures a new card from block runs of qcore instead, and
+compares the model with that card against the macro in the same way;
+scripts/model_cards.py then writes the card into model/cards/.
+
+The block runs hold qcore with both coils and their wire loads, and load
 every tank node with a buffer netlist, its wiring and its 20 fF output load. A
 buffer's input load depends on its self-bias state, which a fixed resistor and
 capacitor from an AC run cannot follow through start-up.
@@ -13,6 +23,7 @@ t_supply is the delay after vdd passes 95% on a 20 ns supply ramp, with en
 tied high, at which that envelope must start to reach 90% when the block's
 tank I does."""
 
+import argparse
 import math
 import os
 import sys
@@ -23,7 +34,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benchlib import BenchError, command_environment, run_ngspice  # noqa: E402
+from benchlib import BenchError, command_environment, parse_card, run_ngspice  # noqa: E402
 from measure import signal  # noqa: E402
 from measure.waves import MeasureError, emit, read_table  # noqa: E402
 
@@ -33,6 +44,7 @@ POINTS = 7
 VCTRL_MARGIN = 0.2
 MIDDLE = POINTS // 2
 WORKERS = 3
+CARDS = os.path.join(ROOT, "model", "cards")
 
 # ------------------------------------------------------------------------------
 # Windows
@@ -172,6 +184,28 @@ def check_monotonic(values, code):
     steps = np.diff(values)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise MeasureError(f"code {code}: frequency is not monotonic in vctrl")
+
+
+def card_curves(parameters):
+    """The control grid and {code: frequencies} of a card's parameters, each
+    code's curve checked to be monotonic."""
+    try:
+        grid = np.linspace(parameters["vc_lo"], parameters["vc_hi"], POINTS)
+        frequencies = {code: [parameters[f"f{code}_{k}"] for k in range(POINTS)] for code in CODES}
+    except KeyError as missing:
+        raise MeasureError(f"card has no parameter {missing}") from None
+    for code in CODES:
+        check_monotonic(frequencies[code], code)
+    return grid, frequencies
+
+
+def check_card(name, kind, parameters, corner, vdd):
+    """The card is the corner's own: its name, its model and its supply."""
+    if name != f"qvco_{corner}" or kind != "qvco_model":
+        raise MeasureError(f"card {name} of {kind} is not qvco_{corner} of qvco_model")
+    if abs(parameters.get("vdd_nom", -1.0) - vdd) > 1e-6:
+        raise MeasureError(f"card {name} has vdd_nom = {parameters.get('vdd_nom')} V, "
+                           f"not the corner's {vdd} V")
 
 
 def impedance_peak(frequency, magnitude):
@@ -453,6 +487,52 @@ def read_impedance(path):
 # Main
 # ==============================================================================
 
+def macro_deck(folder, header, netlist):
+    """The whole macro's start-up at code 2, vctrl = vdd/2."""
+    deck = write(folder, "macro_start.sp", MACRO.format(header=header, netlist=netlist, root=ROOT,
+                                                        stop=f"{START_STOP:.6g}"))
+    return deck, ["macro_start.dat"]
+
+
+def model_against_macro(folder, vdd, osdi, card, name, expected):
+    """Runs the model with `card`, whose frequency at code 2, vctrl = vdd/2 is
+    `expected`, and compares it with the macro run of macro_deck, both read
+    over the final window."""
+    time, tank = differential(os.path.join(folder, "macro_start.dat"), "v(xdut.ip)", "v(xdut.in)")
+    macro_frequency = signal.window_mean_frequency(signal.rising_crossings(time, tank), *FINAL)
+    deck = write(folder, "model_start.sp",
+                 MODEL.format(vdd=vdd, vddd=os.environ.get("SIGNOFF_VDDD", vdd), vctrl=f"{vdd / 2:.6g}",
+                              card=card, root=ROOT, name=name, osdi=osdi,
+                              stop=f"{START_STOP:.6g}"))
+    run_deck(deck, folder, ["model_start.dat"])
+    time, output = differential(os.path.join(folder, "model_start.dat"), "v(out_ip)", "v(out_in)")
+    model_frequency = signal.window_mean_frequency(signal.rising_crossings(time, output), *FINAL)
+    if abs(model_frequency - expected) > CARD_TOLERANCE * expected:
+        raise MeasureError(f"model runs at {model_frequency / 1e9:.5f} GHz, "
+                           f"its card gives {expected / 1e9:.5f} GHz")
+    return {"f_err_pct": error_pct(model_frequency, macro_frequency),
+            "f_model_ghz": model_frequency / 1e9,
+            "f_macro_ghz": macro_frequency / 1e9}
+
+
+def judge(folder, header, netlist, vdd, osdi, corner, cards=CARDS):
+    """The committed card of `corner` against the macro."""
+    card = os.path.join(cards, f"{corner}.inc")
+    if not os.path.isfile(card):
+        raise MeasureError(f"{card}: no model card of {corner}; make cards writes it")
+    with open(card) as handle:
+        name, kind, parameters = parse_card(handle.read())
+    check_card(name, kind, parameters, corner, vdd)
+    grid, frequencies = card_curves(parameters)
+    expected = curve_value(grid, frequencies[2], vdd / 2)
+    spiceinit(folder)
+    deck, outputs = macro_deck(folder, header, netlist)
+    run_deck(deck, folder, outputs)
+    figures = model_against_macro(folder, vdd, osdi, card, name, expected)
+    figures["f_card_ghz"] = expected / 1e9
+    return figures
+
+
 def characterise(folder, header, netlist, vdd, osdi):
     spiceinit(folder)
     environment = (header, netlist)
@@ -463,9 +543,7 @@ def characterise(folder, header, netlist, vdd, osdi):
              block_deck(folder, environment, (2, 3), vdd),
              start_deck(folder, environment, vdd),
              ramp_deck(folder, environment, vdd)]
-    macro = write(folder, "macro_start.sp", MACRO.format(header=header, netlist=netlist, root=ROOT,
-                                                         stop=f"{START_STOP:.6g}"))
-    decks.append((macro, ["macro_start.dat"]))
+    decks.append(macro_deck(folder, header, netlist))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         jobs = [pool.submit(run_deck, deck, folder, outputs) for deck, outputs in decks]
         for job in jobs:
@@ -494,29 +572,11 @@ def characterise(folder, header, netlist, vdd, osdi):
     settling = ramp_settling(os.path.join(folder, "block_ramp.dat"), vdd)
     t_supply = supply_delay(settling, tau)
 
-    # macro
-    time, tank = differential(os.path.join(folder, "macro_start.dat"), "v(xdut.ip)", "v(xdut.in)")
-    macro_frequency = signal.window_mean_frequency(signal.rising_crossings(time, tank), *FINAL)
-
-    # model with this corner's card
+    # model with this corner's new card, against the macro
     parameters = card_parameters(grid, frequencies, tau, t_supply, vdd)
     card = write(folder, "qvco_card.inc", card_text("qvco_bench", parameters))
-    deck = write(folder, "model_start.sp",
-                 MODEL.format(vdd=vdd, vddd=os.environ.get("SIGNOFF_VDDD", vdd), vctrl=f"{vdd / 2:.6g}",
-                              card=card, root=ROOT, name="qvco_bench", osdi=osdi,
-                              stop=f"{START_STOP:.6g}"))
-    run_deck(deck, folder, ["model_start.dat"])
-    time, output = differential(os.path.join(folder, "model_start.dat"), "v(out_ip)", "v(out_in)")
-    model_frequency = signal.window_mean_frequency(signal.rising_crossings(time, output), *FINAL)
-    expected = curve_value(grid, frequencies[2], vdd / 2)
-    if abs(model_frequency - expected) > CARD_TOLERANCE * expected:
-        raise MeasureError(f"model runs at {model_frequency / 1e9:.5f} GHz, "
-                           f"its card gives {expected / 1e9:.5f} GHz")
-
-    # figures
-    figures = {"f_err_pct": error_pct(model_frequency, macro_frequency),
-               "f_model_ghz": model_frequency / 1e9,
-               "f_macro_ghz": macro_frequency / 1e9}
+    figures = model_against_macro(folder, vdd, osdi, card, "qvco_bench",
+                                  curve_value(grid, frequencies[2], vdd / 2))
     for code in CODES:
         figures[f"f_code{code}_ghz"] = frequencies[code][MIDDLE] / 1e9
     figures["kvco_mhz_v"] = local_slope(grid, frequencies[2], MIDDLE) / 1e6
@@ -535,9 +595,16 @@ def characterise(folder, header, netlist, vdd, osdi):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model card against the macro, or a new card")
+    parser.add_argument("--characterise", action="store_true",
+                        help="measure a new card from block runs (make cards)")
+    arguments = parser.parse_args(argv)
     try:
         header, netlist, folder, vdd = command_environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER is not set")
     except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
@@ -546,7 +613,10 @@ def main():
     try:
         if not os.path.isfile(osdi):
             raise BenchError(f"{osdi} is missing, run make model")
-        figures = characterise(folder, header, netlist, vdd, osdi)
+        if arguments.characterise:
+            figures = characterise(folder, header, netlist, vdd, osdi)
+        else:
+            figures = judge(folder, header, netlist, vdd, osdi, corner)
     except (BenchError, MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

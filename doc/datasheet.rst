@@ -162,8 +162,8 @@ CI, section 2).
 ~~~~~~~~~~
 
 The frequency of every code against vctrl at each corner is shown below, from the
-seven-point block runs of the model bench (qcore with both coils and the four buffers
-as load) of the sign-off run. The gain is about four times higher above vdd/2 than
+seven-point block runs (qcore with both coils and the four buffers as load) that the
+committed model cards hold (make cards, extracted core). The gain is about four times higher above vdd/2 than
 below it, so vdd/2 sits in the lower third of each code's range.
 
 .. image:: plots/tuning.png
@@ -359,9 +359,12 @@ settles with the measured constant tau after en rises, once vdd has stayed above
 of its nominal level for the measured delay t_supply, and its four outputs swing
 between vss and vdd like the buffered phases. The parameters of each corner come from
 block runs of qcore with both coils and the four buffers as load, never from the whole
-macro, and are kept in model/cards/. Its frequency at code 2 and vctrl = vdd/2 is
-compared with the whole macro on the extracted core at each corner (model_freq row).
-The figures of the model bench are listed below.
+macro, and are kept in model/cards/ (`make cards`, the model_card bench of
+benches/cards.toml, outside CI). The model bench of the sign-off run runs the model
+with the committed card of each corner and compares its frequency at code 2 and
+vctrl = vdd/2 with the whole macro on the extracted core (model_freq row), so a card
+that no longer fits the circuit fails there. The figures below are those of the card
+runs, except the last column, which is the sign-off run's.
 
 .. list-table::
    :header-rows: 1
@@ -417,7 +420,7 @@ The delay t_supply comes from one more block run at each corner: vdd and vddd ri
 from 0 in 20 ns with en tied high, and the block settles 5.8 ns (tt), 8.9 ns
 (ss_cold), 8.3 ns (ss_hot) and 5.5 ns (ff_hot) after vdd reaches 95%. Less the
 envelope's own time to 90% (tau ln 10), this leaves 0.43 ns, 0.03 ns, 0 and 1.75 ns.
-Before the state starter in pbias it was 47 to 103 ns (model bench runs of each card).
+Before the state starter in pbias it was 47 to 103 ns (card runs of that core).
 
 The model runs 0.13 to 0.26% above the macro (last column, sign-off run). Its block
 runs and the whole macro are both read after the amplitude loop has come down from its
@@ -429,7 +432,7 @@ The code frequencies are at vctrl = vdd/2. The oscillation runs 1.2 to 2.5% abov
 LC frequency of the loaded tank, as the transformer coupling sets it off resonance, so
 a model built from the tank capacitance alone would miss by that much. The cards
 committed in model/cards/, which the band-select testbench reads, were generated from
-model bench runs of the committed core (each card names its run).
+model_card runs of the committed core (each card names its run).
 
 8. Changes from the published design
 ------------------------------------

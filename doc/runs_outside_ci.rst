@@ -148,8 +148,9 @@ model follows the faulty macro, so model_freq still reads 0.047% (tt) and 0.004%
 (ff_hot). At ss_cold and ss_hot codes 2 and 3 do not oscillate under this fault (the
 sign-off's fault run), so the model bench was not run there. With the amplitude loop and 50 ns tuning
 runs they gave values, but in the 100 ns tuning runs of the sign-off they stop again at
-ss_hot, so the fault stays listed; the model bench was not run again under the
-fault.
+ss_hot, so the fault stays listed. The model bench of these runs derived a new card
+from the faulty block, which is why the model followed the fault; the model bench now
+runs the committed card against the macro, and was not run again under the fault.
 
 7. Re-enable after a gap (make review, en_pulse)
 -----------------------------------------------

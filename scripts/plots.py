@@ -3,8 +3,8 @@
 # plots.py    Datasheet plots from the last sign-off run
 # ==============================================================================
 # Reads the records that `signoff run signoff/qvco.toml` leaves under
-# build/signoff/qvco/spec, where qcore is extracted, and writes small PNG files
-# to doc/plots.
+# build/signoff/qvco/spec, where qcore is extracted, and the block curves of
+# the committed model cards, and writes small PNG files to doc/plots.
 
 import os
 import sys
@@ -14,9 +14,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import numpy as np  # noqa: E402
 
+import model as model_bench  # noqa: E402
 from measure import noise, tuning  # noqa: E402
 from measure.waves import read_table  # noqa: E402
 
@@ -25,7 +28,6 @@ OUT = "doc/plots"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 TEMPERATURES = {"tt": 25, "ss_cold": 0, "ss_hot": 85, "ff_hot": 85}
 SUPPLIES = {"tt": 1.6, "ss_cold": 1.5, "ss_hot": 1.5, "ff_hot": 1.7}
-POINTS = 7
 
 
 def printed(path):
@@ -69,10 +71,11 @@ def startup_plot():
 def tuning_plot():
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(12, 3.6), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        model = printed(f"{RUNS}/model/{corner}/command.log")
-        grid = np.linspace(model["vc_lo_v"], model["vc_hi_v"], POINTS)
+        with open(os.path.join(ROOT, "model", "cards", f"{corner}.inc")) as handle:
+            _, _, parameters = model_bench.parse_card(handle.read())
+        grid, curves = model_bench.card_curves(parameters)
         for code in tuning.CODES:
-            curve = [model[f"f_c{code}_v{index}_ghz"] for index in range(POINTS)]
+            curve = np.array(curves[code]) / 1e9
             line, = axis.plot(grid, curve, marker="o", markersize=3, label=f"code {code}")
             points = []
             for index in tuning.POINTS:
@@ -85,8 +88,8 @@ def tuning_plot():
         axis.set_xlabel("vctrl (V)")
     axes[0].set_ylabel("frequency (GHz)")
     axes[0].legend(fontsize=8)
-    figure.suptitle("Tuning: qcore block runs of the model bench (dots), "
-                    "whole macro of the tuning bench (crosses); extracted qcore, sign-off run")
+    figure.suptitle("Tuning: qcore block runs of the model cards (dots), "
+                    "whole macro of the tuning bench (crosses, sign-off run); extracted qcore")
     figure.tight_layout()
     figure.savefig(f"{OUT}/tuning.png", dpi=90)
 

@@ -22,7 +22,7 @@ rumba-quad is a quadrature LC oscillator macro for 2.4 to 2.6 GHz on SKY130 (sky
 
 ## 1 Results
 
-The table gives each transistor row of signoff/qvco.toml on the schematic and on the drawn core; the model row compares the model with each. The extracted column is from `signoff run signoff/qvco.toml` in the CI run (`bash .ci/run` in a clean clone), which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils, buffers and prescaler as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist, run before the macro benches moved to 10 ps steps and the tuning bench to 100 ns runs (so its frequencies are read 0.1 to 0.2% higher, and its tuning points during the amplitude loop's descent, up to 1% high); it was not run again. Both columns are of the same circuit, the core with the amplitude loop. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
+The table gives each transistor row of signoff/qvco.toml on the schematic and on the drawn core; the model row compares the model with each: in the extracted column the committed card of each corner (model/cards/, from `make cards` on the extracted core), in the schematic column a card from block runs on the schematic netlists. The extracted column is from `signoff run signoff/qvco.toml` in the CI run (`bash .ci/run` in a clean clone), which simulates qcore from the capacitance extraction of its Magic layout (fingers merged back into their devices) with the coils, buffers and prescaler as netlists and estimated wire loads outside qcore. The schematic column is from `make schematic`, the same benches on every cell's schematic netlist, run before the macro benches moved to 10 ps steps and the tuning bench to 100 ns runs (so its frequencies are read 0.1 to 0.2% higher, and its tuning points during the amplitude loop's descent, up to 1% high); it was not run again. Both columns are of the same circuit, the core with the amplitude loop. Worst is over the four locked corners tt (1.6 V, 25 C), ss_cold (1.5 V, 0 C), ss_hot (1.5 V, 85 C, res and cap high) and ff_hot (1.7 V, 85 C), the codes and vctrl ends that each row names; tt lists the codes in the row's order (0, 2, 3, and with vctrl ends 0/low, 0/high, 3/low, 3/high). Limits are the specification's, or the project's own where the row is marked so.
 
 | Row | Limit | Schematic, tt | Schematic, worst | Extracted, tt | Extracted, worst | Bench |
 |---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The search forces the cores and the prescaler on with the MSB's trial code on th
 
 ## 3 Sign-off
 
-The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the model against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on six project rows, all in the pending list with their figures (reenable_settle, settle_time and settle_time_mid read both ways, supply_ramp_settle, amp_hold_drift and bias_settle), and on the MSB gate fault's tuning entry, which gives no value at ss_hot; qcore ends in SIGNOFF PASS. `make test` runs the two configurations side by side, and signoff runs the planted faults side by side too (`-j`, one core for each fault's rerun of its row).
+The project is judged by `signoff`, the sign-off command installed on the design machines, which this project needs and does not contain. CI (`.ci/run`) makes a Python virtual environment of its own (.venv, installing python3-venv where it is missing), installs numpy and pytest into it, and runs the two commands of section 4, `make sim` and then `make test`. `make test` runs pytest on the measurement code and then `signoff run` on every configuration in signoff/: signoff/qcore.toml (the drawn core: DRC, LVS, extraction, its rows and its layout fault) and signoff/qvco.toml (the macro on the extracted core, the committed model cards against it, the band-select logic's testbench, reset test and flow, and the planted faults). Only a last line of SIGNOFF PASS is signed off. signoff/qvco.toml includes signoff/qvco.limits.toml, an exact copy of the locked limits, and signoff/pending lists every row that is not met and every planted fault that its row cannot catch cleanly, each with its figure and reason. The qvco run ends in SIGNOFF OPEN on six project rows, all in the pending list with their figures (reenable_settle, settle_time and settle_time_mid read both ways, supply_ramp_settle, amp_hold_drift and bias_settle), and on the MSB gate fault's tuning entry, which gives no value at ss_hot; qcore ends in SIGNOFF PASS. `make test` runs the two configurations side by side, and signoff runs the planted faults side by side too (`-j`, one core for each fault's rerun of its row).
 
 ## 4 Use
 
@@ -131,6 +131,7 @@ The project is judged by `signoff`, the sign-off command installed on the design
 | `make sim` | the main job: builds the netlists, the drawn core's layout and extraction and the model, then runs the start-up bench at tt, code 2, vctrl = vdd/2 and prints its figures; it fails when the run or its measurement does not complete, and leaves the judging of the rows, some of which are listed misses, to `make test`, which runs every other code, end and corner |
 | `make test` | pytest, then `signoff run` on every configuration (the CI command) |
 | `make model` | compiles the Verilog-A model into build/qvco.osdi with OpenVAF |
+| `make cards` | the model cards of the four corners from block runs of qcore on the extracted core (benches/cards.toml), written into model/cards/ with the model's defaults from the tt card, outside CI; the model bench in CI judges the committed cards against the macro |
 | `make bandsel` | the band-select testbench, reset test and OpenROAD flow, through signoff |
 | `make layout` | draws qcore in Magic into build/layout/qcore.gds |
 | `make layout-plot` | the layout picture in doc/plots |
@@ -193,7 +194,7 @@ The planted faults reran their rows as follows.
 | spice/ | coil model, qcore, qvco and the estimated wire loads |
 | benches/ | ngspice decks, bench commands and the configurations run outside CI |
 | measure/ | waveform extractors run after each deck |
-| scripts/ | finger merging of the extraction, bench times, plots |
+| scripts/ | finger merging of the extraction, model cards, bench times, plots |
 | tests/ | pytest cases, synthetic records in tests/cases, planted faults in tests/faults |
 | signoff/ | configurations, locked limits copy and the pending list |
 | doc/ | datasheet, decisions, design review, runs outside CI, design failures, results and plots |
