@@ -46,7 +46,6 @@ rtick     tick    0      1k
 
 .options klu
 .control
-set num_threads=1
 tran 10p $&t_stop 0 $&t_max
 let tank = v(xdut.ip) - v(xdut.in)
 set wr_singlescale

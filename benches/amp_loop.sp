@@ -22,7 +22,6 @@ istep     xdut.xcore.xamp_tb0 xdut.xcore.xamp_tr  pulse(0 {istep} 250n 1n 1n 1 2
 * 10 ps steps with KLU, as in startup_run.inc
 .options klu
 .control
-set num_threads=1
 tran 10p 450n 0 10p
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,6 @@ rumba-quad bias nodes through the enable transient
 * 10 ps steps with KLU, as in startup_run.inc
 .options klu
 .control
-set num_threads=1
 tran 10p 200n 0 10p
 set wr_singlescale
 set wr_vecnames

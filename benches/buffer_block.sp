@@ -59,7 +59,6 @@ cload_off out_off 0      25f
 * Control
 * ------------------------------------------------------------------------------
 .control
-set num_threads=1
 set wr_singlescale
 tran 1p 60n
 linearize v(out) v(in) i(vsig) i(vdd) v(out_lo) v(out_hi) i(vdd_off)

@@ -9,7 +9,6 @@ rumba-quad capacitor array steps
 * Control
 * ------------------------------------------------------------------------------
 .control
-set num_threads=1
 .include benches/capbank_codes.inc
 .endc
 

@@ -9,7 +9,6 @@ rumba-quad capacitor array block bench
 * Control
 * ------------------------------------------------------------------------------
 .control
-set num_threads=1
 .include benches/capbank_codes.inc
 
 * code step 1 to 2, tank driven

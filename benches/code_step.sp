@@ -60,7 +60,6 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 1)
 * Control
 * ------------------------------------------------------------------------------
 .control
-set num_threads=1
 tran 5p 250n 0 5p
 set wr_singlescale
 set wr_vecnames

@@ -38,7 +38,6 @@ iseed     on op  pulse(0 1m 100p 10p 10p 50p 1)
 .save v(op) v(on) i(vsup)
 
 .control
-set num_threads=1
 op
 let idc_ma = -i(vsup) * 1e3
 echo "idc_ma = $&idc_ma"

@@ -15,7 +15,6 @@ ven       en_src  0      0
 .save i(vsup) i(vsupd)
 
 .control
-set num_threads=1
 tran 1n 1u 0 1n
 meas tran idd_avg avg i(vsup) from=500n to=1u
 meas tran iddd_avg avg i(vsupd) from=500n to=1u

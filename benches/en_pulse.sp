@@ -51,7 +51,6 @@ rtick2    tick2   0      1k
 
 .options klu
 .control
-set num_threads=1
 tran 10p $&t_stop $&t_start 1n
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale

@@ -16,7 +16,6 @@ rumba-quad start-up held for a microsecond
 * Control
 * ------------------------------------------------------------------------------
 .control
-set num_threads=1
 tran 5p 1u 0 5p
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale

@@ -36,7 +36,6 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 1)
 * KLU, as in startup_run.inc; 5 ps steps kept for the divider's edges
 .options klu
 .control
-set num_threads=1
 tran 5p 200n 0 5p
 set wr_singlescale
 set wr_vecnames

@@ -38,7 +38,6 @@ xcoilb    qp qn vdd spi sni footi         coil
 .save i(vsup)
 
 .control
-set num_threads=1
 tran 1n 1u 0 1n
 meas tran idd_avg avg i(vsup) from=500n to=1u
 let i_ua = -idd_avg * 1e6

@@ -50,7 +50,6 @@ iseed4    xdut.in xdut.ip pulse(0 {seed_q/seed_w} {rise4+50p} 10p 10p {seed_w} 1
 * 10 ps steps with KLU, as in startup_run.inc
 .options klu
 .control
-set num_threads=1
 tran 10p 1.34u 0 10p
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale

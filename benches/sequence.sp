@@ -39,7 +39,6 @@ iseedi2   xdut.in xdut.ip pulse(0 {seed_i} {restart+200p} 10p 10p {seed_w} 1)
 * 10 ps steps with KLU, as in startup_run.inc
 .options klu
 .control
-set num_threads=1
 tran 10p 230n 0 10p
 set wr_singlescale
 set wr_vecnames

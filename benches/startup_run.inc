@@ -18,7 +18,6 @@
 * gives the same figures as Sparse. .noise runs never use KLU.
 .options klu
 .control
-set num_threads=1
 tran 10p 200n 0 10p
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale

@@ -34,7 +34,6 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 50n)
 * Control
 * ------------------------------------------------------------------------------
 .control
-set num_threads=1
 tran 5p 1.2u 0 5p
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale

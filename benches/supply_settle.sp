@@ -42,7 +42,6 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} {t_seed} 10p 10p {seed_w} 1)
 * KLU, as in startup_run.inc
 .options klu
 .control
-set num_threads=1
 tran 10p $&t_stop $&t_start 10p
 let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale

@@ -36,7 +36,6 @@ iseed     xdut.in xdut.ip pulse(0 {seed_q/seed_w} 50p 10p 10p {seed_w} 1)
 * ------------------------------------------------------------------------------
 .options klu
 .control
-set num_threads=1
 * A point whose operating point needs ngspice's transient fallback gets 2 ns
 * of it instead of the default 10 us, which took 15 minutes at one point of a
 * planted fault.

@@ -35,7 +35,6 @@ cctl  vctrl     0       20p
 xdut  op on vctrl vdd 0 varactor
 
 .control
-set num_threads=1
 * ==============================================================================
 * Control sweep
 * ==============================================================================

@@ -15,7 +15,6 @@
 * value, so the guard is cleared first.
 
 .control
-set num_threads=1
 
 * ph() returns degrees when units is set, so it is cleared
 unset units

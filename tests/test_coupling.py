@@ -28,6 +28,8 @@ def run_case(tmp_path, edit=lambda text: text):
     assert CONTROL in text
     deck = tmp_path / "coupling.sp"
     deck.write_text(edit(text))
+    # one thread, as signoff's own .spiceinit gives the benches
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
                             capture_output=True, text=True, timeout=120)
     figures = {}
