@@ -151,8 +151,8 @@ mismatch: netlists deps
 	    --samples 30 -j 3 --out build/signoff/mismatch
 
 # every macro row on the schematic netlists of every cell, for the README's
-# schematic column; bias_settle probes the extracted core's flat names, so it
-# runs on the extracted core only. The model row's schematic figure compares
+# schematic column; reenable, amp_loop and amp_hold probe the extracted core's
+# flat names, so they run on the extracted core only. The model row's schematic figure compares
 # a card from schematic block runs (model_card) with the schematic macro.
 SCHEMATIC_BENCHES := startup tuning quadrature sequence disabled noise buffer_loop coupling prescaler
 

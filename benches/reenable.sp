@@ -5,7 +5,9 @@ rumba-quad settling at every enable of a burst pattern
 * en is high for 400 ns, low 300, high 200, low 100, high 40, low 100 and high
 * 200 ns, and every rising edge gets the start-up bench's 100 uV seed. The
 * 40 ns burst leaves the amplitude loop part way for the edge after it.
-* measure.reenable holds the same schedule.
+* measure.reenable holds the same schedule. Up to 400 ns the stimulus is the
+* start-up bench's, so measure.bias_settle reads the bias rows from the first
+* 200 ns of the bias nodes.
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -44,6 +46,17 @@ iseed4    xdut.in xdut.ip pulse(0 {seed_q/seed_w} {rise4+50p} 10p 10p {seed_w} 1
 .save v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn)
 .save v(vsupply) i(vsup) v(vsupplyd) i(vsupd)
 
+* Bias line, PMOS gates, varactor gates and array switch nodes of both tanks.
+* qcore is simulated extracted, where Magic flattens its inner nets (xcorei/pg
+* becomes xcorei_pg). signoff renames such probes only for a cell placed in the
+* deck itself, not inside qvco, so the deck uses the flat names and runs on the
+* extracted core only.
+.save v(xdut.xcore.vbias)
+.save v(xdut.xcore.xcorei_pg) v(xdut.xcore.xcoreq_pg)
+.save v(xdut.xcore.xvari_gp) v(xdut.xcore.xvari_gn) v(xdut.xcore.xvarq_gp) v(xdut.xcore.xvarq_gn)
+.save v(xdut.xcore.xbanki_sw0p) v(xdut.xcore.xbanki_sw0n) v(xdut.xcore.xbanki_sw1p) v(xdut.xcore.xbanki_sw1n)
+.save v(xdut.xcore.xbankq_sw0p) v(xdut.xcore.xbankq_sw0n) v(xdut.xcore.xbankq_sw1p) v(xdut.xcore.xbankq_sw1n)
+
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
@@ -55,6 +68,7 @@ let psup = -v(vsupply) * i(vsup) - v(vsupplyd) * i(vsupd)
 set wr_singlescale
 set wr_vecnames
 wrdata reenable.dat v(xdut.ip) v(xdut.in) v(xdut.qp) v(xdut.qn) psup
+wrdata reenable_bias.dat v(xdut.xcore.vbias) v(xdut.xcore.xcorei_pg) v(xdut.xcore.xcoreq_pg) v(xdut.xcore.xvari_gp) v(xdut.xcore.xvari_gn) v(xdut.xcore.xvarq_gp) v(xdut.xcore.xvarq_gn) v(xdut.xcore.xbanki_sw0p) v(xdut.xcore.xbanki_sw0n) v(xdut.xcore.xbanki_sw1p) v(xdut.xcore.xbanki_sw1n) v(xdut.xcore.xbankq_sw0p) v(xdut.xcore.xbankq_sw0n) v(xdut.xcore.xbankq_sw1p) v(xdut.xcore.xbankq_sw1n)
 .endc
 
 .end

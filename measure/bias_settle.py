@@ -69,6 +69,17 @@ def settle_time(time, value, vdd):
     return float(grid[outside[-1] + 1])
 
 
+def first_window(table):
+    """The part of a longer record up to the end of the final window: the
+    reenable bench's record runs on through the burst pattern, whose first
+    400 ns are the start-up bench's enable transient."""
+    time = table["time"]
+    if time[-1] < FINAL[1] * 0.999:
+        raise MeasureError(f"record ends at {time[-1] / NS:.1f} ns, before {FINAL[1] / NS:.0f} ns")
+    keep = time <= FINAL[1] * (1 + 1e-9)
+    return {name: values[keep] for name, values in table.items()}
+
+
 def bias_figures(table, vdd, nodes=NODES):
     time = table["time"]
     if time[-1] < FINAL[1] * 0.999:
@@ -114,13 +125,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="bias node figures")
     add_record_argument(parser, "bias_settle.dat")
     parser.add_argument("--vdd", type=float, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--trim", action="store_true",
+                        help=f"read only the first {FINAL[1] / NS:.0f} ns of a longer record")
     arguments = parser.parse_args(argv)
 
     def compute():
         record = record_path(arguments.record, "bias_settle.dat")
         vdd = arguments.vdd if arguments.vdd is not None else env_float("SIGNOFF_VDD")
         columns = ("time",) + tuple(column(node) for node, _, _ in NODES)
-        return bias_figures(read_table(record, columns), vdd)
+        table = read_table(record, columns)
+        if arguments.trim:
+            table = first_window(table)
+        return bias_figures(table, vdd)
 
     return report(compute)
 

@@ -21,7 +21,6 @@ SOURCES = {
     "quadrature": "extracted core, 30 samples",
     "sequence": "extracted core",
     "disabled": "extracted core",
-    "bias_settle": "extracted core",
     "coupling": "extracted core",
     "prescaler": "extracted core",
     "supply_settle": "extracted core",

@@ -126,14 +126,55 @@ def test_node_names_are_unique_and_clear_of_head():
 
 
 # ------------------------------------------------------------------------------
-# Deck
+# The first 200 ns of a longer record
 # ------------------------------------------------------------------------------
-def test_deck_saves_and_writes_every_node():
-    with open("benches/bias_settle.sp") as handle:
+def gate_falls_at(fall):
+    """Settles from 1.6 to 1.0 V with tau 10 ns, then drops to 0.2 V at `fall`,
+    as the bias nodes do when en falls in the burst pattern."""
+    settle = decay(1.6, 1.0, 10 * NS)
+    return lambda t: np.where(t < fall, settle(t), 0.2)
+
+
+def test_trim_reads_the_first_window():
+    table = bias_record(NODES, {GATE: gate_falls_at(400 * NS)}, stop=1340 * NS)
+    figures = bias_settle.bias_figures(bias_settle.first_window(table), VDD)
+    assert figures[f"{NAMES[GATE]}_settle_ns"] == pytest.approx(10 * math.log(6.0), abs=0.3)
+    assert figures[f"{NAMES[GATE]}_low_v"] == pytest.approx(1.0 - 0.3, abs=0.01)
+
+
+def test_untrimmed_long_record_reads_the_later_fall():
+    # the same record read whole takes the fall at 400 ns for the final level
+    table = bias_record(NODES, {GATE: gate_falls_at(400 * NS)}, stop=1340 * NS)
+    with pytest.raises(MeasureError):
+        bias_settle.bias_figures(table, VDD)
+
+
+def test_trim_of_a_short_record_fails():
+    with pytest.raises(MeasureError, match="before 200 ns"):
+        bias_settle.first_window(bias_record(NODES, stop=150 * NS))
+
+
+def test_main_trims(tmp_path, capsys):
+    path = write_record(tmp_path, {GATE: gate_falls_at(400 * NS)}, stop=600 * NS)
+    assert bias_settle.main([path, "--vdd", "1.6"]) == 1
+    capsys.readouterr()
+    assert bias_settle.main([path, "--vdd", "1.6", "--trim"]) == 0
+    printed = capsys.readouterr().out
+    settle = float(re.search(r"^core_q_gate_settle_ns = (\S+)$", printed, re.MULTILINE).group(1))
+    assert settle == pytest.approx(10 * math.log(6.0), abs=0.3)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("deck, record", [("benches/bias_settle.sp", "bias_settle.dat"),
+                                          ("benches/reenable.sp", "reenable_bias.dat")])
+def test_deck_saves_and_writes_every_node(deck, record):
+    with open(deck) as handle:
         deck = handle.read()
-    saved = set(re.findall(r"v\(([^)]+)\)", " ".join(line for line in deck.splitlines()
-                                                       if line.startswith(".save"))))
-    written = re.search(r"^wrdata bias_settle\.dat (.*)$", deck, re.MULTILINE).group(1)
+    saved = set(re.findall(r"v\((xdut\.xcore\.[^)]+)\)", " ".join(line for line in deck.splitlines()
+                                                                  if line.startswith(".save"))))
+    written = re.search(rf"^wrdata {re.escape(record)} (.*)$", deck, re.MULTILINE).group(1)
     assert saved == set(NODES)
     assert set(re.findall(r"v\(([^)]+)\)", written)) == set(NODES)
 

@@ -50,18 +50,18 @@ The table gives each transistor row of signoff/qvco.toml on the schematic and on
 | Supply power at every corner, codes 0 and 3, both vctrl ends (project row) | 9 mW or less | 5.613, 5.736, 6.063, 5.987 | 7.989 (ff_hot) | 6.034, 6.048, 6.597, 6.463 | 8.574 (ff_hot) | startup |
 | Settling after vdd reaches 95%, read both ways, en tied high, code 3, 20 ns and 500 ns ramps (project row) | 100 ns or less | not run | not run | 110.8, 81.32 | 128.8 (ss_cold), listed | supply_settle |
 | Amplitude loop phase margin, code 0, vctrl = vdd - 0.2 V (project row) | 45 deg or more | not run | not run | 71.52 | 71.52 (tt) | amp_loop |
-| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 48.83, 46.37 | 49.2 (ff_hot) | bias_settle |
+| Bias-node settling after enable (project row) | 15 ns or less | not run | not run | 48.83, 46.37 | 49.2 (ff_hot) | reenable (first 200 ns) |
 | Settling after every rising en edge of the burst pattern, codes 0 and 3, vctrl = vdd/2 (project row) | 100 ns or less | not run | not run | 143.97, 139.70 | 165.2 (ss_cold), listed | reenable |
 | Drift of the amplitude loop's vc over 10 us with en low, code 3, vctrl = vdd/2 (project row) | 18 mV or less | not run | not run | 608.0 | 832.1 (ff_hot), listed | amp_hold |
-| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7646, -0.09853 | -0.09853 (tt) | bias_settle |
-| Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1998, -0.1998 | -0.124 (ff_hot) | bias_settle |
+| Lowest bias node with an n+ junction (project row) | -0.2 V or more | not run | not run | 0.7646, -0.09853 | -0.09853 (tt) | reenable (first 200 ns) |
+| Highest bias node with a p+ junction, above vdd (project row) | 0.2 V or less | not run | not run | -0.1998, -0.1998 | -0.124 (ff_hot) | reenable (first 200 ns) |
 | Coupling lag through coil A, code 2 (project row) | 20 to 45 deg | 27.93 | 23.83 to 38.19 | 29.07 | 25.1 to 39.47 | coupling |
 | Coupling lag through coil B, inverted, code 2 (project row) | 20 to 45 deg | 27.87 | 23.81 to 38.03 | 29.07 | 25.13 to 39.35 | coupling |
 | MSB step over LSB step, array alone (project row) | 1.8 to 2.2 | not run | not run | 2.024 | 2.034 (ff_hot) | capbank |
 | Fewest input cycles per prescaler output cycle, code 0, vctrl = vdd - 0.2 V (project row) | 16 or more | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 | Most input cycles per prescaler output cycle (project row) | 16 or less | 16 | 16 (tt) | 16 | 16 (tt) | prescaler |
 
-Every row of the specification is met on the extracted core at every locked corner after a first enable: the frequency is within 0.08% of final and the amplitude at 99.1% of final or more 100 ns after it. After a re-enable of 100 to 300 ns off the amplitude misses the specification's 90% at 100 ns at every locked corner for some code and gap (77.7 to 89.8% of final, Runs outside CI, section 7, in doc/). The loop holds the tank amplitude at 0.376 to 0.434 V and the power at 8.57 mW at most (ff_hot, code 3) and 6.60 mW at tt, with a phase margin of 71.5 degrees at least. The project's rows for a link that is gated between bursts are not met, and stay in the pending list with their figures. Read both ways (amplitude within 10% of final, as well as frequency within 1%), a first enable settles in 73.6 to 111.2 ns against the project's 70 ns and a start on a rising supply in 67.5 to 128.8 ns against 100 ns, because the loop starts at full current, the amplitude overshoots 1.6 to 2.8 times and the loop's descent is slow; read one way they were 57.1 and 49.1 ns. A re-enable of the burst pattern settles 109.0 to 165.2 ns after its edge, since the enable kick and the tanks' fall at the edge throw the loop, and the hold bench shows vc drifting by 292 to 832 mV over 10 us with en low. Thirteen candidate circuits for the re-enable were run on scratch copies of the extracted core (Amplitude decision, section 6, in doc/); none is built into qcore yet. The bias nodes follow the loop's descent and settle in 49.2 ns against the project's 15 ns budget, also listed. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 31 MHz uncovered at the bottom at ff_hot; it is met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -3.65 to 2.75 degrees at tt, -5.66 to 4.12 at ss_cold, -4.81 to 3.64 at ss_hot and -2.66 to 2.02 at ff_hot, so on the schematic ss_cold misses the 5 degrees that the specification asks at tt (the extracted sign-off run reads -2.32 to 2.05 at tt and does not run the other corners); the phase noise estimate reads -104.1 dBc/Hz at ff_hot on the schematic against the -105 of the stretch row, met on the extracted core. The bias_settle, supply_settle and amp_loop benches read the extracted core's flat node names, so they have no schematic figures, and the capbank row's array bench is the same netlist in both. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 24 cases, the reset test leaves no unknown output, and the routed block has 0.447 ns of setup slack, 0.210 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
+Every row of the specification is met on the extracted core at every locked corner after a first enable: the frequency is within 0.08% of final and the amplitude at 99.1% of final or more 100 ns after it. After a re-enable of 100 to 300 ns off the amplitude misses the specification's 90% at 100 ns at every locked corner for some code and gap (77.7 to 89.8% of final, Runs outside CI, section 7, in doc/). The loop holds the tank amplitude at 0.376 to 0.434 V and the power at 8.57 mW at most (ff_hot, code 3) and 6.60 mW at tt, with a phase margin of 71.5 degrees at least. The project's rows for a link that is gated between bursts are not met, and stay in the pending list with their figures. Read both ways (amplitude within 10% of final, as well as frequency within 1%), a first enable settles in 73.6 to 111.2 ns against the project's 70 ns and a start on a rising supply in 67.5 to 128.8 ns against 100 ns, because the loop starts at full current, the amplitude overshoots 1.6 to 2.8 times and the loop's descent is slow; read one way they were 57.1 and 49.1 ns. A re-enable of the burst pattern settles 109.0 to 165.2 ns after its edge, since the enable kick and the tanks' fall at the edge throw the loop, and the hold bench shows vc drifting by 292 to 832 mV over 10 us with en low. Thirteen candidate circuits for the re-enable were run on scratch copies of the extracted core (Amplitude decision, section 6, in doc/); none is built into qcore yet. The bias nodes follow the loop's descent and settle in 49.2 ns against the project's 15 ns budget, also listed. The schematic column lacks the drawn core's wiring (about 60 fF from each tank node to vss, 47 fF across each tank and 31 fF on each PMOS gate), for which the tank trim and the PMOS gate coupling were resized. On the schematic the band therefore sits about 4% higher, which leaves 31 MHz uncovered at the bottom at ff_hot; it is met on the extracted core. `make schematic` also ran the quadrature bench's 30 samples at every corner: mean -/+ 3 sigma is -3.65 to 2.75 degrees at tt, -5.66 to 4.12 at ss_cold, -4.81 to 3.64 at ss_hot and -2.66 to 2.02 at ff_hot, so on the schematic ss_cold misses the 5 degrees that the specification asks at tt (the extracted sign-off run reads -2.32 to 2.05 at tt and does not run the other corners); the phase noise estimate reads -104.1 dBc/Hz at ff_hot on the schematic against the -105 of the stretch row, met on the extracted core. The reenable bench, which also gives the bias rows, and the amp_loop and amp_hold benches read the extracted core's flat node names, so they have no schematic figures; supply_settle is not in `make schematic`'s list and has none either, and the capbank row's array bench is the same netlist in both. The band-select logic's rows, which no corner bears on, are met in the same sign-off run: the testbench around the model has no failure over 24 cases, the reset test leaves no unknown output, and the routed block has 0.447 ns of setup slack, 0.210 ns of hold slack and no violation at the slow and fast Liberty corners with a 5% derate. The full table of the extracted run is in Sign-off results (doc/), and the datasheet (doc/) gives every row at every corner with the curves that `make plots` drew from that run.
 
 ![Tuning at four corners, extracted core](doc/plots/tuning.png)
 
