@@ -70,14 +70,21 @@ def settle_time(time, value, vdd):
 
 
 def first_window(table):
-    """The part of a longer record up to the end of the final window: the
-    reenable bench's record runs on through the burst pattern, whose first
+    """The part of a longer record up to the end of the final window, cut there
+    with a point interpolated at that time, as a record that stops there ends:
+    the reenable bench's record runs on through the burst pattern, whose first
     400 ns are the start-up bench's enable transient."""
     time = table["time"]
-    if time[-1] < FINAL[1] * 0.999:
-        raise MeasureError(f"record ends at {time[-1] / NS:.1f} ns, before {FINAL[1] / NS:.0f} ns")
-    keep = time <= FINAL[1] * (1 + 1e-9)
-    return {name: values[keep] for name, values in table.items()}
+    end = FINAL[1]
+    # a point within a part in 1e9 of the end is the end (200 * NS is not 2e-07)
+    if time[-1] < end * (1 - 1e-9):
+        raise MeasureError(f"record ends at {time[-1] / NS:.3f} ns, before {end / NS:.0f} ns")
+    keep = time < end * (1 - 1e-9)
+    cut = {name: values[keep] for name, values in table.items()}
+    for name, values in table.items():
+        point = end if name == "time" else np.interp(end, time, values)
+        cut[name] = np.append(cut[name], point)
+    return cut
 
 
 def bias_figures(table, vdd, nodes=NODES):

@@ -149,6 +149,27 @@ def test_untrimmed_long_record_reads_the_later_fall():
         bias_settle.bias_figures(table, VDD)
 
 
+def test_trim_cuts_at_200_ns_between_points():
+    # points at 199.995 and 200.005 ns: the cut ends with a point at 200 ns,
+    # half way between their values
+    time = np.array([0.0, 100e-9, 199.995e-9, 200.005e-9, 300e-9])
+    values = np.array([0.0, 1.0, 2.0, 4.0, 9.0])
+    cut = bias_settle.first_window({"time": time, "v(a)": values})
+    assert cut["time"][-1] == pytest.approx(200e-9, abs=1e-18)
+    assert len(cut["time"]) == 4
+    assert cut["v(a)"][-1] == pytest.approx(3.0)
+    assert list(cut["v(a)"][:3]) == [0.0, 1.0, 2.0]
+
+
+def test_trim_keeps_a_point_at_200_ns():
+    time = np.array([0.0, 200e-9, 300e-9])
+    cut = bias_settle.first_window({"time": time, "v(a)": np.array([1.0, 2.0, 5.0])})
+    assert len(cut["time"]) == 2
+    assert float(cut["time"][-1]) == pytest.approx(200e-9, abs=1e-18)
+    assert float(cut["v(a)"][0]) == 1.0
+    assert float(cut["v(a)"][1]) == pytest.approx(2.0, rel=1e-12)
+
+
 def test_trim_of_a_short_record_fails():
     with pytest.raises(MeasureError, match="before 200 ns"):
         bias_settle.first_window(bias_record(NODES, stop=150 * NS))
