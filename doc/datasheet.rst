@@ -163,8 +163,9 @@ CI, section 2).
 
 The frequency of every code against vctrl at each corner is shown below, from the
 seven-point block runs (qcore with both coils and the four buffers as load) that the
-committed model cards hold (make cards, extracted core). The gain is about four times higher above vdd/2 than
-below it, so vdd/2 sits in the lower third of each code's range.
+committed model cards hold (make cards, extracted core). The gain is about four times
+higher above vdd/2 than below it, so vdd/2 sits in the lower third of each code's
+range.
 
 .. image:: plots/tuning.png
 
@@ -362,9 +363,9 @@ block runs of qcore with both coils and the four buffers as load, never from the
 macro, and are kept in model/cards/ (`make cards`, the model_card bench of
 benches/cards.toml, outside CI). The model bench of the sign-off run runs the model
 with the committed card of each corner and compares its frequency at code 2 and
-vctrl = vdd/2 with the whole macro on the extracted core (model_freq row), so a card
-that no longer fits the circuit fails there. The figures below are those of the card
-runs, except the last column, which is the sign-off run's.
+vctrl = vdd/2 with the whole macro on the extracted core (model_freq row), so the row
+judges the card that ships against the circuit as it is. The figures below are those
+of the card runs, except the last column, which is the sign-off run's.
 
 .. list-table::
    :header-rows: 1
