@@ -148,39 +148,40 @@ The tools are xschem, ngspice, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts (s
 
 ## 5 Bench run times
 
-The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone with nothing beside it, 8 cores, empty HOME, nothing else running). Each run is timed from the start of its command (its .cmd file) to the last write of its log, so the wait for a free core is not counted. The whole run took 30 minutes 11 seconds of wall time and 141.2 CPU minutes (user and system time of `/usr/bin/time`), against the project's budgets of 35 minutes and 150 CPU minutes: pytest 92 s, `signoff run signoff/qvco.toml` 934 s for its rows and 713 s for its five planted faults, and `signoff run signoff/qcore.toml` beside it. The faults run side by side, so their wall time is that of the longest, the MSB gate fault's tuning rerun (711 s). On a 2-core machine the run should take about 75 minutes. The macro benches run with 10 ps steps and the KLU solver (benches/startup_run.inc gives the accuracy: 0.13% lower frequency than 5 ps steps at tt, code 2).
+The times below were printed by scripts/bench_times.py at the end of a CI run (`bash .ci/run` in a fresh clone of 036bb00 with nothing beside it, 8 cores, empty HOME, nothing else running). Each run is timed from the start of its command (its .cmd file) to the last write of its log; a run that waits for a core after it starts, as the planted faults' reruns do when they outnumber the cores, counts that wait. The whole run took 33 minutes 7 seconds of wall time and 151.9 CPU minutes (user and system time of `/usr/bin/time`), against the project's budgets of 35 minutes and 150 CPU minutes, so the CPU budget is missed by 1.9 minutes and stands in the pending list: pytest 120 s, `signoff run signoff/qvco.toml` 994 s for its rows and 772 s for its five planted faults, and `signoff run signoff/qcore.toml` beside it. This machine's speed moves between runs: the clean-clone run of 1a6efa0, whose benches are these, took 170.2 CPU minutes and 37 minutes 34 seconds, with the start-up runs at 48.7 s against 38.1 s on average. The faults run side by side, so their wall time is that of the longest, the MSB gate fault's tuning rerun (770 s; its deck at tt alone takes 223 s against 214 s without the fault). On a 2-core machine the run should take about 80 minutes. The macro benches run with 10 ps steps and the KLU solver (benches/startup_run.inc gives the accuracy: 0.13% lower frequency than 5 ps steps at tt, code 2).
 
 | Bench | Runs | Mean wall time (s) | Longest (s) |
 |---|---|---|---|
-| amp_hold | 4 | 55.6 | 58.9 |
-| amp_loop | 4 | 59.5 | 66.3 |
-| bandsel_bench | 1 | 200.8 | 200.8 |
-| bandsel_flow | 1 | 236.6 | 236.6 |
+| amp_hold | 4 | 66.7 | 71.2 |
+| amp_loop | 4 | 75.5 | 79.9 |
+| bandsel_bench | 1 | 169.2 | 169.2 |
+| bandsel_flow | 1 | 190.9 | 190.9 |
 | bandsel_reset | 1 | 0.3 | 0.3 |
-| bias_settle | 8 | 29.7 | 32.6 |
-| buffer_loop | 4 | 0.5 | 0.5 |
-| capbank | 4 | 0.8 | 0.8 |
-| coupling | 4 | 0.7 | 0.8 |
-| disabled | 1 | 1.7 | 1.7 |
-| model | 4 | 238.8 | 245.0 |
-| noise | 4 | 44.7 | 46.6 |
-| prescaler | 4 | 51.8 | 53.6 |
-| quadrature | 30 | 30.2 | 54.8 |
-| reenable | 8 | 148.9 | 156.3 |
-| sequence | 16 | 42.6 | 69.8 |
-| startup | 28 | 29.9 | 35.4 |
-| supply_settle | 8 | 49.5 | 71.6 |
-| tuning | 4 | 170.3 | 179.9 |
+| buffer_loop | 4 | 0.7 | 0.9 |
+| capbank | 4 | 1.1 | 1.6 |
+| coupling | 4 | 0.9 | 1.0 |
+| disabled | 1 | 3.2 | 3.2 |
+| model | 4 | 40.1 | 41.4 |
+| noise | 4 | 30.3 | 30.6 |
+| prescaler | 4 | 63.7 | 68.6 |
+| quadrature | 30 | 40.5 | 49.6 |
+| reenable | 8 | 204.9 | 215.5 |
+| sequence | 16 | 45.9 | 51.5 |
+| startup | 28 | 38.1 | 49.0 |
+| supply_settle | 8 | 63.0 | 94.2 |
+| tuning | 4 | 237.0 | 260.8 |
+
+The bias rows read the reenable runs, and the model bench runs the committed model cards against one macro start-up a corner; `make cards` (outside CI) runs the block runs that make the cards.
 
 The planted faults reran their rows as follows.
 
 | Fault | Wall time (s) | Rerun |
 |---|---|---|
-| coil_b_swapped | 86.6 | startup, 3 runs |
-| coil_b_swapped_coupling | 12.0 | coupling, 4 runs |
-| fault_bandsel_compare | 137.5 | bandsel_bench, 1 run |
-| fault_msb_gate | 710.9 | tuning, 4 runs |
-| fault_msb_gate_array | 4.7 | capbank, 4 runs |
+| coil_b_swapped | 106.4 | startup, 3 runs |
+| coil_b_swapped_coupling | 14.1 | coupling, 4 runs |
+| fault_bandsel_compare | 180.9 | bandsel_bench, 1 run |
+| fault_msb_gate | 770.2 | tuning, 4 runs |
+| fault_msb_gate_array | 5.1 | capbank, 4 runs |
 
 ## 6 Layout of the repository
 

@@ -1,6 +1,6 @@
 # Sign-off results
 
-The table below is the table that `signoff run signoff/qvco.toml` wrote (build/signoff/qvco/spec/table.md) in the CI run (`bash .ci/run` in a clean clone), copied here unchanged. qcore is simulated from the capacitance extraction of its Magic layout with its fingers merged; the buffers, prescaler and coils are netlists, with estimated wire loads outside qcore. signoff labels a row "on the schematic" whenever any leaf of the run (here the buffer and the prescaler) has no layout, so every macro row below reads so although qcore is extracted. The corners are tt, ss_cold, ss_hot and ff_hot, and the quadrature row takes 30 fixed-seed mismatch samples at tt. The model row compares the Verilog-A model with the extracted macro, and the logic rows come from the RTL and the routed band-select block. The same transistor rows on the schematic netlists are in the README.
+The table below is the table that `signoff run signoff/qvco.toml` wrote (build/signoff/qvco/spec/table.md) in the CI run (`bash .ci/run` in a clean clone), copied here unchanged. qcore is simulated from the capacitance extraction of its Magic layout with its fingers merged; the buffers, prescaler and coils are netlists, with estimated wire loads outside qcore. signoff labels a row "on the schematic" whenever any leaf of the run (here the buffer and the prescaler) has no layout, so every macro row below reads so although qcore is extracted. The corners are tt, ss_cold, ss_hot and ff_hot, and the quadrature row takes 30 fixed-seed mismatch samples at tt. The model row compares the Verilog-A model, with the committed card of each corner, with the extracted macro, and the logic rows come from the RTL and the routed band-select block. The same transistor rows on the schematic netlists are in the README.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
